@@ -1,0 +1,55 @@
+* gumsettle conversion: wake, reset, three input steps on the SAR load
+
+.include ../spice/gumsettle.spice
+.include fixtures.spice
+
+* timing
+* RST may fall before READY because rst_int = RST or not READY; the first step comes
+* one and a half clocks after READY.
+.param tpd=20n tready={tpd+95*tclk/10} tstep1={tpd+110*tclk/10} tgap=150n
+.param tstep2={tstep1+tgap} tstep3={tstep2+tgap} tstop={tstep3+tgap}
+.param vstep=0.125
+.csparam tstop={tstop}
+
+* supplies and references
+vdd VDD 0 {vdd}
+vcmi_s vcmi_s 0 {vcmi}
+rcmi vcmi_s VCMI {rsrc}
+vcmo_s vcmo_s 0 {vcmo}
+rcmo vcmo_s VCMO {rsrc}
+xibias VDD IBIAS bench_ibias
+
+* clock, power-down and reset
+vclk_s clk_s 0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
+rclk clk_s CLK {rsrc}
+vpd_s pd_s 0 pwl(0 {vdd} {tpd} {vdd} {tpd+tedge} 0)
+rpd pd_s PD {rsrc}
+vrst_s rst_s 0 pwl(0 {vdd} {tready} {vdd} {tready+tedge} 0)
+rrst rst_s RST {rsrc}
+
+* input steps, INP - INN to -0.25 V, +0.25 V, -0.25 V
+vinp_s inp_s 0 pwl(0 {vcmi} {tstep1} {vcmi} {tstep1+tedge} {vcmi-vstep} {tstep2} {vcmi-vstep} {tstep2+tedge} {vcmi+vstep} {tstep3} {vcmi+vstep} {tstep3+tedge} {vcmi-vstep})
+vinn_s inn_s 0 pwl(0 {vcmi} {tstep1} {vcmi} {tstep1+tedge} {vcmi+vstep} {tstep2} {vcmi+vstep} {tstep2+tedge} {vcmi-vstep} {tstep3} {vcmi-vstep} {tstep3+tedge} {vcmi+vstep})
+rinp inp_s INP {rsrc}
+rinn inn_s INN {rsrc}
+
+* macro and SAR load
+xdut VDD 0 IBIAS INP INN OUTP OUTN VCMI VCMO CLK PD RST READY gumsettle
+xsarp OUTP sarp VDD 0 bench_sar
+xsarn OUTN sarn VDD 0 bench_sar
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(sarp) v(sarn) v(inp_s) v(inn_s) v(pd_s) v(ready) i(vdd) i(vcmo_s)
+
+* transient from power-down
+tran 0.05n $&tstop
+let vout = v(sarp) - v(sarn)
+let vin = v(inp_s) - v(inn_s)
+let idd = -i(vdd)
+let ivcmo = i(vcmo_s)
+wrdata conv.dat vout vin v(pd_s) v(ready) idd ivcmo
+.endc
+.end

@@ -1,0 +1,53 @@
+# Hold-phase operating point check
+
+import os
+from pathlib import Path
+
+from extract import opcheck
+
+TOLERANCE = 10e-3
+PAIR_VDS_MIN = 0.2
+CASCODE_VSD_MIN = 0.1
+
+
+def parameter(name):
+    key = f"SIGNOFF_{name.upper()}"
+    if key not in os.environ:
+        raise SystemExit(f"{key} is not set; run the bench through signoff")
+    return float(os.environ[key])
+
+
+def require(path):
+    """Exit with the misses when the hold-phase operating point is off."""
+    values = opcheck.read(Path(path))
+    vcmi = parameter("vcmi")
+    vcmo = parameter("vcmo")
+
+    # derive the output modes and the stage-1 headroom
+    outp = opcheck._lookup(values, "v(outp)")
+    outn = opcheck._lookup(values, "v(outn)")
+    values["output_cm"] = (outp + outn) / 2
+    values["output_dm"] = outp - outn
+    tail = opcheck._lookup(values, "v(xdut.xcore.xs1.tail)")
+    for side in "pn":
+        o1 = opcheck._lookup(values, f"v(xdut.xcore.o1{side})")
+        x = opcheck._lookup(values, f"v(xdut.xcore.x{side})")
+        values[f"pair_vds_{side}"] = o1 - tail
+        values[f"cascode_vsd_{side}"] = x - o1
+
+    rules = [
+        opcheck.Near("v(xdut.gp)", vcmi, TOLERANCE),
+        opcheck.Near("v(xdut.gn)", vcmi, TOLERANCE),
+        opcheck.Near("output_cm", vcmo, TOLERANCE),
+        opcheck.Near("output_dm", 0.0, TOLERANCE),
+        opcheck.Within("pair_vds_p", PAIR_VDS_MIN, 2.0),
+        opcheck.Within("pair_vds_n", PAIR_VDS_MIN, 2.0),
+        opcheck.Within("cascode_vsd_p", CASCODE_VSD_MIN, 2.0),
+        opcheck.Within("cascode_vsd_n", CASCODE_VSD_MIN, 2.0),
+    ]
+    failures = opcheck.check(values, rules)
+    for name in ("output_cm", "output_dm", "pair_vds_p", "cascode_vsd_p"):
+        print(f"op: {name} = {values[name]:.4f}", file=__import__('sys').stderr)
+    if failures:
+        raise SystemExit("hold-phase operating point is off:\n  " + "\n  ".join(f.message for f in failures))
+    return values

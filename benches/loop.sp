@@ -1,0 +1,88 @@
+* gumsettle loop gain by voltage and current injection
+
+.include ../spice/gs_amp.spice
+.include fixtures.spice
+
+* supply, references and inputs at rest
+vdd VDD 0 {vdd}
+xrefs VCMI VCMO bench_refs
+vinp_s vinp_s 0 {vcmi}
+rinp vinp_s INP {rsrc}
+vinn_s vinn_s 0 {vcmi}
+rinn vinn_s INN {rsrc}
+xrun en rst bench_run
+
+* bias reference
+xibias VDD IBIAS bench_ibias
+
+* amplifier, cut between DR and OUT
+xdut VDD 0 IBIAS INP INN OUTP OUTN DRP DRN VCMI VCMO en en rst gs_amp
+vdrp DRP mp DC 0 AC 0
+voutp mp OUTP DC 0
+iinjp 0 mp DC 0 AC 0
+vdrn DRN mn DC 0 AC 0
+voutn mn OUTN DC 0
+iinjn 0 mn DC 0 AC 0
+
+* hold-phase returns, noiseless
+rretp xdut.gp VCMI 100meg noisy=0
+rretn xdut.gn VCMI 100meg noisy=0
+
+* SAR load
+xsarp OUTP sarp VDD 0 bench_sar
+xsarn OUTN sarn VDD 0 bench_sar
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+* operating point
+op
+print v(xdut.gp) v(xdut.gn) v(outp) v(outn) v(xdut.xcore.o1p) v(xdut.xcore.o1n) v(xdut.xcore.xs1.tail) v(xdut.xcore.xp) v(xdut.xcore.xn) > op.txt
+
+* differential, voltage injection
+alter @vdrp[acmag] = 0.5
+alter @vdrn[acmag] = 0.5
+alter @vdrn[acphase] = 180
+ac dec 20 10 10g
+let vdr = v(drp) - v(drn)
+let vm = v(mp) - v(mn)
+let vgate = v(xdut.gp) - v(xdut.gn)
+let vo1 = v(xdut.xcore.o1p) - v(xdut.xcore.o1n)
+wrdata dm_v.dat vdr vm vgate vo1
+
+* differential, current injection
+alter @vdrp[acmag] = 0
+alter @vdrn[acmag] = 0
+alter @iinjp[acmag] = 0.5
+alter @iinjn[acmag] = 0.5
+alter @iinjn[acphase] = 180
+ac dec 20 10 10g
+let idr = i(vdrp) - i(vdrn)
+let iout = i(voutp) - i(voutn)
+wrdata dm_i.dat idr iout
+
+* common mode, voltage injection
+alter @iinjp[acmag] = 0
+alter @iinjn[acmag] = 0
+alter @vdrp[acmag] = 0.5
+alter @vdrn[acmag] = 0.5
+alter @vdrn[acphase] = 0
+ac dec 20 10 10g
+let vdr = v(drp) + v(drn)
+let vm = v(mp) + v(mn)
+wrdata cm_v.dat vdr vm
+
+* common mode, current injection
+alter @vdrp[acmag] = 0
+alter @vdrn[acmag] = 0
+alter @iinjp[acmag] = 0.5
+alter @iinjn[acmag] = 0.5
+alter @iinjn[acphase] = 0
+ac dec 20 10 10g
+let idr = i(vdrp) + i(vdrn)
+let iout = i(voutp) + i(voutn)
+wrdata cm_i.dat idr iout
+.endc
+.end

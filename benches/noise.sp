@@ -1,0 +1,43 @@
+* gumsettle input noise at the hold-phase operating point
+
+.include ../spice/gs_amp.spice
+.include fixtures.spice
+
+* supply, references and controls
+vdd VDD 0 {vdd}
+xrefs VCMI VCMO bench_refs
+xrun en rst bench_run
+xibias VDD IBIAS bench_ibias
+
+* inputs, source resistance noiseless so the figure is the macro's own
+vinp_s vinp_s 0 {vcmi} AC 1
+rinp vinp_s INP {rsrc} noisy=0
+vinn_s vinn_s 0 {vcmi}
+rinn vinn_s INN {rsrc} noisy=0
+
+* amplifier with DR joined to OUT
+xdut VDD 0 IBIAS INP INN OUTP OUTN OUTP OUTN VCMI VCMO en en rst gs_amp
+
+* hold-phase returns, noiseless
+rretp xdut.gp VCMI 100meg noisy=0
+rretn xdut.gn VCMI 100meg noisy=0
+
+* SAR load
+xsarp OUTP sarp VDD 0 bench_sar
+xsarn OUTN sarn VDD 0 bench_sar
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+* operating point
+op
+print v(xdut.gp) v(xdut.gn) v(outp) v(outn) v(xdut.xcore.o1p) v(xdut.xcore.o1n) v(xdut.xcore.xs1.tail) v(xdut.xcore.xp) v(xdut.xcore.xn) > op.txt
+
+* noise referred to INP, which is also the INP - INN reference at this gain
+noise v(sarp, sarn) vinp_s dec 20 1k 100meg
+setplot noise1
+wrdata noise.dat inoise_spectrum onoise_spectrum
+.endc
+.end

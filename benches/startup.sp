@@ -1,0 +1,53 @@
+* gumsettle start-up from zero charge
+
+.include ../spice/gumsettle.spice
+.include fixtures.spice
+
+* timing
+* PD follows VDD up the 1 us ramp and is released 200 ns after VDD is full.
+.param tramp=1u tpd={tramp+200n} tready={tpd+95*tclk/10} tstep1={tpd+110*tclk/10} tgap=150n
+.param tstop={tstep1+2*tgap} vstep=0.125
+.csparam tstop={tstop}
+
+* supply ramp, references and bias reference from zero
+vdd VDD 0 pwl(0 0 {tramp} {vdd})
+vcmi_s vcmi_s 0 pwl(0 0 {tramp} {vcmi})
+rcmi vcmi_s VCMI {rsrc}
+vcmo_s vcmo_s 0 pwl(0 0 {tramp} {vcmo})
+rcmo vcmo_s VCMO {rsrc}
+xibias VDD IBIAS bench_ibias
+
+* clock, power-down and reset
+vclk_s clk_s 0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
+rclk clk_s CLK {rsrc}
+vpd_s pd_s 0 pwl(0 0 {tramp} {vdd} {tpd} {vdd} {tpd+tedge} 0)
+rpd pd_s PD {rsrc}
+vrst_s rst_s 0 pwl(0 0 {tramp} {vdd} {tready} {vdd} {tready+tedge} 0)
+rrst rst_s RST {rsrc}
+
+* input steps, INP - INN to -0.25 V, then +0.25 V
+vinp_s inp_s 0 pwl(0 0 {tramp} {vcmi} {tstep1} {vcmi} {tstep1+tedge} {vcmi-vstep} {tstep1+tgap} {vcmi-vstep} {tstep1+tgap+tedge} {vcmi+vstep})
+vinn_s inn_s 0 pwl(0 0 {tramp} {vcmi} {tstep1} {vcmi} {tstep1+tedge} {vcmi+vstep} {tstep1+tgap} {vcmi+vstep} {tstep1+tgap+tedge} {vcmi-vstep})
+rinp inp_s INP {rsrc}
+rinn inn_s INN {rsrc}
+
+* macro and SAR load
+xdut VDD 0 IBIAS INP INN OUTP OUTN VCMI VCMO CLK PD RST READY gumsettle
+xsarp OUTP sarp VDD 0 bench_sar
+xsarn OUTN sarn VDD 0 bench_sar
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(sarp) v(sarn) v(inp_s) v(inn_s) v(pd_s) v(ready) i(vdd) i(vcmo_s)
+
+* transient from zero charge
+tran 0.05n $&tstop uic
+let vout = v(sarp) - v(sarn)
+let vin = v(inp_s) - v(inn_s)
+let idd = -i(vdd)
+let ivcmo = i(vcmo_s)
+wrdata startup.dat vout vin v(pd_s) v(ready) idd ivcmo
+.endc
+.end

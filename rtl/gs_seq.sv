@@ -1,0 +1,48 @@
+// Wake-up sequencer
+
+module gs_seq (
+  input  logic CLK,
+  input  logic PD,
+  input  logic RST,
+  output logic bias_en,
+  output logic amp_en,
+  output logic rst_int,
+  output logic READY
+);
+
+  logic       clk_gated;
+  logic [1:0] sync;
+  logic [2:0] count;
+
+  // Stop the clock in power-down
+  // A kit cell, so synthesis keeps it and no flop's clock pin toggles in SLEEP.
+  sky130_fd_sc_hd__and2b_1 clock_gate (
+    .A_N(PD),
+    .B  (CLK),
+    .X  (clk_gated)
+  );
+
+  // Synchronise the release of PD
+  // PD sets both flops, so a short first edge after release finds sync[1] with D equal to Q.
+  always_ff @(posedge clk_gated or posedge PD)
+    if (PD) sync <= 2'b11;
+    else    sync <= {sync[0], PD};
+
+  // Count out BIAS and SETTLE
+  always_ff @(posedge clk_gated or posedge PD)
+    if (PD) begin
+      count  <= '0;
+      amp_en <= 1'b0;
+      READY  <= 1'b0;
+    end else if (!sync[1] && !READY) begin
+      count <= count + 3'd1;
+      if (count == 3'd3) amp_en <= 1'b1;
+      if (count == 3'd7) READY  <= 1'b1;
+    end
+
+  // Decode outputs
+  // RST reaches rst_int through gates only, so the host reset phase is not delayed by a clock.
+  assign bias_en = !sync[1];
+  assign rst_int = RST | !READY;
+
+endmodule

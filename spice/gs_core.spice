@@ -1,0 +1,8 @@
+* gs_core OTA core
+
+.subckt gs_core VDD VSS gp gn drp drn snp snn VCMO vbn vbp vbpc amp_en rst_int
+xs1 VDD VSS gp gn o1p o1n xp xn drp drn vbn vbp vbpc vcmfb amp_en rst_int gs_stage1
+xs2 VDD VSS o1p o1n drp drn vbn amp_en gs_stage2
+xcm VDD VSS snp snn VCMO vbn vbpc vcmfb amp_en gs_cmfb
+xwk VDD VSS xp xn o1p o1n snp snn VCMO amp_en gs_wake
+.ends gs_core
