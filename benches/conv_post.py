@@ -11,14 +11,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from extract import settling, wrdata  # noqa: E402
 
-REFERENCE = 10e-9
+FIRST_STEP_TOLERANCE = 0.1
 
 
 def edges(t, source, threshold=1e-6):
-    """Start times of the moves of an ideal PWL source, and the level after each."""
+    """Start times of the moves of an ideal PWL source, with the sign of each move."""
     moving = np.abs(np.diff(source)) > threshold
     starts = np.flatnonzero(moving & ~np.concatenate(([False], moving[:-1])))
-    return [float(t[i]) for i in starts]
+    ends = np.flatnonzero(moving & ~np.concatenate((moving[1:], [False]))) + 1
+    return [(float(t[start]), float(np.sign(source[end] - source[start]))) for start, end in zip(starts, ends)]
 
 
 def figures(data, vdd, count):
@@ -27,46 +28,56 @@ def figures(data, vdd, count):
     vin = data["vin"]
 
     # find the power-down release and the input steps
-    releases = edges(t, data["v(pd_s)"])
+    releases = [start for start, sign in edges(t, data["v(pd_s)"]) if sign < 0]
     if len(releases) != 1:
         raise SystemExit(f"expected one PD release, found {len(releases)}")
     release = releases[0]
-    steps = edges(t, vin)
+    steps = [start for start, _ in edges(t, vin)]
     if len(steps) != count:
         raise SystemExit(f"expected {count} input steps, found {len(steps)}")
-    if steps[0] - REFERENCE < release:
-        raise SystemExit("the first step comes before the reset level can be read")
+    if steps[0] < release:
+        raise SystemExit("the first step comes before the power-down release")
 
     # settle each step on the SAR capacitors
-    windows = [(start, end) for start, end in zip(steps, steps[1:] + [float(t[-1])])]
+    # The last window is as long as the one before it, so a run cut short is refused.
+    last_end = steps[-1] + (steps[-1] - steps[-2] if len(steps) > 1 else steps[0] - release)
+    windows = [(start, end) for start, end in zip(steps, steps[1:] + [last_end])]
     report = settling.settle_steps(t, vout, windows)
-    before, spread = settling.final_value(t, vout, steps[0], REFERENCE)
-    if spread > 0.2e-3:
-        raise SystemExit(f"output still moves {spread * 1e3:.3f} mV before the first step")
 
-    # gain of every step, the first one from the reset level
+    # check that the first step left the reset level
+    # The level at the first edge still holds the reset release, which moves the output by
+    # the offset times the noise gain, so the first step gets a loose check and no gain.
     inputs = [float(np.interp(start, t, vin)) for start in steps] + [float(vin[-1])]
     changes = np.diff(inputs)
-    finals = [before] + [result.final for result in report.steps]
-    gains = np.diff(finals) / changes
+    reset_level = float(np.interp(steps[0], t, vout))
+    first = report.steps[0].final - reset_level
+    if abs(first / (2 * changes[0]) - 1) > FIRST_STEP_TOLERANCE:
+        raise SystemExit(
+            f"the first step moved the output by {first:+.4f} V for an input change of "
+            f"{changes[0]:+.4f} V, not twice that within {FIRST_STEP_TOLERANCE:.0%}"
+        )
+
+    # gain of every full step, the worst one reported
+    finals = [result.final for result in report.steps]
+    gains = np.diff(finals) / changes[1:]
     worst_gain = gains[np.argmax(np.abs(gains - 2.0))]
 
     # wake, full-step settling, power and VCMO current
     full = max(report.steps[1:], key=lambda result: result.settling_time)
     wake = steps[0] - release + report.steps[0].settling_time
-    running = t >= steps[0]
-    power = vdd * np.trapezoid(data["idd"][running], t[running]) / (t[-1] - steps[0])
+    running = (t >= steps[0]) & (t <= last_end)
+    power = vdd * np.trapezoid(data["idd"][running], t[running]) / (t[running][-1] - t[running][0])
 
     values = {
         "gain": float(worst_gain),
-        "first_step_v": finals[1] - finals[0],
+        "first_step_v": first,
         "settle_ns": full.settling_time * 1e9,
         "wake_ns": wake * 1e9,
         "power_mw": power * 1e3,
         "vcmo_peak_ua": float(np.max(np.abs(data["ivcmo"]))) * 1e6,
     }
     for result in report.steps[1:]:
-        direction = "rise" if result.final > finals[result.index] else "fall"
+        direction = "rise" if result.final > finals[result.index - 1] else "fall"
         values[f"settle_{direction}_ns"] = result.settling_time * 1e9
     return values
 

@@ -5,6 +5,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from extract import loopgain, opcheck, wrdata  # noqa: E402
@@ -15,7 +17,8 @@ def loop(run, mode):
     voltage = wrdata.read(run / f"{mode}_v.dat")
     current = wrdata.read(run / f"{mode}_i.dat")
     freq = voltage["frequency"]
-    if len(current["frequency"]) != len(freq) or abs(current["frequency"] - freq).max() > 1e-6 * freq.max():
+    same = len(current["frequency"]) == len(freq) and np.allclose(current["frequency"], freq, rtol=1e-6, atol=0)
+    if not same:
         raise SystemExit(f"{mode}: the voltage and current runs have different frequencies")
     T = loopgain.tian(voltage["vdr"], voltage["vm"], current["idr"], current["iout"])
     return freq, voltage, loopgain.margins(freq, T)

@@ -10,6 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from extract import opcheck  # noqa: E402
 
 RESIDUE_MV = 1.0
+# A saturation guard only: mismatch in the CMFB moves the common mode by tens of mV.
+COMMON_MODE_WINDOW = 0.05
 
 
 def main():
@@ -20,7 +22,7 @@ def main():
     # refuse a saturated servo
     failures = opcheck.check(values, [
         opcheck.Near("dr_mv", 0.0, RESIDUE_MV),
-        opcheck.Near("cm_v", vcmo, 10e-3),
+        opcheck.Near("cm_v", vcmo, COMMON_MODE_WINDOW),
     ])
     if failures:
         raise SystemExit("servo did not hold the core:\n  " + "\n  ".join(f.message for f in failures))

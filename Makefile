@@ -1,0 +1,37 @@
+# gumsettle
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/gumsettle.toml
+BENCH ?= conv
+CORNER ?= tt
+
+.PHONY: all build conv bench test signoff clean
+
+all: build
+
+include mk/seq.mk
+include mk/sweeps.mk
+
+# Build every generated view
+build: seq
+
+# Run the conversion bench at the typical corner and print its table
+conv: build
+	$(SIGNOFF) sim $(CONFIG) conv --corner tt --samples 0 --out build/conv
+	cat build/conv/spec/table.md
+
+# Run one bench at one corner
+bench: build
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/bench-$(BENCH)-$(CORNER)
+
+# Run the unit tests
+test: build
+	$(PYTHON) -m pytest -q tests
+
+# Run the whole sign-off
+signoff: build
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

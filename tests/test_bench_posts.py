@@ -1,0 +1,614 @@
+# Bench post-script tests
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import conv_post, holdpoint, loop_post, noise_post, offset_post
+from extract import opcheck, wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+HOLD = CASES / "post_op_hold.txt"
+
+VDD = 1.8
+VCMI = 0.9
+VCMO = 0.8
+BAND = 1e-3
+
+# conversion timing as in conv.sp
+T_PD = 20e-9
+T_STEP = 130e-9
+T_GAP = 150e-9
+T_EDGE = 200e-12
+LEVELS = (-0.25, 0.25, -0.25)
+IDD = 1.25e-3
+IVCMO_PEAK = 35e-6
+TAUS = (11e-9, 6e-9, 9e-9)
+
+
+def write_wrdata(path, scale, vectors):
+    """Write vectors the way wrdata does with wr_singlescale and wr_vecnames."""
+    names = [scale[0]]
+    columns = [np.asarray(scale[1], dtype=float)]
+    for name, values in vectors.items():
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            columns += [values.real, values.imag]
+        else:
+            names.append(name)
+            columns.append(values.astype(float))
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(f"{name:<15}" for name in names) + "\n")
+        np.savetxt(handle, np.column_stack(columns), fmt="% .8e", delimiter=" ")
+    return path
+
+
+def write_values(path, values):
+    path.write_text("".join(f"{name} = {value:.6e}\n" for name, value in values.items()))
+    return path
+
+
+def printed(text):
+    """Figures from name = number lines."""
+    figures = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name.strip()] = float(value)
+    return figures
+
+
+def run_post(script, folder, *arguments):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD),
+                       SIGNOFF_VCMI=str(VCMI), SIGNOFF_VCMO=str(VCMO))
+    return subprocess.run([sys.executable, f"benches/{script}", *arguments], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=120)
+
+
+@pytest.fixture
+def signoff_env(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_VCMI", str(VCMI))
+    monkeypatch.setenv("SIGNOFF_VCMO", str(VCMO))
+    return tmp_path
+
+
+# conversion runs
+
+def pwl(t, points):
+    times, values = zip(*points)
+    return np.interp(t, times, values)
+
+
+def step_points(starts, levels, initial=0.0):
+    points = [(0.0, initial)]
+    level = initial
+    for start, new in zip(starts, levels):
+        points += [(start, level), (start + T_EDGE, new)]
+        level = new
+    return points
+
+
+def follow(t, starts, targets, taus):
+    """Output that settles exponentially onto each target from the start of its step.
+
+    Returns the waveform and the closed-form 1 mV settling time of every step.
+    """
+    v = np.zeros_like(t)
+    level = 0.0
+    times = []
+    ends = list(starts[1:]) + [np.inf]
+    for start, end, target, tau in zip(starts, ends, targets, taus):
+        after = t >= start
+        v[after] = target + (level - target) * np.exp(-(t[after] - start) / tau)
+        swing = abs(target - level)
+        times.append(tau * np.log(swing / BAND) if swing > BAND else 0.0)
+        level = target + (level - target) * np.exp(-(end - start) / tau)
+    return v, times
+
+
+def conv_run(taus, targets=None):
+    """Columns of conv.dat and the figures they must give."""
+    t = np.arange(int(round((T_STEP + 3 * T_GAP) / 50e-12)) + 1) * 50e-12
+    starts = [T_STEP + index * T_GAP for index in range(3)]
+    if targets is None:
+        targets = [2.0 * level for level in LEVELS]
+    vout, times = follow(t, starts, targets, taus)
+
+    # draw leakage only in power-down and kick VCMO at the first two steps
+    vectors = {
+        "vout": vout,
+        "vin": pwl(t, step_points(starts, LEVELS)),
+        "v(pd_s)": pwl(t, [(0.0, VDD), (T_PD, VDD), (T_PD + T_EDGE, 0.0)]),
+        "v(ready)": pwl(t, [(0.0, 0.0), (T_PD + 95e-9, 0.0), (T_PD + 95e-9 + T_EDGE, VDD)]),
+        "idd": np.where(t < T_PD, 2e-6, IDD),
+        "ivcmo": IVCMO_PEAK * np.exp(-((t - starts[0] - 2e-9) / 1e-9) ** 2)
+        - 20e-6 * np.exp(-((t - starts[1] - 2e-9) / 1e-9) ** 2),
+    }
+    expected = {
+        "first_step_v": targets[0],
+        "settle_ns": max(times[1:]) * 1e9,
+        "wake_ns": (starts[0] - T_PD + times[0]) * 1e9,
+        "power_mw": VDD * IDD * 1e3,
+        "vcmo_peak_ua": IVCMO_PEAK * 1e6,
+        "settle_rise_ns": times[1] * 1e9,
+        "settle_fall_ns": times[2] * 1e9,
+    }
+    return t, vectors, expected
+
+
+def conv_file(folder, taus=TAUS, **options):
+    t, vectors, expected = conv_run(taus, **options)
+    return write_wrdata(folder / "conv.dat", ("time", t), vectors), expected
+
+
+@pytest.mark.parametrize("taus", [TAUS, (TAUS[0], TAUS[2], TAUS[1])], ids=["fall_slower", "rise_slower"])
+def test_conv_figures(tmp_path, taus):
+    # The half step settles slowest, so settle_ns shows whether it is left out of the full-step pick.
+    path, expected = conv_file(tmp_path, taus)
+    values = conv_post.figures(wrdata.read(path), VDD, 3)
+    print("conv figures", {name: round(float(value), 4) for name, value in values.items()})
+
+    assert values["gain"] == pytest.approx(2.0, abs=1e-3)
+    assert values["first_step_v"] == pytest.approx(-0.5, abs=1e-4)
+    assert values["power_mw"] == pytest.approx(2.25, rel=1e-6)
+    assert values["vcmo_peak_ua"] == pytest.approx(35.0, rel=1e-6)
+    for name in ("settle_ns", "wake_ns", "settle_rise_ns", "settle_fall_ns"):
+        assert values[name] == pytest.approx(expected[name], abs=0.02), name
+    assert expected["settle_ns"] == pytest.approx(max(taus[1:]) * np.log(1.0 / BAND) * 1e9)
+    assert expected["wake_ns"] - 110 > expected["settle_ns"]
+
+
+@pytest.mark.parametrize("targets, moved", [
+    ((0.0, 0.5, -0.5), "+0.0000"),
+    ((0.5, -0.5, 0.5), "+0.5000"),
+    ((-0.425, 0.5, -0.5), "-0.4250"),
+], ids=["lost", "swapped_output", "gain_1.7"])
+def test_conv_first_step_refused(tmp_path, targets, moved):
+    # A first step held at the reset level is what a reset switch left closed gives.
+    t, vectors, _ = conv_run(TAUS, targets)
+    path = write_wrdata(tmp_path / "conv.dat", ("time", t), vectors)
+    with pytest.raises(SystemExit, match=f"moved the output by \\{moved} V") as error:
+        conv_post.figures(wrdata.read(path), VDD, 3)
+    print("first step to", targets[0], "V refused:", error.value)
+
+
+def test_conv_first_step_inside(tmp_path):
+    t, vectors, _ = conv_run(TAUS, (-0.475, 0.5, -0.5))
+    path = write_wrdata(tmp_path / "conv.dat", ("time", t), vectors)
+    values = conv_post.figures(wrdata.read(path), VDD, 3)
+    print(f"first step gain 1.9: first step {values['first_step_v']:.4f} V, gain {values['gain']:.4f}")
+    assert values["first_step_v"] == pytest.approx(-0.475, abs=1e-4)
+    assert values["gain"] == pytest.approx(1.95, abs=1e-3)
+
+
+@pytest.mark.parametrize("targets, gain", [
+    ((-0.5, -1.5, -0.5), -2.0),
+    ((-0.5, -0.3, -0.5), 0.4),
+    ((-0.5, 0.5, -0.6), 2.2),
+], ids=["inverted", "low_rise", "high_fall"])
+def test_conv_worst_gain(tmp_path, targets, gain):
+    t, vectors, _ = conv_run(TAUS, targets)
+    path = write_wrdata(tmp_path / "conv.dat", ("time", t), vectors)
+    values = conv_post.figures(wrdata.read(path), VDD, 3)
+    print(f"levels {targets}: gain {values['gain']:.4f}")
+    assert values["gain"] == pytest.approx(gain, abs=1e-3)
+
+
+def test_conv_script(tmp_path):
+    _, expected = conv_file(tmp_path)
+    result = run_post("conv_post.py", tmp_path)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    values = printed(result.stdout)
+    assert set(values) == {"gain", "first_step_v", "settle_ns", "wake_ns", "power_mw", "vcmo_peak_ua",
+                           "settle_rise_ns", "settle_fall_ns"}
+    assert values["gain"] == pytest.approx(2.0, abs=1e-3)
+    assert values["wake_ns"] == pytest.approx(expected["wake_ns"], abs=0.02)
+
+
+def startup_run(folder, taus=(7e-9, 8e-9)):
+    """startup.dat with PD riding the 1 us supply ramp, and its start-up time."""
+    t_ramp, t_pd = 1e-6, 1.2e-6
+    coarse = np.arange(0, 1100) * 1e-9
+    fine = 1100e-9 + np.arange(int(round(510e-9 / 50e-12)) + 1) * 50e-12
+    t = np.concatenate((coarse, fine))
+    starts = [t_pd + 110e-9, t_pd + 110e-9 + T_GAP]
+    vout, times = follow(t, starts, [-0.5, 0.5], taus)
+
+    # let the output wander on the ramp and drain away after the release
+    wander = np.where(t < t_pd, 0.3 * np.minimum(t / t_ramp, 1.0), 0.3 * np.exp(-(t - t_pd) / 5e-9))
+    vectors = {
+        "vout": vout + wander * (t < starts[0]),
+        "vin": pwl(t, step_points(starts, LEVELS[:2])),
+        "v(pd_s)": pwl(t, [(0.0, 0.0), (t_ramp, VDD), (t_pd, VDD), (t_pd + T_EDGE, 0.0)]),
+        "v(ready)": pwl(t, [(0.0, 0.0), (t_pd + 95e-9, 0.0), (t_pd + 95e-9 + T_EDGE, VDD)]),
+        "idd": np.where(t < t_pd, 5e-6, IDD),
+        "ivcmo": np.full_like(t, 1e-6),
+    }
+    write_wrdata(folder / "startup.dat", ("time", t), vectors)
+    return (starts[0] - t_pd + times[0]) * 1e9, times[1] * 1e9
+
+
+def test_startup_figures(signoff_env, capsys):
+    startup_ns, settle_ns = startup_run(signoff_env)
+    assert conv_post.main(["conv_post.py", "startup"]) == 0
+    values = printed(capsys.readouterr().out)
+    print("startup figures", values)
+
+    assert "wake_ns" not in values
+    assert values["startup_ns"] == pytest.approx(startup_ns, abs=0.02)
+    assert values["settle_ns"] == pytest.approx(settle_ns, abs=0.02)
+    assert values["settle_rise_ns"] == pytest.approx(settle_ns, abs=0.02)
+    assert values["gain"] == pytest.approx(2.0, abs=1e-3)
+    assert values["power_mw"] == pytest.approx(2.25, rel=1e-6)
+
+
+@pytest.mark.parametrize("pd_points, found", [
+    ([(0.0, VDD), (T_PD, VDD), (T_PD + T_EDGE, 0.0), (40e-9, 0.0), (40e-9 + T_EDGE, VDD),
+      (60e-9, VDD), (60e-9 + T_EDGE, 0.0)], 2),
+    ([(0.0, VDD), (1.0, VDD)], 0),
+], ids=["two_falls", "no_fall"])
+def test_conv_release_count(tmp_path, pd_points, found):
+    t, vectors, _ = conv_run(TAUS)
+    vectors["v(pd_s)"] = pwl(t, pd_points)
+    path = write_wrdata(tmp_path / "conv.dat", ("time", t), vectors)
+    with pytest.raises(SystemExit, match=f"found {found}"):
+        conv_post.figures(wrdata.read(path), VDD, 3)
+    print(f"PD with {found} falls refused")
+
+
+def test_conv_step_before_release(tmp_path):
+    t, vectors, _ = conv_run(TAUS)
+    vectors["v(pd_s)"] = pwl(t, [(0.0, VDD), (T_STEP + 10e-9, VDD), (T_STEP + 10e-9 + T_EDGE, 0.0)])
+    path = write_wrdata(tmp_path / "conv.dat", ("time", t), vectors)
+    with pytest.raises(SystemExit, match="before the power-down release"):
+        conv_post.figures(wrdata.read(path), VDD, 3)
+    print("first step ahead of the PD release refused")
+
+
+def cut_conv(folder, stop):
+    t, vectors, _ = conv_run(TAUS)
+    kept = t <= stop
+    return write_wrdata(folder / "conv.dat", ("time", t[kept]), {name: values[kept] for name, values in vectors.items()})
+
+
+@pytest.mark.parametrize("stop", [T_STEP + 2 * T_GAP - 1e-9, T_STEP + 2 * T_GAP + 5e-9, T_STEP + 2 * T_GAP + 30e-9],
+                         ids=["before_last_step", "short_last_window", "still_settling"])
+def test_conv_truncated(tmp_path, stop):
+    cut_conv(tmp_path, stop)
+    result = run_post("conv_post.py", tmp_path)
+    print(f"cut at {stop * 1e9:.0f} ns: exit {result.returncode}, {result.stderr.strip().splitlines()[-1]}")
+    assert result.returncode != 0
+    assert "gain =" not in result.stdout
+
+
+def test_conv_truncated_after_settling(tmp_path):
+    cut_conv(tmp_path, T_STEP + 2 * T_GAP + 100e-9)
+    result = run_post("conv_post.py", tmp_path)
+    print(f"cut 100 ns into the last 150 ns window: exit {result.returncode}")
+    assert result.returncode != 0
+
+
+def test_conv_half_written_row(tmp_path):
+    path = cut_conv(tmp_path, T_STEP + 3 * T_GAP)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1] + [lines[-1][:40]]) + "\n")
+    result = run_post("conv_post.py", tmp_path)
+    print(f"half-written last row: exit {result.returncode}")
+    assert result.returncode != 0
+    assert "row has 3 columns, expected 7" in result.stderr
+    assert "gain =" not in result.stdout
+
+
+def test_conv_missing_file(tmp_path):
+    result = run_post("conv_post.py", tmp_path)
+    print(f"no conv.dat: exit {result.returncode}")
+    assert result.returncode != 0
+    assert "no such file" in result.stderr
+
+
+@pytest.mark.parametrize("garble, message", [("row", "unparsed row"), ("header", "header row is missing")])
+def test_conv_garbled_file(tmp_path, garble, message):
+    path, _ = conv_file(tmp_path)
+    lines = path.read_text().splitlines()
+    if garble == "row":
+        lines[3000] = lines[3000][:30] + " ** timestep too small **"
+    else:
+        lines = lines[1:]
+    path.write_text("\n".join(lines) + "\n")
+    result = run_post("conv_post.py", tmp_path)
+    print(f"garbled {garble}: exit {result.returncode}")
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert "gain =" not in result.stdout
+
+
+# hold-phase operating point
+
+def shifted_op(folder, shifts):
+    """Write op.txt as the hold-point case with some nodes moved."""
+    values = opcheck.read(HOLD)
+    for name, shift in shifts.items():
+        values[name] += shift
+    return write_values(folder / "op.txt", values)
+
+
+def misses(error):
+    return {line.split()[0] for line in str(error.value).splitlines()[1:]}
+
+
+def test_holdpoint_passes(signoff_env):
+    values = holdpoint.require(HOLD)
+    print("hold point", {name: round(values[name], 4) for name in ("output_cm", "output_dm", "pair_vds_p",
+                                                                    "cascode_vsd_n")})
+    assert values["output_cm"] == pytest.approx(0.8002)
+    assert values["output_dm"] == pytest.approx(0.8e-3)
+    assert values["pair_vds_n"] == pytest.approx(0.538)
+    assert values["cascode_vsd_p"] == pytest.approx(0.27)
+
+
+@pytest.mark.parametrize("shifts", [
+    {"v(xdut.gp)": 8e-3}, {"v(xdut.gp)": -8e-3}, {"v(xdut.gn)": 8e-3}, {"v(xdut.gn)": -8e-3},
+    {"v(outp)": 8e-3, "v(outn)": 8e-3}, {"v(outp)": -8e-3, "v(outn)": -8e-3},
+    {"v(outp)": 4e-3, "v(outn)": -4e-3}, {"v(outp)": -4e-3, "v(outn)": 4e-3},
+    {"v(xdut.xcore.o1p)": -0.3}, {"v(xdut.xcore.o1n)": 0.15},
+])
+def test_holdpoint_inside(signoff_env, shifts):
+    path = shifted_op(signoff_env, shifts)
+    values = holdpoint.require(path)
+    print("moved", shifts, "accepted")
+    base = opcheck.read(HOLD)
+    for name, shift in shifts.items():
+        assert values[name] == pytest.approx(base[name] + shift)
+
+
+@pytest.mark.parametrize("shifts, rules", [
+    ({"v(xdut.gp)": 20e-3}, {"v(xdut.gp)"}),
+    ({"v(xdut.gp)": -20e-3}, {"v(xdut.gp)"}),
+    ({"v(xdut.gp)": 12e-3}, {"v(xdut.gp)"}),
+    ({"v(xdut.gn)": 20e-3}, {"v(xdut.gn)"}),
+    ({"v(xdut.gn)": -12e-3}, {"v(xdut.gn)"}),
+    ({"v(outp)": 15e-3, "v(outn)": 15e-3}, {"output_cm"}),
+    ({"v(outp)": -15e-3, "v(outn)": -15e-3}, {"output_cm"}),
+    ({"v(outp)": 10e-3, "v(outn)": -10e-3}, {"output_dm"}),
+    ({"v(outp)": -10e-3, "v(outn)": 10e-3}, {"output_dm"}),
+    ({"v(xdut.xcore.o1p)": -0.4}, {"pair_vds_p"}),
+    ({"v(xdut.xcore.o1p)": 0.22}, {"cascode_vsd_p"}),
+    ({"v(xdut.xcore.o1n)": -0.4}, {"pair_vds_n"}),
+    ({"v(xdut.xcore.o1n)": 0.22}, {"cascode_vsd_n"}),
+    ({"v(xdut.xcore.xs1.tail)": 0.4}, {"pair_vds_p", "pair_vds_n"}),
+    ({"v(xdut.xcore.xp)": -0.2, "v(xdut.xcore.xn)": -0.2}, {"cascode_vsd_p", "cascode_vsd_n"}),
+])
+def test_holdpoint_off(signoff_env, shifts, rules):
+    path = shifted_op(signoff_env, shifts)
+    with pytest.raises(SystemExit) as error:
+        holdpoint.require(path)
+    print("moved", shifts, "missed", sorted(misses(error)))
+    assert misses(error) == rules
+
+
+@pytest.mark.parametrize("name", sorted(opcheck.read(HOLD)))
+def test_holdpoint_missing_name(signoff_env, name):
+    values = opcheck.read(HOLD)
+    del values[name]
+    path = write_values(signoff_env / "op.txt", values)
+    with pytest.raises(opcheck.OpCheckError) as error:
+        holdpoint.require(path)
+    print("without", name, "->", error.value)
+    assert name in str(error.value)
+
+
+def test_holdpoint_needs_parameters(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VCMI", raising=False)
+    monkeypatch.setenv("SIGNOFF_VCMO", str(VCMO))
+    with pytest.raises(SystemExit, match="SIGNOFF_VCMI"):
+        holdpoint.require(HOLD)
+    print("missing SIGNOFF_VCMI refused")
+
+
+# input noise
+
+WHITE = 8e-9
+CORNER = 200e3
+
+
+def flicker_and_white(freq):
+    return WHITE * np.sqrt(1 + CORNER / freq)
+
+
+def test_noise_density_on_grid():
+    freq = np.logspace(3, 8, 101)
+    density = noise_post.density_at(freq, flicker_and_white(freq), 1e6)
+    print(f"1/f and white at 1 MHz: {density * 1e9:.4f} nV/rtHz")
+    assert density == pytest.approx(WHITE * np.sqrt(1.2), rel=1e-9)
+
+
+def test_noise_density_between_points():
+    # 1 MHz falls between points, where a pure power law interpolates exactly in log-log.
+    freq = 1.3e3 * 10 ** (np.arange(100) / 20)
+    density = noise_post.density_at(freq, 40e-9 * (freq / 1e3) ** -0.5, 1e6)
+    print(f"f^-1/2 at 1 MHz: {density * 1e9:.5f} nV/rtHz")
+    assert not np.any(np.isclose(freq, 1e6, rtol=1e-3))
+    assert density == pytest.approx(40e-9 / np.sqrt(1e3), rel=1e-9)
+
+
+@pytest.mark.parametrize("low, high", [(1e3, 100e3), (2e6, 100e6)], ids=["below", "above"])
+def test_noise_spot_outside(low, high):
+    freq = np.logspace(np.log10(low), np.log10(high), 41)
+    with pytest.raises(SystemExit, match="outside"):
+        noise_post.density_at(freq, flicker_and_white(freq), 1e6)
+    print(f"sweep {low:g} to {high:g} Hz refused")
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-9])
+def test_noise_nonpositive(value):
+    freq = np.logspace(3, 8, 101)
+    spectrum = flicker_and_white(freq)
+    spectrum[20] = value
+    with pytest.raises(SystemExit, match="at or below zero"):
+        noise_post.density_at(freq, spectrum, 1e6)
+    print(f"spectrum point at {value:g} refused")
+
+
+def test_noise_script(tmp_path):
+    freq = np.logspace(3, 8, 101)
+    spectrum = flicker_and_white(freq)
+    write_wrdata(tmp_path / "noise.dat", ("frequency", freq),
+                 {"inoise_spectrum": spectrum, "onoise_spectrum": 2 * spectrum})
+    shifted_op(tmp_path, {})
+    result = run_post("noise_post.py", tmp_path)
+    print(result.stdout.strip())
+    assert result.returncode == 0, result.stderr
+    assert printed(result.stdout)["vn_nv"] == pytest.approx(8.764, abs=1e-3)
+
+
+# DC servo
+
+def test_offset_held(signoff_env, capsys):
+    (signoff_env / "servo.txt").write_text((CASES / "post_servo_held.txt").read_text())
+    assert offset_post.main() == 0
+    output = capsys.readouterr().out
+    print(output.strip())
+    assert output == "vos_mv = -3.2718\n"
+
+
+@pytest.mark.parametrize("changes, rule", [
+    ({"dr_mv": 1.5}, "dr_mv"), ({"dr_mv": -1.5}, "dr_mv"), ({"dr_mv": 1.2}, "dr_mv"),
+    ({"cm_v": VCMO + 60e-3}, "cm_v"), ({"cm_v": VCMO - 60e-3}, "cm_v"),
+])
+def test_offset_servo_off(signoff_env, changes, rule):
+    values = opcheck.read(CASES / "post_servo_held.txt")
+    values.update(changes)
+    write_values(signoff_env / "servo.txt", values)
+    with pytest.raises(SystemExit) as error:
+        offset_post.main()
+    print(changes, "->", misses(error))
+    assert misses(error) == {rule}
+
+
+@pytest.mark.parametrize("changes", [{"dr_mv": -0.8}, {"dr_mv": 0.8}, {"cm_v": VCMO + 40e-3}, {"cm_v": VCMO - 40e-3}])
+def test_offset_servo_inside(signoff_env, capsys, changes):
+    values = opcheck.read(CASES / "post_servo_held.txt")
+    values.update(changes)
+    write_values(signoff_env / "servo.txt", values)
+    assert offset_post.main() == 0
+    output = capsys.readouterr().out
+    print(output.strip(), "with", changes)
+    assert output == "vos_mv = -3.2718\n"
+
+
+def test_offset_saturated_script(tmp_path):
+    (tmp_path / "servo.txt").write_text((CASES / "post_servo_saturated.txt").read_text())
+    result = run_post("offset_post.py", tmp_path)
+    print(f"saturated servo: exit {result.returncode}")
+    assert result.returncode != 0
+    assert "dr_mv" in result.stderr
+    assert "vos_mv" not in result.stdout
+
+
+# loop gain
+
+FREQ = np.logspace(1, 10, 181)
+# DR is driven through its own output resistance into a resistive load, so Tv and Ti differ from T.
+DM_LOOP = {"stage1": 40.0, "pole1": 200e3, "stage2": 25.0, "pole2": 150e6, "feedback": 0.5, "driver": 1e3,
+           "load": 1e3}
+CM_LOOP = {"stage1": 20.0, "pole1": 1e6, "stage2": 10.0, "pole2": 30e6, "feedback": 1.0, "driver": 20e3,
+           "load": 2e3}
+
+
+def injection(freq, stage1, pole1, stage2, pole2, feedback, driver, load):
+    """Vectors of the voltage and current injection runs."""
+    first = stage1 / (1 + 1j * freq / pole1)
+    forward = first * stage2 / (1 + 1j * freq / pole2)
+
+    # 1 V from DR to M
+    v_m = -1 / (1 + feedback * forward + driver / load)
+    vgate = feedback * v_m
+    voltage = {"vdr": v_m + 1, "vm": v_m, "vgate": vgate, "vo1": first * vgate}
+
+    # 1 A into M
+    i_out = 1 / ((1 + feedback * forward) / driver + 1 / load) / load
+    current = {"idr": i_out - 1, "iout": i_out}
+    return voltage, current
+
+
+def two_pole_margin(stage1, pole1, stage2, pole2, feedback, driver, load):
+    """Unity crossing (Hz) and phase margin (deg) of T = T0 / ((1 + s/p1)(1 + s/p2))."""
+    T0 = feedback * stage1 * stage2 * load / (load + driver)
+    a = 1 / (pole1 * pole2) ** 2
+    b = 1 / pole1**2 + 1 / pole2**2
+    crossing = np.sqrt((-b + np.sqrt(b * b - 4 * a * (1 - T0**2))) / (2 * a))
+    return crossing, 180 - np.degrees(np.arctan(crossing / pole1) + np.arctan(crossing / pole2))
+
+
+def loop_files(folder, current_freq=FREQ):
+    for mode, loop in (("dm", DM_LOOP), ("cm", CM_LOOP)):
+        voltage, _ = injection(FREQ, **loop)
+        _, current = injection(current_freq, **loop)
+        if mode == "cm":
+            voltage = {"vdr": voltage["vdr"], "vm": voltage["vm"]}
+        write_wrdata(folder / f"{mode}_v.dat", ("frequency", FREQ), voltage)
+        write_wrdata(folder / f"{mode}_i.dat", ("frequency", current_freq), current)
+    shifted_op(folder, {})
+
+
+def test_loop_figures(signoff_env, capsys):
+    loop_files(signoff_env)
+    assert loop_post.main() == 0
+    values = printed(capsys.readouterr().out)
+    print("loop figures", values)
+
+    dm_crossing, dm_margin = two_pole_margin(**DM_LOOP)
+    cm_crossing, cm_margin = two_pole_margin(**CM_LOOP)
+    print(f"closed form: dm {dm_margin:.3f} deg at {dm_crossing / 1e6:.3f} MHz, "
+          f"cm {cm_margin:.3f} deg at {cm_crossing / 1e6:.3f} MHz")
+    assert values["pm_dm_deg"] == pytest.approx(dm_margin, abs=0.5)
+    assert values["ugf_dm_mhz"] == pytest.approx(dm_crossing / 1e6, rel=0.01)
+    assert values["crossings_dm"] == 1
+    assert values["pm_cm_deg"] == pytest.approx(cm_margin, abs=0.5)
+    assert values["ugf_cm_mhz"] == pytest.approx(cm_crossing / 1e6, rel=0.01)
+
+    # vdr / vgate carries the drop on the driver resistance as well as the forward gain
+    loop = DM_LOOP
+    ratio = loop["stage1"] * loop["stage2"] + loop["driver"] / (loop["feedback"] * loop["load"])
+    assert values["dc_gain_db"] == pytest.approx(20 * np.log10(ratio), abs=2e-3)
+    assert values["stage1_gain_db"] == pytest.approx(20 * np.log10(loop["stage1"]), abs=2e-3)
+
+
+def test_loop_script(tmp_path):
+    loop_files(tmp_path)
+    result = run_post("loop_post.py", tmp_path)
+    print(result.stdout.strip())
+    assert result.returncode == 0, result.stderr
+    assert printed(result.stdout)["pm_dm_deg"] == pytest.approx(two_pole_margin(**DM_LOOP)[1], abs=0.5)
+
+
+@pytest.mark.parametrize("current_freq", [FREQ * 1.01, np.logspace(1, 10, 91)], ids=["shifted", "coarser"])
+def test_loop_frequency_mismatch(signoff_env, current_freq):
+    loop_files(signoff_env, current_freq)
+    with pytest.raises(SystemExit, match="different frequencies"):
+        loop_post.main()
+    print(f"current run on {len(current_freq)} points from {current_freq[0]:g} Hz refused")
+
+
+def test_loop_low_end_mismatch(signoff_env):
+    current_freq = np.where(FREQ < 1e3, FREQ * 1.05, FREQ)
+    loop_files(signoff_env, current_freq)
+    with pytest.raises(SystemExit, match="different frequencies"):
+        loop_post.main()
+    print("current run off by 5 % below 1 kHz refused")
+
+
+def test_loop_hold_point_off(signoff_env):
+    loop_files(signoff_env)
+    shifted_op(signoff_env, {"v(xdut.gp)": 20e-3})
+    with pytest.raises(SystemExit, match="operating point is off"):
+        loop_post.main()
+    print("loop refused at a gate 20 mV off")
