@@ -6,18 +6,22 @@ CONFIG := signoff/gumsettle.toml
 BENCH ?= conv
 CORNER ?= tt
 
-.PHONY: all build conv bench test signoff clean
+.PHONY: all deps build conv bench test signoff clean
 
 all: build
 
 include mk/seq.mk
 include mk/sweeps.mk
 
+# Install the Python packages the scripts and tests import
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
 # Build every generated view
 build: seq
 
 # Run the conversion bench at the typical corner and print its table
-conv: build
+conv: deps build
 	$(SIGNOFF) sim $(CONFIG) conv --corner tt --samples 0 --out build/conv
 	cat build/conv/spec/table.md
 
@@ -26,7 +30,7 @@ bench: build
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/bench-$(BENCH)-$(CORNER)
 
 # Run the unit tests
-test: build
+test: deps build
 	$(PYTHON) -m pytest -q tests
 
 # Run the whole sign-off

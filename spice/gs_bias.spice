@@ -6,7 +6,7 @@
 xinva en_b bias_en VDD VSS gs_inv
 xinvb en en_b VDD VSS gs_inv
 
-* reference branch switch
+* reference branch switch, 4 um for a few mV at 20 uA
 xmsw IBIAS en vbn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * reference, 2.5 uA/um at L=1, wide-swing cascode
@@ -40,7 +40,7 @@ xmp3 vbq vbq vddb VDD sky130_fd_pr__pfet_01v8_lvt w=27 l=1 nf=1 ad=7.83 as=7.83 
 xmp4 vcn vbq vddb VDD sky130_fd_pr__pfet_01v8_lvt w=27 l=1 nf=1 ad=7.83 as=7.83 pd=54.6 ps=54.6
 xmcn vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=1 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
-* power-down pulls to the off rails
+* power-down pulls to the off rails, minimum size
 xpdn1 vbn en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdn2 vcn en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdp1 vbp en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -6,11 +6,11 @@
 xinva en_b amp_en VDD VSS gs_inv
 xinvb en en_b VDD VSS gs_inv
 
-* sink gate switch
+* sink gate switch, minimum size because it carries no current
 xmsg sinkg en vbn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsd sinkg en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* headers, one a side
+* headers, one a side, 4 uA/um for a 14 mV drop at tt
 xmhp vddp en_b VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=103 ps=123
 xmhn vddn en_b VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=103 ps=123
 
