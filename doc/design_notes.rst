@@ -33,7 +33,7 @@ The first stage gave 36.7 dB and the amplifier 65.3 dB at tt, under the
 0.22 V of VSD, at the edge of saturation. The cascodes went to L = 0.5 um, the
 cascode bias diode to 25 times the cascode density (load VSD 0.27 V at tt),
 and the stage-2 PMOS to L = 1 um (gm/gds 72 against 37 at 0.7 um). The
-amplifier now gives 69.2 to 70.6 dB over the four corners.
+amplifier now gives 69.2 to 70.6 dB over the four corners (loop bench).
 
 CMFB poles at the CM crossover
 ------------------------------
@@ -42,8 +42,9 @@ Two poles of the CMFB path sat near the CM crossover. The CMFB share devices
 at L = 1 um loaded the diode node so that pm_cm was 42 deg at tt. After they
 went to L = 0.5 um the sense divider was next. Its 50 fF bypass against about
 0.3 pF of pair gate made a lag doublet around 5 to 16 MHz, and with the 0.8 pF
-Cc pm_cm fell to 35 deg at tt. The bypass is now 0.25 pF a side and the CMFB
-pair is 20/0.5 um, which gives pm_cm of 50 to 71 deg over the corners.
+Cc pm_cm fell to 35 deg at tt. The bypass is now 0.25 pF a side, about six
+times the gate load of the 20/0.5 um CMFB pair, and pm_cm is 53.6 to 72.8 deg
+over the corners.
 
 Static CM error at ff_hot
 -------------------------
@@ -54,8 +55,9 @@ operating-point check. The CMFB header ran at 4.6 uA/um against 2 uA/um for
 the stage-1 header, so the share device carried 12 % more than its diode, and
 the CMFB tail was mirrored through an uncascoded branch that ran 15 % high.
 The CMFB tail is now mirrored from vbn like the stage-1 tail, the headers match,
-and the reference VDS tracks the tail. The error is within 5 mV at tt and
-ff_hot.
+the reference VDS tracks the tail, and the fixed loads are 3.03 times their
+diode, which centres the error. It is +6.6 mV at ss_cold, -6.6 mV at ff_hot
+and within 1 mV at tt and ss_hot, so 3.4 mV of the check remains.
 
 Gain set by MIM edges
 ---------------------
@@ -71,8 +73,16 @@ Oversized compensation
 With Cc at 1.3 pF the differential margin was 86 to 93 deg and a 1 V step
 settled in 32 ns at tt and 42 ns at ss_hot. Such a margin also hides a Cc
 placed on the stage-1 output by mistake, which measured 63 deg. Cc is now
-0.8 pF. The margin is 68 to 82 deg, the step settles in 16 to 19 ns, and the
-misplaced Cc falls to 49 deg at ff_hot.
+0.8 pF. The margin is 67 to 82 deg, the step settles in 15.6 to 19.1 ns, and
+the misplaced Cc falls to 48.9 deg at ff_hot and 51.7 deg at tt.
+
+Sense resistors a fifth of their value
+--------------------------------------
+
+The sense resistors were first drawn 35 um long for 200 kOhm, from a sheet
+resistance taken for res_xhigh_po. res_high_po_0p35 is about 360 Ohm a
+square, so each was 36 kOhm, under the 100 kOhm that keeps the sense off the
+stage-2 output. Each is now 196 um long, 196 kOhm in a DC run at tt.
 
 Start-up release detection
 --------------------------
@@ -80,3 +90,14 @@ Start-up release detection
 The start-up testbench raises PD with the supply ramp, and the first post
 script took that rise as a second release and refused the run. It now counts
 only falling moves of PD as releases.
+
+Noise above the stretch row
+---------------------------
+
+The noise testbench gives 14.0 to 19.3 nV/rtHz at 1 MHz over the corners,
+against the 12 nV/rtHz stretch row. At tt the output density is 31 nV/rtHz, of
+which each input device gives 18.6 nV/rtHz (channel noise, flicker is small at
+1 MHz), each fixed load 9.6 and each CMFB share device 6.2. The input pair at
+1.04 mS is therefore the first lever. Meeting the row needs about 1.7 times the
+pair's gm, or a smaller noise gain through less parasitic on the summing
+nodes. The row is printed and gates nothing, and it is not closed yet.

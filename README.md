@@ -3,7 +3,7 @@
 gumsettle is a hard macro for an inference accelerator in SKY130 on 1.8 V devices. It is a
 gain-of-two switched-capacitor stage around a fully differential two-stage OTA, and it drives the
 2 pF per-side sampling capacitors of a 10-bit SAR. A 1 V differential step settles to 1 mV on
-the SAR capacitors in 16 to 19 ns over the corners, and the macro sleeps between inference
+the SAR capacitors in 15.6 to 19.1 ns over the corners, and the macro sleeps between inference
 bursts on 1.4 uA at the fast hot corner (both from the schematic, see Results). It runs from
 1.62 to 1.98 V and from -20 to 105 C.
 
@@ -32,17 +32,17 @@ The worst corner is given for rows judged at every corner.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
-| Gain, whole circuit woken and reset (`function_tt`) | 1.98 to 2.02 | 1.9959 | tt | conv |
-| Gain at every corner (`function`) | 1.98 to 2.02 | 1.9955 | ff_hot | conv |
-| Gain with mismatch, 10 samples (`function_mismatch`) | 1.98 to 2.02 | 1.9949 | tt | conv |
-| Settling of the 1 V step to 1 mV (`settle`) | 70 ns | 19.1 ns | ss_hot | conv |
-| Settling at tt, stretch (`settle_stretch`) | 50 ns | 15.8 ns | tt | conv |
-| Power-down release to a settled step (`wake`) | 300 ns | 215 ns | ss_cold | conv |
-| Start-up from zero charge (`startup`) | 300 ns | 205 ns | ss_cold | startup |
+| Gain, whole circuit woken and reset (`function_tt`) | 1.98 to 2.02 | 1.9969 | tt | conv |
+| Gain at every corner (`function`) | 1.98 to 2.02 | 1.9966 | ss_hot | conv |
+| Gain with mismatch, 10 samples (`function_mismatch`) | 1.98 to 2.02 | 1.9959 | tt | conv |
+| Settling of the 1 V step to 1 mV (`settle`) | 70 ns | 19.1 ns | ff_hot | conv |
+| Settling at tt, stretch (`settle_stretch`) | 50 ns | 15.6 ns | tt | conv |
+| Power-down release to a settled step (`wake`) | 300 ns | 209 ns | ss_cold | conv |
+| Start-up from zero charge (`startup`) | 300 ns | 200 ns | ss_cold | startup |
 | DC differential gain (`dc_gain`) | 66 dB | 69.2 dB | ss_hot | loop |
-| Differential phase margin (`pm_diff`) | 55 deg | 67.9 deg | ff_hot | loop |
-| Common-mode phase margin (`pm_cm`) | 45 deg | 50.1 deg | ff_hot | loop |
-| Offset sigma, 30 samples (`offset_sigma`) | 3 mV | 1.72 mV | tt | offset |
+| Differential phase margin (`pm_diff`) | 55 deg | 67.3 deg | ff_hot | loop |
+| Common-mode phase margin (`pm_cm`) | 45 deg | 53.6 deg | ff_hot | loop |
+| Offset sigma, 30 samples (`offset_sigma`) | 3 mV | 1.71 mV | tt | offset |
 | Noise at 1 MHz, stretch (`noise_stretch`) | 12 nV/rtHz | 19.3 nV/rtHz, missed | ss_hot | noise |
 | Power-down current, CLK running (`pd_current`) | 5 uA | 1.40 uA | ff_hot | sleep |
 | Power (`power`) | 4 mW | 2.08 mW | tt | conv |
