@@ -1,6 +1,7 @@
 # Hold-phase operating point check
 
 import os
+import sys
 from pathlib import Path
 
 from extract import opcheck
@@ -24,14 +25,14 @@ def require(path):
     vcmo = parameter("vcmo")
 
     # derive the output modes and the stage-1 headroom
-    outp = opcheck._lookup(values, "v(outp)")
-    outn = opcheck._lookup(values, "v(outn)")
+    outp = opcheck.lookup(values, "v(outp)")
+    outn = opcheck.lookup(values, "v(outn)")
     values["output_cm"] = (outp + outn) / 2
     values["output_dm"] = outp - outn
-    tail = opcheck._lookup(values, "v(xdut.xcore.xs1.tail)")
+    tail = opcheck.lookup(values, "v(xdut.xcore.xs1.tail)")
     for side in "pn":
-        o1 = opcheck._lookup(values, f"v(xdut.xcore.o1{side})")
-        x = opcheck._lookup(values, f"v(xdut.xcore.x{side})")
+        o1 = opcheck.lookup(values, f"v(xdut.xcore.o1{side})")
+        x = opcheck.lookup(values, f"v(xdut.xcore.x{side})")
         values[f"pair_vds_{side}"] = o1 - tail
         values[f"cascode_vsd_{side}"] = x - o1
 
@@ -46,8 +47,9 @@ def require(path):
         opcheck.Within("cascode_vsd_n", CASCODE_VSD_MIN, 2.0),
     ]
     failures = opcheck.check(values, rules)
+    # report the derived values
     for name in ("output_cm", "output_dm", "pair_vds_p", "cascode_vsd_p"):
-        print(f"op: {name} = {values[name]:.4f}", file=__import__('sys').stderr)
+        print(f"op: {name} = {values[name]:.4f}", file=sys.stderr)
     if failures:
         raise SystemExit("hold-phase operating point is off:\n  " + "\n  ".join(f.message for f in failures))
     return values

@@ -26,7 +26,7 @@ def main():
     ])
     if failures:
         raise SystemExit("servo did not hold the core:\n  " + "\n  ".join(f.message for f in failures))
-    print(f"vos_mv = {opcheck._lookup(values, 'vos_mv'):.4f}")
+    print(f"vos_mv = {opcheck.lookup(values, 'vos_mv'):.4f}")
     return 0
 
 

@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design by reading it against the specification and
-the locked limits, with arithmetic on the PDK's model and Liberty files. The
+Before design the plan was read against the specification and the locked
+limits, with arithmetic on the PDK's model and Liberty files, and two device
+claims (rows 5 and 6) were checked with single-device operating points. The
 faults below are those that could be shown with a concrete failing case. Each
 names the fix taken and the test or run that now covers it. The last row came
-from a second reading of the plan.
+from a second reading of the plan, in which nothing was simulated.
 
 .. list-table::
    :header-rows: 1

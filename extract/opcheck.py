@@ -64,7 +64,7 @@ def read(path):
     return parse(path.read_text(), str(path))
 
 
-def _lookup(values, name):
+def lookup(values, name):
     key = name.lower()
     if key not in values:
         raise OpCheckError(f"{name} is missing from the operating point")
@@ -75,7 +75,7 @@ def check(values, rules):
     """Return a Failure for every rule the values break."""
     failures = []
     for rule in rules:
-        value = _lookup(values, rule.name)
+        value = lookup(values, rule.name)
         if isinstance(rule, Near):
             miss = value - rule.target
             if abs(miss) > rule.tolerance:
