@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from extract import settling, wrdata  # noqa: E402
+from benches.holdpoint import parameter  # noqa: E402
 
 FIRST_STEP_TOLERANCE = 0.1
 
@@ -33,14 +34,14 @@ def figures(data, vdd, count):
         raise SystemExit(f"expected one PD release, found {len(releases)}")
     release = releases[0]
     steps = [start for start, _ in edges(t, vin)]
-    if len(steps) != count:
+    if len(steps) != count or count < 2:
         raise SystemExit(f"expected {count} input steps, found {len(steps)}")
     if steps[0] < release:
         raise SystemExit("the first step comes before the power-down release")
 
     # settle each step on the SAR capacitors
     # The last window is as long as the one before it, so a run cut short is refused.
-    last_end = steps[-1] + (steps[-1] - steps[-2] if len(steps) > 1 else steps[0] - release)
+    last_end = steps[-1] + (steps[-1] - steps[-2])
     windows = [(start, end) for start, end in zip(steps, steps[1:] + [last_end])]
     report = settling.settle_steps(t, vout, windows)
 
@@ -92,7 +93,7 @@ def main(argv):
         raise SystemExit(f"unknown bench {bench}")
     count, wake_name = BENCHES[bench]
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    vdd = parameter("vdd")
     print(f"{bench}: reading {run / (bench + '.dat')}", file=sys.stderr)
     values = figures(wrdata.read(run / f"{bench}.dat"), vdd, count)
     values[wake_name] = values.pop("wake_ns")

@@ -8,6 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from extract import opcheck  # noqa: E402
+from benches.holdpoint import parameter  # noqa: E402
 
 RESIDUE_MV = 1.0
 # A saturation guard only: mismatch in the CMFB moves the common mode by tens of mV.
@@ -17,7 +18,7 @@ COMMON_MODE_WINDOW = 0.05
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     values = opcheck.read(run / "servo.txt")
-    vcmo = float(os.environ["SIGNOFF_VCMO"])
+    vcmo = parameter("vcmo")
 
     # refuse a saturated servo
     failures = opcheck.check(values, [
