@@ -12,13 +12,14 @@ all: build
 
 include mk/seq.mk
 include mk/sweeps.mk
+include mk/layout.mk
 
 # Install the Python packages the scripts and tests import
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # Build every generated view
-build: seq
+build: seq layout
 
 # Run the conversion bench at the typical corner and print its table
 conv: deps build

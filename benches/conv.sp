@@ -6,7 +6,7 @@
 * timing
 * RST may fall before READY because rst_int = RST or not READY; the first step comes
 * one and a half clocks after READY.
-.param tpd=20n tready={tpd+95*tclk/10} tstep1={tpd+110*tclk/10} tgap=150n
+.param tpd=20n tready={tpd+155*tclk/10} tstep1={tpd+170*tclk/10} tgap=150n
 .param tstep2={tstep1+tgap} tstep3={tstep2+tgap} tstop={tstep3+tgap}
 .param vstep=0.125
 .csparam tstop={tstop}
@@ -42,14 +42,15 @@ xsarn OUTN sarn VDD 0 bench_sar
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(sarp) v(sarn) v(inp_s) v(inn_s) v(pd_s) v(ready) i(vdd) i(vcmo_s)
+save v(sarp) v(sarn) v(inp_s) v(inn_s) v(pd_s) v(ready) i(vdd) i(vcmo_s) v(xdut.xamp.vbn) v(xdut.amp_en)
 
 * transient from power-down
 tran 0.05n $&tstop
 let vout = v(sarp) - v(sarn)
 let vin = v(inp_s) - v(inn_s)
+let vcm = (v(sarp) + v(sarn)) / 2
 let idd = -i(vdd)
 let ivcmo = i(vcmo_s)
-wrdata conv.dat vout vin v(pd_s) v(ready) idd ivcmo
+wrdata conv.dat vout vin vcm v(pd_s) v(ready) idd ivcmo v(xdut.xamp.vbn) v(xdut.amp_en)
 .endc
 .end

@@ -14,6 +14,14 @@ from benches.holdpoint import parameter  # noqa: E402
 
 FIRST_STEP_TOLERANCE = 0.1
 
+# vbn is read this long before the amp_en edge and watched this long after it
+VBN_BEFORE = 1e-9
+VBN_WINDOW = 30e-9
+VBN = "v(xdut.xamp.vbn)"
+AMP_EN = "v(xdut.amp_en)"
+# the SAR samples at the end of each step window
+SAMPLE = 10e-9
+
 
 def edges(t, source, threshold=1e-6):
     """Start times of the moves of an ideal PWL source, with the sign of each move."""
@@ -23,7 +31,35 @@ def edges(t, source, threshold=1e-6):
     return [(float(t[start]), float(np.sign(source[end] - source[start]))) for start, end in zip(starts, ends)]
 
 
-def figures(data, vdd, count):
+def vbn_kick(t, vbn, amp_en, vdd, release):
+    """Droop and rise of vbn in the window after the one amp_en edge, in mV."""
+    high = amp_en > vdd / 2
+    rises = np.flatnonzero(~high[:-1] & high[1:] & (t[1:] > release))
+    if len(rises) != 1:
+        raise SystemExit(f"expected one amp_en edge after the power-down release, found {len(rises)}")
+    edge = float(t[rises[0] + 1])
+    if t[-1] < edge + VBN_WINDOW:
+        raise SystemExit("the run ends inside the vbn window after amp_en")
+    before = float(np.interp(edge - VBN_BEFORE, t, vbn))
+    window = (t >= edge) & (t <= edge + VBN_WINDOW)
+    return (before - float(np.min(vbn[window]))) * 1e3, (float(np.max(vbn[window])) - before) * 1e3
+
+
+def common_mode(t, vcm, ready, vdd, release, windows, vcmo):
+    """Output common-mode error at the READY edge and the worst one at the SAR samples, in mV."""
+    high = ready > vdd / 2
+    rises = np.flatnonzero(~high[:-1] & high[1:] & (t[1:] > release))
+    if len(rises) != 1:
+        raise SystemExit(f"expected one READY edge after the power-down release, found {len(rises)}")
+    at_ready = float(np.interp(t[rises[0] + 1], t, vcm)) - vcmo
+    samples = [float(np.interp(end - SAMPLE, t, vcm)) - vcmo for _, end in windows]
+    return at_ready * 1e3, max(samples, key=abs) * 1e3
+
+
+def figures(data, vdd, count, vcmo):
+    missing = [name for name in (VBN, AMP_EN, "vcm") if name not in data]
+    if missing:
+        raise SystemExit(f"the run has no {', '.join(missing)}")
     t = data["time"]
     vout = data["vout"]
     vin = data["vin"]
@@ -69,9 +105,16 @@ def figures(data, vdd, count):
     running = (t >= steps[0]) & (t <= last_end)
     power = vdd * np.trapezoid(data["idd"][running], t[running]) / (t[running][-1] - t[running][0])
 
+    droop, rise = vbn_kick(t, data[VBN], data[AMP_EN], vdd, release)
+    cm_ready, cm_sample = common_mode(t, data["vcm"], data["v(ready)"], vdd, release, windows, vcmo)
     values = {
         "gain": float(worst_gain),
         "first_step_v": first,
+        "first_settle_ns": report.steps[0].settling_time * 1e9,
+        "vbn_droop_mv": droop,
+        "vbn_rise_mv": rise,
+        "cm_ready_mv": cm_ready,
+        "cm_sample_mv": cm_sample,
         "settle_ns": full.settling_time * 1e9,
         "wake_ns": wake * 1e9,
         "power_mw": power * 1e3,
@@ -94,8 +137,9 @@ def main(argv):
     count, wake_name = BENCHES[bench]
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = parameter("vdd")
+    vcmo = parameter("vcmo")
     print(f"{bench}: reading {run / (bench + '.dat')}", file=sys.stderr)
-    values = figures(wrdata.read(run / f"{bench}.dat"), vdd, count)
+    values = figures(wrdata.read(run / f"{bench}.dat"), vdd, count, vcmo)
     values[wake_name] = values.pop("wake_ns")
     for name, value in values.items():
         print(f"{name} = {value:.4f}")

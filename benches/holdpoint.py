@@ -29,7 +29,7 @@ def require(path):
     outn = opcheck.lookup(values, "v(outn)")
     values["output_cm"] = (outp + outn) / 2
     values["output_dm"] = outp - outn
-    tail = opcheck.lookup(values, "v(xdut.xcore.xs1.tail)")
+    tail = opcheck.lookup(values, "v(xdut.xcore.tail)")
     for side in "pn":
         o1 = opcheck.lookup(values, f"v(xdut.xcore.o1{side})")
         x = opcheck.lookup(values, f"v(xdut.xcore.x{side})")

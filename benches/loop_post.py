@@ -29,7 +29,8 @@ def main():
 
     # check the hold-phase operating point
     print("loop: checking the hold-phase operating point", file=sys.stderr)
-    holdpoint.require(run / "op.txt")
+    hold = holdpoint.require(run / "op.txt")
+    print(f"output_cm_mv = {(hold['output_cm'] - holdpoint.parameter('vcmo')) * 1e3:.3f}")
 
     # differential loop
     freq, voltage, differential = loop(run, "dm")

@@ -33,7 +33,7 @@ option numdgt=7
 
 * operating point
 op
-print v(xdut.gp) v(xdut.gn) v(outp) v(outn) v(xdut.xcore.o1p) v(xdut.xcore.o1n) v(xdut.xcore.xs1.tail) v(xdut.xcore.xp) v(xdut.xcore.xn) > op.txt
+print v(xdut.gp) v(xdut.gn) v(outp) v(outn) v(xdut.xcore.o1p) v(xdut.xcore.o1n) v(xdut.xcore.tail) v(xdut.xcore.xp) v(xdut.xcore.xn) > op.txt
 
 * noise referred to INP, which is also the INP - INN reference at this gain
 noise v(sarp, sarn) vinp_s dec 20 1k 100meg

@@ -5,7 +5,7 @@
 
 * timing
 * PD follows VDD up the 1 us ramp and is released 200 ns after VDD is full.
-.param tramp=1u tpd={tramp+200n} tready={tpd+95*tclk/10} tstep1={tpd+110*tclk/10} tgap=150n
+.param tramp=1u tpd={tramp+200n} tready={tpd+155*tclk/10} tstep1={tpd+170*tclk/10} tgap=150n
 .param tstop={tstep1+2*tgap} vstep=0.125
 .csparam tstop={tstop}
 
@@ -40,14 +40,15 @@ xsarn OUTN sarn VDD 0 bench_sar
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(sarp) v(sarn) v(inp_s) v(inn_s) v(pd_s) v(ready) i(vdd) i(vcmo_s)
+save v(sarp) v(sarn) v(inp_s) v(inn_s) v(pd_s) v(ready) i(vdd) i(vcmo_s) v(xdut.xamp.vbn) v(xdut.amp_en)
 
 * transient from zero charge
 tran 0.05n $&tstop uic
 let vout = v(sarp) - v(sarn)
 let vin = v(inp_s) - v(inn_s)
+let vcm = (v(sarp) + v(sarn)) / 2
 let idd = -i(vdd)
 let ivcmo = i(vcmo_s)
-wrdata startup.dat vout vin v(pd_s) v(ready) idd ivcmo
+wrdata startup.dat vout vin vcm v(pd_s) v(ready) idd ivcmo v(xdut.xamp.vbn) v(xdut.amp_en)
 .endc
 .end

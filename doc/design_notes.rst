@@ -101,3 +101,115 @@ which each input device gives 18.6 nV/rtHz (channel noise, flicker is small at
 1.04 mS is therefore the first lever. Meeting the row needs about 1.7 times the
 pair's gm, or a smaller noise gain through less parasitic on the summing
 nodes. The row is printed and gates nothing, and it is not closed yet.
+
+A second common-mode state
+--------------------------
+
+The conversion testbench at ss, -20 C, 1.62 V with res and cap low ended with
+the outputs at 0.00 V and 0.45 V, the summing nodes at 0.69 V and the tail
+node at 0.07 V. The summing nodes follow the output common mode through Cf,
+the tail leaves saturation, and the pair current falls below the fixed part of
+the loads. A CMFB that steered a quarter of each load could not pull o1 down,
+so stage 2 stayed off. A half share (28/0.5 um beside 56.4/1 um fixed loads)
+still latched at the same corner once a short BIAS state had driven the
+outputs to 0 V, this time with the summing nodes at 0.48 V and the tail at
+0.03 V. No fixed load survives a tail in deep triode, so the fixed loads are
+gone. Each load is one share device of 56/0.5 um at twice the CMFB diode, and
+the loads fall below any pair current when the output common mode is low. The
+vbp branch of gs_bias, which biased only the fixed loads, is removed. The
+latch testbench forces the outputs to 0.2 V and the summing nodes to 0.69 V,
+releases them in RUN, and reads the output common mode 1 us later.
+
+CM crossover with a larger share
+--------------------------------
+
+A larger share raises G_cm with it. With the half share the CM crossover
+moved from 30 to 50 MHz and pm_cm fell to 32.8 deg at ff_hot (loop
+testbench). A 3.3 kOhm resistor between split CMFB tails brought pm_cm back to
+59 deg, but the static CM error doubled to -13.3 to +7.5 mV over the five
+corners. The CMFB's error is the share's current mismatch over G_cm, so
+degeneration trades it one for one against the crossover. A MIM capacitor
+from the sense node to VSS now makes a lag doublet with the sense resistors
+and bypasses. Above the doublet the CM loop gain falls by C1 / (C1 + C2),
+about 0.2, and its DC gain is kept. With the whole load steered the capacitor
+is 32 x 32 um (about 2 pF), pm_cm is 54.4 deg at ff_hot and 61 to 68 deg
+elsewhere, and the CM crossover is 17 to 25 MHz.
+
+Lag capacitor and large signals
+-------------------------------
+
+The lag doublet is slow, about 100 kOhm times 2.6 pF. With a 35 um capacitor
+and the old 4-clock BIAS state, the wake at tt drove both outputs to 0 V, and
+the sense node, which follows a fast move only by the capacitive divider, took
+300 ns to come down. The common mode then swung to the upper rail and back
+with a period near 400 ns. With BIAS at 10 clocks the wake moves the output
+common mode by about 0.5 V, and it settles in SETTLE. The latch testbench is
+the large-signal case that remains: from 0.2 V the outputs go to the upper
+rail for about 100 ns and are back within 10 mV of VCMO after 236 ns at tt
+and 334 ns at ss_cold.
+
+vbn droop at the enable edge
+----------------------------
+
+amp_en first joined the stage-2 sink gates and the tails to vbn through
+switches, and vbn fell from 0.74 V to about 0.1 V at the edge. With the gates
+on vbn from BIAS on and the sinks switched in their sources, each source
+floated up to about 0.3 V in BIAS. Its fall at amp_en pulled vbn down 130 mV
+at ss_cold through the sinks' 320 um2 of gate. The sinks are now switched in
+their drains, which sit at 0 V in BIAS with no current, and vbn moves by
+-11 mV and +44 mV at ss_cold, back within 2 mV in 20 ns. The stage-1 tail
+has no switch at all. Its gate is on vbn from BIAS on, so it draws on the
+stage-1 holds in BIAS and keeps its 0.2 V of headroom at ss_cold, which a
+source switch would take. The CMFB tail keeps a source switch, 40 um wide,
+because a 4 um one dropped 10 mV, ran the tail 19 % low and moved the
+output common mode by 30 mV.
+
+BIAS too short for the mirror gates
+-----------------------------------
+
+With every mirror gate on vbn from BIAS on, vbn carries about 430 um2 of gate
+and charges from the 20 uA reference. At ss_cold_rclow it had reached only
+0.69 of its 0.74 V when amp_en rose after the 4-clock BIAS state, o1 fell to
+0 V, stage 2 drove the outputs to the upper rail and then low, and the common
+mode latched (note above). vbn settles in about 50 ns at ss_cold, so BIAS is
+now 10 clocks and SETTLE stays at 4. READY rises 16 clocks after PD falls, the
+first step comes 1.5 clocks later, and the wake is 183 to 191 ns over the
+five corners.
+
+Static CM error with the whole load steered
+-------------------------------------------
+
+With no fixed load the share must match the pair current, so the error is set
+only by how the stage-1 tail and the CMFB tail, both mirrored from vbn, track
+each other and by the share against its diode. Before centring it was +0.5 to
++5.8 mV over the five corners. The CMFB diodes went from 28 to 27.25 um, and
+the loop testbench now reads -2.9 mV at ff_hot to +2.2 mV at ss_hot.
+
+Common mode at READY
+--------------------
+
+The lag doublet leaves a slow closed-loop tail in the output common mode,
+with a time constant near R C1 (the 100 kOhm sense resistance against both
+bypasses, about 50 ns). The wake moves the common mode by about 0.5 V, so at
+READY it is still 42 to 54 mV above VCMO (conv, ``cm_ready_mv``, extracted
+core at tt, ss_cold and ff_hot) and about 15 mV above it when the first step
+arrives. At the SAR samples it is within 3.7 mV (``cm_sample_mv``). A faster
+tail needs a higher zero, which costs pm_cm (C1 at 0.12 pF a side gave 45 deg
+at ff_hot). Speed-up switches across the sense resistors in reset made the
+common-mode transient larger (150 mV at READY), and so did enabling the CMFB
+in BIAS (200 mV), so neither is used. The differential path is settled at
+READY, and the first step settles in 14 to 21 ns from its own edge.
+
+Dummies of the input pair
+-------------------------
+
+The drawn input pair is one 10-finger device in the order dummy, AA BB BB
+AA, dummy. With the dummy gates on VSS the LVS count had 8 lvt devices against
+7, because a dummy is dropped only when its gate, source and drain are all on
+one net. Each dummy's gate now joins its outer tail strip.
+
+Unused buffer in stage 1
+------------------------
+
+The second enable inverter of stage 1 drove no gate. It is removed from the
+schematic and from the drawn core.

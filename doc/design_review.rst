@@ -5,8 +5,11 @@ Before design the plan was read against the specification and the locked
 limits, with arithmetic on the PDK's model and Liberty files, and two device
 claims (rows 5 and 6) were checked with single-device operating points. The
 faults below are those that could be shown with a concrete failing case. Each
-names the fix taken and the test or run that now covers it. The last row came
-from a second reading of the plan, in which nothing was simulated.
+names the fix taken and the test or run that now covers it. Row 15 came from a
+second reading of the plan, in which nothing was simulated. Rows 16 to 18 came
+from simulating the first circuit at its corners, and rows 19 to 22 from a
+reading of the proposed repairs against the first circuit's netlists, with
+arithmetic and single-device operating points.
 
 .. list-table::
    :header-rows: 1
@@ -123,3 +126,66 @@ from a second reading of the plan, in which nothing was simulated.
        RST falls, and conv moves it 15 ns after.
      - conv takes the gain of every step, the first one from the reset level,
        and reports the worst, so a lost first step fails ``function``.
+   * - 16
+     - At ss, -20 C, 1.62 V with res and cap low the common mode latched low
+       (outputs 0.00 V and 0.45 V, summing nodes 0.69 V, tail 0.07 V). The
+       tail leaves saturation and the pair current falls below the fixed
+       loads, which a quarter share cannot undo.
+     - serious
+     - The CMFB steers the whole of each stage-1 load, so the loads fall below
+       any pair current. The fixed loads and the vbp bias are removed.
+     - ``latch`` row at every corner (release from 0.2 V outputs and 0.69 V
+       summing nodes); the ss_cold_rclow corner in the configuration.
+   * - 17
+     - READY rose before the amplifier was biased. amp_en joined 320 um2 of
+       sink gate to vbn, which fell to 0.1 V, and the first step at ss_cold
+       settled 99 ns after its edge.
+     - serious
+     - Every mirror gate is on vbn from BIAS on, the sinks are switched in
+       their drains and the CMFB tail in its source, and BIAS lasts 10
+       clocks.
+     - conv prints ``first_settle_ns`` and ``vbn_droop_mv``; ``first_step``
+       row at every corner and ``first_step_mismatch`` (10 samples at
+       ss_cold); ``wake`` row.
+   * - 18
+     - The static common-mode error was 6.6 mV at ss_cold and ff_hot against
+       the 10 mV operating-point check.
+     - moderate
+     - With the whole load steered, the error depends only on two vbn
+       mirrors and a share against its diode, and the CMFB diodes centre it
+       (-2.9 to +2.2 mV over the five corners).
+     - The operating-point checks of the loop, noise and offset benches at
+       every corner, and the crossing runs.
+   * - 19
+     - Steering the whole load 1:1 would raise G_cm to about 0.58 mS for an
+       estimated 44 deg of pm_cm.
+     - serious
+     - The whole load is steered at 2:1, and a capacitor from the sense node
+       to VSS cuts the CM loop gain about fivefold above a doublet near 1 MHz
+       while keeping its DC gain. pm_cm is at least 54 deg.
+     - ``pm_cm`` row; ``latch`` row for the large-signal case.
+   * - 20
+     - A second CMFB path into the stage-2 sinks cannot lift the outputs from
+       the latched state, because o1 stays high.
+     - serious
+     - Not taken. The recovery pulls o1 down through stage 1.
+     - ``latch`` row.
+   * - 21
+     - Precharging the sink gates in BIAS makes the sinks run against the
+       output clamps and pulls VCMO down (row 10), and breaks the rule that
+       every bias gate is pulled to its off rail in power-down.
+     - serious
+     - The gates are joined to vbn from BIAS on, which is off in power-down.
+       A source switch let the sink sources float up and pulled vbn down
+       130 mV at ss_cold, so the sinks are switched in their drains.
+     - conv prints ``vcmo_peak_ua`` and ``vbn_droop_mv``; ``pd_current`` and
+       ``first_step`` rows.
+   * - 22
+     - Gates on vbn from BIAS on need about 0.9 pC from the 20 uA reference,
+       more than a 40 ns BIAS state gives, and a source switch on the stage-1
+       tail would cost the headroom row 16 depends on.
+     - moderate
+     - BIAS lasts 10 clocks and SETTLE 4. The stage-1 tail has no switch: its
+       gate stays on vbn, which is at VSS in power-down.
+     - ``wake`` and ``first_step`` rows; the crossing runs with the reference
+       at 16 and 24 uA.

@@ -1,6 +1,6 @@
 * gs_bias bias network
 
-.subckt gs_bias VDD VSS IBIAS bias_en vbn vbp vbpc
+.subckt gs_bias VDD VSS IBIAS bias_en vbn vbpc
 
 * buffer enable
 xinva en_b bias_en VDD VSS gs_inv
@@ -15,18 +15,11 @@ xmcr vbn vcn nref VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16
 xmref nref vbn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * header for the PMOS branches, 2 uA/um like the stage-1 header
-* The diodes must see the same header drop as the loads they set, or the load currents move.
+* The cascode-bias diode must see the same header drop as the stage-1 loads, or their VSD moves.
 xmh vddb en_b VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=0.15 nf=5 ad=8.7 as=8.7 pd=61.7 ps=61.7
 
-* load bias, a third of the stage-1 load under a quarter of its cascode
-* The diode is taken above a cascode replica so it runs at the load's own 0.2 V VSD.
-xmo1 n1 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmc1 vbp vcn n1 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmr1 vbp vbpc xr VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=2 ad=8.7 as=17.4 pd=61.2 ps=122
-xmp1 xr vbp vddb VDD sky130_fd_pr__pfet_01v8_lvt w=27 l=1 nf=1 ad=7.83 as=7.83 pd=54.6 ps=54.6
-
 * cascode bias, 25x the cascode density
-* The density ratio sets the load's VSD at 0.3 V at tt.
+* The density ratio sets the VSD of the stage-1 loads at about 0.3 V at tt.
 xmo2 n2 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xmc2 vbpc vcn n2 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xmp2 vbpc vbpc vddb VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
@@ -43,12 +36,10 @@ xmcn vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=1 nf=1 ad=0.348 as=0.348 pd
 * power-down pulls to the off rails, minimum size
 xpdn1 vbn en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdn2 vcn en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdp1 vbp en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdp2 vbpc en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdp3 vbq en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads
 cw_vbn vbn VSS 50f
-cw_vbp vbp VSS 40f
 cw_vbpc vbpc VSS 40f
 .ends gs_bias

@@ -6,9 +6,6 @@
 xinva en_b amp_en VDD VSS gs_inv
 xinvb en en_b VDD VSS gs_inv
 
-* sink gate switch, minimum size because it carries no current
-xmsg sinkg en vbn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsd sinkg en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * headers, one a side, 4 uA/um for a 14 mV drop at tt
 xmhp vddp en_b VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=103 ps=123
@@ -20,11 +17,12 @@ xm5p drp o1p vddp VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=26.
 xm5n drn o1n vddn VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=26.1 pd=165 ps=185
 
 * sinks, 20x the bias diode
-xm6p drp sinkg VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=165 ps=185
-xm6n drn sinkg VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=165 ps=185
+* The gates stay on vbn and the sinks are switched in their drains. A source switch let each
+* source float up in BIAS, and its fall at amp_en pulled vbn down 130 mV through Cgs.
+xm6p dsp vbn VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=165 ps=185
+xm6n dsn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=165 ps=185
 
-* wire loads
-cw_drp drp VSS 30f
-cw_drn drn VSS 30f
-cw_sinkg sinkg VSS 20f
+* drain switches, 40 um for a 10 mV drop at 400 uA
+xmsp drp en dsp VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=43 ps=43
+xmsn drn en dsn VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=43 ps=43
 .ends gs_stage2

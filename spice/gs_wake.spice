@@ -18,7 +18,4 @@ xclpn outp en_b VCMO VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=
 xclpp outp en VCMO VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xclnn outn en_b VCMO VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xclnp outn en VCMO VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-
-* wire loads
-cw_vcmo VCMO VSS 20f
 .ends gs_wake

@@ -29,6 +29,10 @@ LEVELS = (-0.25, 0.25, -0.25)
 IDD = 1.25e-3
 IVCMO_PEAK = 35e-6
 TAUS = (11e-9, 6e-9, 9e-9)
+T_AMP_EN = T_PD + 55e-9
+VBN_LEVEL = 0.74
+VBN_DIP = 0.040
+VBN_BUMP = 0.015
 
 
 def write_wrdata(path, scale, vectors):
@@ -113,6 +117,17 @@ def follow(t, starts, targets, taus):
     return v, times
 
 
+def vbn_wave(t, dip=VBN_DIP, bump=VBN_BUMP):
+    """vbn at its level with a dip 3 ns and a bump 10 ns after the amp_en edge."""
+    return (VBN_LEVEL - dip * np.exp(-((t - T_AMP_EN - 3e-9) / 1e-9) ** 2)
+            + bump * np.exp(-((t - T_AMP_EN - 10e-9) / 1e-9) ** 2))
+
+
+def cm_wave(t, starts, at_ready=0.030, levels=(0.004, -0.006, 0.002)):
+    """Output common mode: one level up to the first step, then one level in each window."""
+    return VCMO + pwl(t, step_points(starts, levels, initial=at_ready))
+
+
 def conv_run(taus, targets=None):
     """Columns of conv.dat and the figures they must give."""
     t = np.arange(int(round((T_STEP + 3 * T_GAP) / 50e-12)) + 1) * 50e-12
@@ -125,14 +140,22 @@ def conv_run(taus, targets=None):
     vectors = {
         "vout": vout,
         "vin": pwl(t, step_points(starts, LEVELS)),
+        "vcm": cm_wave(t, starts),
         "v(pd_s)": pwl(t, [(0.0, VDD), (T_PD, VDD), (T_PD + T_EDGE, 0.0)]),
         "v(ready)": pwl(t, [(0.0, 0.0), (T_PD + 95e-9, 0.0), (T_PD + 95e-9 + T_EDGE, VDD)]),
         "idd": np.where(t < T_PD, 2e-6, IDD),
         "ivcmo": IVCMO_PEAK * np.exp(-((t - starts[0] - 2e-9) / 1e-9) ** 2)
         - 20e-6 * np.exp(-((t - starts[1] - 2e-9) / 1e-9) ** 2),
+        "v(xdut.xamp.vbn)": vbn_wave(t),
+        "v(xdut.amp_en)": pwl(t, [(0.0, 0.0), (T_AMP_EN, 0.0), (T_AMP_EN + T_EDGE, VDD)]),
     }
     expected = {
         "first_step_v": targets[0],
+        "first_settle_ns": times[0] * 1e9,
+        "vbn_droop_mv": VBN_DIP * 1e3,
+        "vbn_rise_mv": VBN_BUMP * 1e3,
+        "cm_ready_mv": 30.0,
+        "cm_sample_mv": -6.0,
         "settle_ns": max(times[1:]) * 1e9,
         "wake_ns": (starts[0] - T_PD + times[0]) * 1e9,
         "power_mw": VDD * IDD * 1e3,
@@ -152,17 +175,91 @@ def conv_file(folder, taus=TAUS, **options):
 def test_conv_figures(tmp_path, taus):
     # The half step settles slowest, so settle_ns shows whether it is left out of the full-step pick.
     path, expected = conv_file(tmp_path, taus)
-    values = conv_post.figures(wrdata.read(path), VDD, 3)
+    values = conv_post.figures(wrdata.read(path), VDD, 3, VCMO)
     print("conv figures", {name: round(float(value), 4) for name, value in values.items()})
 
     assert values["gain"] == pytest.approx(2.0, abs=1e-3)
     assert values["first_step_v"] == pytest.approx(-0.5, abs=1e-4)
     assert values["power_mw"] == pytest.approx(2.25, rel=1e-6)
     assert values["vcmo_peak_ua"] == pytest.approx(35.0, rel=1e-6)
-    for name in ("settle_ns", "wake_ns", "settle_rise_ns", "settle_fall_ns"):
+    for name in ("settle_ns", "wake_ns", "settle_rise_ns", "settle_fall_ns", "first_settle_ns"):
         assert values[name] == pytest.approx(expected[name], abs=0.02), name
     assert expected["settle_ns"] == pytest.approx(max(taus[1:]) * np.log(1.0 / BAND) * 1e9)
     assert expected["wake_ns"] - 110 > expected["settle_ns"]
+
+
+def test_conv_common_mode(tmp_path):
+    path, expected = conv_file(tmp_path)
+    values = conv_post.figures(wrdata.read(path), VDD, 3, VCMO)
+    print(f"cm at READY {values['cm_ready_mv']:.3f} mV, worst sample {values['cm_sample_mv']:.3f} mV")
+    assert values["cm_ready_mv"] == pytest.approx(30.0, abs=1e-3)
+    assert values["cm_sample_mv"] == pytest.approx(-6.0, abs=1e-3)
+
+
+def test_conv_common_mode_order(tmp_path):
+    # The largest error in the first window must win over a smaller one of the other sign.
+    t, vectors, _ = conv_run(TAUS)
+    starts = [T_STEP + index * T_GAP for index in range(3)]
+    vectors["vcm"] = cm_wave(t, starts, levels=(0.006, -0.004, 0.002))
+    path = write_wrdata(tmp_path / "conv.dat", ("time", t), vectors)
+    values = conv_post.figures(wrdata.read(path), VDD, 3, VCMO)
+    print(f"worst sample {values['cm_sample_mv']:.3f} mV")
+    assert values["cm_sample_mv"] == pytest.approx(6.0, abs=1e-3)
+
+
+def test_conv_ready_edges(tmp_path):
+    t, vectors, _ = conv_run(TAUS)
+    vectors["v(ready)"] = np.zeros_like(t)
+    path = write_wrdata(tmp_path / "conv.dat", ("time", t), vectors)
+    with pytest.raises(SystemExit, match="READY edge") as error:
+        conv_post.figures(wrdata.read(path), VDD, 3, VCMO)
+    print("refused:", error.value)
+
+
+@pytest.mark.parametrize("dip, bump", [(VBN_DIP, VBN_BUMP), (VBN_BUMP, VBN_DIP)], ids=["dip_larger", "bump_larger"])
+def test_conv_vbn_kick(tmp_path, dip, bump):
+    # Whichever is larger, the dip must come out as the droop and the bump as the rise.
+    t, vectors, _ = conv_run(TAUS)
+    vectors["v(xdut.xamp.vbn)"] = vbn_wave(t, dip=dip, bump=bump)
+    path = write_wrdata(tmp_path / "conv.dat", ("time", t), vectors)
+    values = conv_post.figures(wrdata.read(path), VDD, 3, VCMO)
+    print(f"vbn droop {values['vbn_droop_mv']:.2f} mV, rise {values['vbn_rise_mv']:.2f} mV")
+    assert values["vbn_droop_mv"] == pytest.approx(dip * 1e3, abs=0.1)
+    assert values["vbn_rise_mv"] == pytest.approx(bump * 1e3, abs=0.1)
+
+
+def test_conv_vbn_kick_outside_window(tmp_path):
+    # A dip 40 ns after the edge is outside the 30 ns window and is not the enable's.
+    t, vectors, _ = conv_run(TAUS)
+    vectors["v(xdut.xamp.vbn)"] = VBN_LEVEL - VBN_DIP * np.exp(-((t - T_AMP_EN - 40e-9) / 1e-9) ** 2)
+    path = write_wrdata(tmp_path / "conv.dat", ("time", t), vectors)
+    values = conv_post.figures(wrdata.read(path), VDD, 3, VCMO)
+    print(f"late dip: vbn droop {values['vbn_droop_mv']:.3f} mV")
+    assert values["vbn_droop_mv"] == pytest.approx(0.0, abs=0.1)
+
+
+@pytest.mark.parametrize("column", ["v(xdut.xamp.vbn)", "v(xdut.amp_en)", "vcm"])
+def test_conv_vbn_missing(tmp_path, column):
+    t, vectors, _ = conv_run(TAUS)
+    del vectors[column]
+    path = write_wrdata(tmp_path / "conv.dat", ("time", t), vectors)
+    with pytest.raises(SystemExit, match="has no") as error:
+        conv_post.figures(wrdata.read(path), VDD, 3, VCMO)
+    print("refused:", error.value)
+
+
+@pytest.mark.parametrize("points", [
+    [(0.0, 0.0)],
+    [(0.0, 0.0), (T_AMP_EN, 0.0), (T_AMP_EN + T_EDGE, VDD), (T_AMP_EN + 20e-9, VDD),
+     (T_AMP_EN + 20e-9 + T_EDGE, 0.0), (T_AMP_EN + 30e-9, 0.0), (T_AMP_EN + 30e-9 + T_EDGE, VDD)],
+], ids=["never", "twice"])
+def test_conv_amp_en_edges(tmp_path, points):
+    t, vectors, _ = conv_run(TAUS)
+    vectors["v(xdut.amp_en)"] = pwl(t, points)
+    path = write_wrdata(tmp_path / "conv.dat", ("time", t), vectors)
+    with pytest.raises(SystemExit, match="amp_en edge") as error:
+        conv_post.figures(wrdata.read(path), VDD, 3, VCMO)
+    print("refused:", error.value)
 
 
 @pytest.mark.parametrize("targets, moved", [
@@ -175,14 +272,14 @@ def test_conv_first_step_refused(tmp_path, targets, moved):
     t, vectors, _ = conv_run(TAUS, targets)
     path = write_wrdata(tmp_path / "conv.dat", ("time", t), vectors)
     with pytest.raises(SystemExit, match=f"moved the output by \\{moved} V") as error:
-        conv_post.figures(wrdata.read(path), VDD, 3)
+        conv_post.figures(wrdata.read(path), VDD, 3, VCMO)
     print("first step to", targets[0], "V refused:", error.value)
 
 
 def test_conv_first_step_inside(tmp_path):
     t, vectors, _ = conv_run(TAUS, (-0.475, 0.5, -0.5))
     path = write_wrdata(tmp_path / "conv.dat", ("time", t), vectors)
-    values = conv_post.figures(wrdata.read(path), VDD, 3)
+    values = conv_post.figures(wrdata.read(path), VDD, 3, VCMO)
     print(f"first step gain 1.9: first step {values['first_step_v']:.4f} V, gain {values['gain']:.4f}")
     assert values["first_step_v"] == pytest.approx(-0.475, abs=1e-4)
     assert values["gain"] == pytest.approx(1.95, abs=1e-3)
@@ -196,7 +293,7 @@ def test_conv_first_step_inside(tmp_path):
 def test_conv_worst_gain(tmp_path, targets, gain):
     t, vectors, _ = conv_run(TAUS, targets)
     path = write_wrdata(tmp_path / "conv.dat", ("time", t), vectors)
-    values = conv_post.figures(wrdata.read(path), VDD, 3)
+    values = conv_post.figures(wrdata.read(path), VDD, 3, VCMO)
     print(f"levels {targets}: gain {values['gain']:.4f}")
     assert values["gain"] == pytest.approx(gain, abs=1e-3)
 
@@ -207,8 +304,9 @@ def test_conv_script(tmp_path):
     print(result.stdout)
     assert result.returncode == 0, result.stderr
     values = printed(result.stdout)
-    assert set(values) == {"gain", "first_step_v", "settle_ns", "wake_ns", "power_mw", "vcmo_peak_ua",
-                           "settle_rise_ns", "settle_fall_ns"}
+    assert set(values) == {"gain", "first_step_v", "first_settle_ns", "vbn_droop_mv", "vbn_rise_mv", "cm_ready_mv",
+                           "cm_sample_mv", "settle_ns", "wake_ns", "power_mw", "vcmo_peak_ua", "settle_rise_ns",
+                           "settle_fall_ns"}
     assert values["gain"] == pytest.approx(2.0, abs=1e-3)
     assert values["wake_ns"] == pytest.approx(expected["wake_ns"], abs=0.02)
 
@@ -227,10 +325,13 @@ def startup_run(folder, taus=(7e-9, 8e-9)):
     vectors = {
         "vout": vout + wander * (t < starts[0]),
         "vin": pwl(t, step_points(starts, LEVELS[:2])),
+        "vcm": np.full_like(t, VCMO),
         "v(pd_s)": pwl(t, [(0.0, 0.0), (t_ramp, VDD), (t_pd, VDD), (t_pd + T_EDGE, 0.0)]),
         "v(ready)": pwl(t, [(0.0, 0.0), (t_pd + 95e-9, 0.0), (t_pd + 95e-9 + T_EDGE, VDD)]),
         "idd": np.where(t < t_pd, 5e-6, IDD),
         "ivcmo": np.full_like(t, 1e-6),
+        "v(xdut.xamp.vbn)": np.full_like(t, VBN_LEVEL),
+        "v(xdut.amp_en)": pwl(t, [(0.0, 0.0), (t_pd + 55e-9, 0.0), (t_pd + 55e-9 + T_EDGE, VDD)]),
     }
     write_wrdata(folder / "startup.dat", ("time", t), vectors)
     return (starts[0] - t_pd + times[0]) * 1e9, times[1] * 1e9
@@ -260,7 +361,7 @@ def test_conv_release_count(tmp_path, pd_points, found):
     vectors["v(pd_s)"] = pwl(t, pd_points)
     path = write_wrdata(tmp_path / "conv.dat", ("time", t), vectors)
     with pytest.raises(SystemExit, match=f"found {found}"):
-        conv_post.figures(wrdata.read(path), VDD, 3)
+        conv_post.figures(wrdata.read(path), VDD, 3, VCMO)
     print(f"PD with {found} falls refused")
 
 
@@ -269,7 +370,7 @@ def test_conv_step_before_release(tmp_path):
     vectors["v(pd_s)"] = pwl(t, [(0.0, VDD), (T_STEP + 10e-9, VDD), (T_STEP + 10e-9 + T_EDGE, 0.0)])
     path = write_wrdata(tmp_path / "conv.dat", ("time", t), vectors)
     with pytest.raises(SystemExit, match="before the power-down release"):
-        conv_post.figures(wrdata.read(path), VDD, 3)
+        conv_post.figures(wrdata.read(path), VDD, 3, VCMO)
     print("first step ahead of the PD release refused")
 
 
@@ -303,7 +404,7 @@ def test_conv_half_written_row(tmp_path):
     result = run_post("conv_post.py", tmp_path)
     print(f"half-written last row: exit {result.returncode}")
     assert result.returncode != 0
-    assert "row has 3 columns, expected 7" in result.stderr
+    assert "row has 3 columns, expected 10" in result.stderr
     assert "gain =" not in result.stdout
 
 
@@ -383,7 +484,7 @@ def test_holdpoint_inside(signoff_env, shifts):
     ({"v(xdut.xcore.o1p)": 0.22}, {"cascode_vsd_p"}),
     ({"v(xdut.xcore.o1n)": -0.4}, {"pair_vds_n"}),
     ({"v(xdut.xcore.o1n)": 0.22}, {"cascode_vsd_n"}),
-    ({"v(xdut.xcore.xs1.tail)": 0.4}, {"pair_vds_p", "pair_vds_n"}),
+    ({"v(xdut.xcore.tail)": 0.4}, {"pair_vds_p", "pair_vds_n"}),
     ({"v(xdut.xcore.xp)": -0.2, "v(xdut.xcore.xn)": -0.2}, {"cascode_vsd_p", "cascode_vsd_n"}),
 ])
 def test_holdpoint_off(signoff_env, shifts, rules):
@@ -572,6 +673,7 @@ def test_loop_figures(signoff_env, capsys):
     assert values["pm_dm_deg"] == pytest.approx(dm_margin, abs=0.5)
     assert values["ugf_dm_mhz"] == pytest.approx(dm_crossing / 1e6, rel=0.01)
     assert values["crossings_dm"] == 1
+    assert values["output_cm_mv"] == pytest.approx(0.2, abs=1e-3)
     assert values["pm_cm_deg"] == pytest.approx(cm_margin, abs=0.5)
     assert values["ugf_cm_mhz"] == pytest.approx(cm_crossing / 1e6, rel=0.01)
 

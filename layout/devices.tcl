@@ -1,0 +1,79 @@
+# gs_core device cells
+
+# Each row gives the cell, the generator, the total W, L and fingers of a transistor,
+# w and l of a MIM, or the total l and segment count of a sense resistor.
+set devices {
+  pair        nfet_01v8_lvt      30     1      4
+  s1_tail     nfet_01v8          64     1      8
+  s1_eqn      nfet_01v8_lvt      2      0.15   1
+  s1_eqp      pfet_01v8_lvt      4      0.35   1
+  s1_head     pfet_01v8          80     0.15   8
+  s1_load     pfet_01v8_lvt      56     0.5    4
+  s1_casc     pfet_01v8_lvt      240    0.5    8
+  s2_head     pfet_01v8          100    0.15   10
+  s2_drive    pfet_01v8_lvt      160    1      16
+  s2_sink     nfet_01v8          160    1      16
+  s2_switch   nfet_01v8          40     0.15   4
+  cm_tail     nfet_01v8          32     1      4
+  cm_switch   nfet_01v8          40     0.15   4
+  cm_pair     nfet_01v8_lvt      20     0.5    2
+  cm_head     pfet_01v8          40     0.15   4
+  cm_diode    pfet_01v8_lvt      27.25  0.5    2
+  cm_casc     pfet_01v8_lvt      120    0.5    4
+  cm_park     pfet_01v8          1      0.15   1
+  wk_hold     pfet_01v8          2      0.15   1
+  wk_clamp_n  nfet_01v8_lvt      4      0.15   1
+  wk_clamp_p  pfet_01v8_lvt      8      0.35   1
+  inv_n       nfet_01v8          0.84   0.15   1
+  inv_p       pfet_01v8          1.68   0.15   1
+  cc          cap_mim_m3_1       19.9   19.9   -
+  cs          cap_mim_m3_1       11     11     -
+  csg         cap_mim_m3_1       32     32     -
+  rs          res_high_po_0p35   -      196    8
+}
+
+set out [file normalize build/layout/devices]
+file mkdir $out
+cd $out
+
+# draw each cell and write its GDS
+foreach {name generator width length fingers} $devices {
+  puts "drawing $name ($generator)"
+  set params [sky130::sky130_fd_pr__${generator}_defaults]
+  switch -glob $generator {
+    cap_mim* {
+      dict set params w $width
+      dict set params l $length
+    }
+    res_* {
+      # Each sense resistor is drawn as equal segments, two resistors interleaved in one array.
+      dict set params l [expr {$length / double($fingers)}]
+      dict set params nx [expr {2 * $fingers}]
+      dict set params viagb 100
+    }
+    default {
+      # The pair cell holds both devices, finger by finger, with a dummy at each end.
+      if {$name eq "pair"} {
+        set count [expr {2 * $fingers + 2}]
+      } else {
+        set count $fingers
+      }
+      dict set params w [expr {$width / double($fingers)}]
+      dict set params l $length
+      dict set params nf $count
+      dict set params topc 1
+      dict set params botc 0
+      # Metal on the guard ring's bottom side becomes the row's supply rail.
+      dict set params viagb 100
+    }
+  }
+
+  # Delete any old view first, because the generator draws over a cell of the same name.
+  file delete -force $name.mag
+  load $name -force
+  sky130::sky130_fd_pr__${generator}_draw $params
+  save $name.mag
+  gds write $name.gds
+}
+
+quit -noprompt
