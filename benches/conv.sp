@@ -6,7 +6,7 @@
 * timing
 * RST may fall before READY because rst_int = RST or not READY; the first step comes
 * one and a half clocks after READY.
-.param tpd=20n tready={tpd+155*tclk/10} tstep1={tpd+170*tclk/10} tgap=150n
+.param tpd=20n tready={tpd+195*tclk/10} tstep1={tpd+210*tclk/10} tgap=150n
 .param tstep2={tstep1+tgap} tstep3={tstep2+tgap} tstop={tstep3+tgap}
 .param vstep=0.125
 .csparam tstop={tstop}

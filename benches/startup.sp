@@ -5,7 +5,7 @@
 
 * timing
 * PD follows VDD up the 1 us ramp and is released 200 ns after VDD is full.
-.param tramp=1u tpd={tramp+200n} tready={tpd+155*tclk/10} tstep1={tpd+170*tclk/10} tgap=150n
+.param tramp=1u tpd={tramp+200n} tready={tpd+195*tclk/10} tstep1={tpd+210*tclk/10} tgap=150n
 .param tstop={tstep1+2*tgap} vstep=0.125
 .csparam tstop={tstop}
 

@@ -143,7 +143,8 @@ and the old 4-clock BIAS state, the wake at tt drove both outputs to 0 V, and
 the sense node, which follows a fast move only by the capacitive divider, took
 300 ns to come down. The common mode then swung to the upper rail and back
 with a period near 400 ns. With BIAS at 10 clocks the wake moves the output
-common mode by about 0.5 V, and it settles in SETTLE. The latch testbench is
+common mode by about 0.5 V, which the note on the common mode at READY
+follows up. The latch testbench is
 the large-signal case that remains: from 0.2 V the outputs go to the upper
 rail for about 100 ns and are back within 10 mV of VCMO after 236 ns at tt
 and 334 ns at ss_cold.
@@ -172,9 +173,8 @@ and charges from the 20 uA reference. At ss_cold_rclow it had reached only
 0.69 of its 0.74 V when amp_en rose after the 4-clock BIAS state, o1 fell to
 0 V, stage 2 drove the outputs to the upper rail and then low, and the common
 mode latched (note above). vbn settles in about 50 ns at ss_cold, so BIAS is
-now 10 clocks and SETTLE stays at 4. READY rises 16 clocks after PD falls, the
-first step comes 1.5 clocks later, and the wake is 183 to 191 ns over the
-five corners.
+now 10 clocks (SETTLE, at first still 4 clocks, is the subject of the note on
+the common mode at READY).
 
 Static CM error with the whole load steered
 -------------------------------------------
@@ -190,15 +190,23 @@ Common mode at READY
 
 The lag doublet leaves a slow closed-loop tail in the output common mode,
 with a time constant near R C1 (the 100 kOhm sense resistance against both
-bypasses, about 50 ns). The wake moves the common mode by about 0.5 V, so at
-READY it is still 42 to 54 mV above VCMO (conv, ``cm_ready_mv``, extracted
-core at tt, ss_cold and ff_hot) and about 15 mV above it when the first step
-arrives. At the SAR samples it is within 3.7 mV (``cm_sample_mv``). A faster
-tail needs a higher zero, which costs pm_cm (C1 at 0.12 pF a side gave 45 deg
-at ff_hot). Speed-up switches across the sense resistors in reset made the
-common-mode transient larger (150 mV at READY), and so did enabling the CMFB
-in BIAS (200 mV), so neither is used. The differential path is settled at
-READY, and the first step settles in 14 to 21 ns from its own edge.
+bypasses, about 50 ns). The wake moves the common mode by about 0.5 V, and
+with a 4-clock SETTLE state it was still 42 to 66 mV above VCMO at READY
+(conv, ``cm_ready_mv``). The summing nodes take their charge at that instant,
+so they then sit about a third of that error low for the rest of the burst.
+The start-up testbench at ss_hot was worse. The lag capacitor charges through
+the sense resistors in about 260 ns, so 200 ns after the supply ramp the sense
+node was still low at amp_en, the outputs went to the upper rail, and the
+common mode was 0.57 V off at READY. The first step then took 75 ns to settle
+from its edge, because the summing nodes sat 0.15 V low and the tail was near
+triode. A minimum switch now holds the sense node at VCMO until amp_en, and
+SETTLE lasts 8 clocks. At READY the common mode is then within about 20 mV of
+VCMO (schematic, ss_hot and ss_cold), the first step settles in 14 to 15 ns
+there, and the wake is about 225 ns. A faster tail needs a higher zero, which
+costs pm_cm (C1 at 0.12 pF a side gave 45 deg at ff_hot). Speed-up switches
+across the sense resistors in reset made the common-mode transient larger
+(150 mV at READY), and so did enabling the CMFB in BIAS (200 mV), so neither
+is used.
 
 Dummies of the input pair
 -------------------------
@@ -213,3 +221,19 @@ Unused buffer in stage 1
 
 The second enable inverter of stage 1 drove no gate. It is removed from the
 schematic and from the drawn core.
+
+Parasitics of the drawn core
+----------------------------
+
+The extraction adds about 2.1 pF of wiring, about 100 fF on each of o1, x and
+dr and 136 fF on the sense node. The 36 fF from each x to its dr lies in
+parallel with Cc and adds 4.5 % to it. Against the schematic without wire
+loads (loop and conv testbenches, ``--schematic``), the differential crossover
+at tt fell from 56.7 to 53.1 MHz, pm_diff from 71.9 to 71.1 deg (67.0 to
+66.5 deg at ff_hot) and pm_cm from 54.4 to 53.4 deg at ff_hot. The step at tt
+settled in 10.5 ns on the schematic, where its overshoot stayed just under
+the 1 mV band, and in 13.7 ns extracted, where the overshoot is 2.5 mV. No
+single net explains the change. With the couplings of o1, x, dr, the sense
+inputs or the summing nodes removed in turn from the extracted netlist, the
+step settles in 13.0 to 16.4 ns, and removing the x-to-dr coupling alone makes
+it 15.5 ns because that coupling adds margin. The layout is kept as drawn.

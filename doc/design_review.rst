@@ -142,11 +142,12 @@ arithmetic and single-device operating points.
        settled 99 ns after its edge.
      - serious
      - Every mirror gate is on vbn from BIAS on, the sinks are switched in
-       their drains and the CMFB tail in its source, and BIAS lasts 10
-       clocks.
-     - conv prints ``first_settle_ns`` and ``vbn_droop_mv``; ``first_step``
-       row at every corner and ``first_step_mismatch`` (10 samples at
-       ss_cold); ``wake`` row.
+       their drains and the CMFB tail in its source, BIAS lasts 10 clocks and
+       SETTLE 8, and the sense node is held at VCMO until amp_en.
+     - conv prints ``first_settle_ns``, ``vbn_droop_mv`` and the output
+       common mode at READY (``cm_ready_mv``); ``first_step`` row at every
+       corner and ``first_step_mismatch`` (10 samples at ss_cold); ``wake``
+       and ``startup`` rows.
    * - 18
      - The static common-mode error was 6.6 mV at ss_cold and ff_hot against
        the 10 mV operating-point check.
@@ -185,7 +186,7 @@ arithmetic and single-device operating points.
        more than a 40 ns BIAS state gives, and a source switch on the stage-1
        tail would cost the headroom row 16 depends on.
      - moderate
-     - BIAS lasts 10 clocks and SETTLE 4. The stage-1 tail has no switch: its
+     - BIAS lasts 10 clocks and SETTLE 8. The stage-1 tail has no switch: its
        gate stays on vbn, which is at VSS in power-down.
      - ``wake`` and ``first_step`` rows; the crossing runs with the reference
        at 16 and 24 uA.

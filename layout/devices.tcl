@@ -21,6 +21,7 @@ set devices {
   cm_diode    pfet_01v8_lvt      27.25  0.5    2
   cm_casc     pfet_01v8_lvt      120    0.5    4
   cm_park     pfet_01v8          1      0.15   1
+  cm_hold     nfet_01v8          1      0.15   1
   wk_hold     pfet_01v8          2      0.15   1
   wk_clamp_n  nfet_01v8_lvt      4      0.15   1
   wk_clamp_p  pfet_01v8_lvt      8      0.35   1

@@ -271,6 +271,14 @@ def mos_gate(dev, net, xl, side=-1):
     return dev.point(xl, d)
 
 
+def switch_to_tracks(dev, low_net, high_net, d_low, d_high, gate_net):
+    # take both strips and the gate of a one-finger switch to their own tracks
+    low, high = single(dev, low_net, high_net, d_low, d_high)
+    to_track(low_net, low, low_net)
+    to_track(high_net, high, high_net)
+    to_track(gate_net, mos_gate(dev, gate_net, 0.0), gate_net, lower="m3")
+
+
 TRACKS = {}
 ATTACH = defaultdict(list)
 
@@ -294,7 +302,7 @@ def land(net, x, level):
 print("reading device cells from %s" % DEVICES)
 for name in ("pair", "s1_tail", "s1_eqn", "s1_eqp", "s1_head", "s1_load", "s1_casc",
              "s2_head", "s2_drive", "s2_sink", "s2_switch", "cm_tail", "cm_switch",
-             "cm_pair", "cm_head", "cm_diode", "cm_casc", "cm_park", "wk_hold",
+             "cm_pair", "cm_head", "cm_diode", "cm_casc", "cm_park", "cm_hold", "wk_hold",
              "wk_clamp_n", "wk_clamp_p", "inv_n", "inv_p"):
     load_mos(name)
 for name in ("cc", "cs", "csg", "rs"):
@@ -361,10 +369,7 @@ pin("m3", "vbn", point[0] - 0.2, point[1] + 1.0, point[0] + 0.2, point[1] + 2.0)
 
 # wire the equaliser
 eqn = Mos("s1_eqn", -23.11, NRAIL)
-low, high = single(eqn, "o1p", "o1n", 0.9, 2.2)
-to_track("o1p", low, "o1p")
-to_track("o1n", high, "o1n")
-to_track("rst", mos_gate(eqn, "rst", 0.0), "rst", lower="m3")
+switch_to_tracks(eqn, "o1p", "o1n", 0.9, 2.2, "rst")
 
 # place the CMFB error pair around its tail
 mc1 = Mos("cm_pair", 10.3, NRAIL)
@@ -392,6 +397,10 @@ label("m3", "xcm/sense", point[0], 12.5)
 point = mos_gate(mc2, "VCMO", -0.4)
 to_track("VCMO", point, "VCMO", lower="m3")
 pin("m3", "VCMO", point[0] - 0.2, point[1] + 1.0, point[0] + 0.2, point[1] + 2.0)
+
+# hold the sense node at VCMO beside the equaliser
+hold = Mos("cm_hold", -27.6, NRAIL)
+switch_to_tracks(hold, "VCMO", "sense", 0.85, 1.35, "en_b3")
 
 # mirror the stage-2 sinks and switches and the wake clamps
 for sign, side in SIDES:
@@ -446,10 +455,7 @@ to_track("vdd1", header.point(1.44, 4.0), "vdd1")
 to_track("en_b1", mos_gate(header, "en_b1", 0.0, side=1), "en_b1", lower="m3")
 
 eqp = Mos("s1_eqp", 15.53, PRAIL, pmos=True)
-low, high = single(eqp, "o1p", "o1n", 1.0, 3.0)
-to_track("o1p", low, "o1p")
-to_track("o1n", high, "o1n")
-to_track("rst_b", mos_gate(eqp, "rst_b", 0.0), "rst_b", lower="m3")
+switch_to_tracks(eqp, "o1p", "o1n", 1.0, 3.0, "rst_b")
 
 park = Mos("cm_park", 19.24, PRAIL, pmos=True)
 low, high = single(park, "VDD", "vcmfb", 0.75, 1.43)

@@ -12,7 +12,7 @@ module gs_seq (
 
   logic       clk_gated;
   logic [1:0] sync;
-  logic [3:0] count;
+  logic [4:0] count;
 
   // Stop the clock in power-down
   // A kit cell, so synthesis keeps it and no flop's clock pin toggles in SLEEP.
@@ -30,16 +30,16 @@ module gs_seq (
 
   // Count out BIAS and SETTLE
   // BIAS lasts 10 clocks so vbn has charged every gate on it from the reference before the
-  // source switches close, and SETTLE 4 clocks so the common mode has settled before READY.
+  // source switches close, and SETTLE 8 clocks so the common mode has settled before READY.
   always_ff @(posedge clk_gated or posedge PD)
     if (PD) begin
       count  <= '0;
       amp_en <= 1'b0;
       READY  <= 1'b0;
     end else if (!sync[1] && !READY) begin
-      count <= count + 4'd1;
-      if (count == 4'd9)  amp_en <= 1'b1;
-      if (count == 4'd13) READY  <= 1'b1;
+      count <= count + 5'd1;
+      if (count == 5'd9)  amp_en <= 1'b1;
+      if (count == 5'd17) READY  <= 1'b1;
     end
 
   // Decode outputs

@@ -18,7 +18,7 @@ FIGURES = {
     "loop": ["output_cm_mv", "dc_gain_db", "pm_dm_deg", "pm_cm_deg"],
     "latch": ["cm_error_mv", "recover_ns"],
     "sleep": ["ipd_ua"],
-    "conv": ["gain", "settle_ns", "first_settle_ns", "wake_ns", "vbn_droop_mv", "power_mw"],
+    "conv": ["gain", "settle_ns", "first_settle_ns", "wake_ns", "vbn_droop_mv", "cm_ready_mv", "power_mw"],
 }
 
 

@@ -42,4 +42,9 @@ xmr2 dump vbpc xd2 VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=4 ad=17.4 as=2
 
 * park share gates, minimum size
 xmpk vcmfb en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* hold the sense node at VCMO until amp_en, minimum size
+* The lag capacitor charges through the sense resistors in about 260 ns, so after a supply
+* ramp it was still low at amp_en and the outputs went to the upper rail.
+xmsh sense en_b VCMO VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends gs_cmfb

@@ -3,58 +3,74 @@
 gumsettle is a hard macro for an inference accelerator in SKY130 on 1.8 V devices. It is a
 gain-of-two switched-capacitor stage around a fully differential two-stage OTA, and it drives the
 2 pF per-side sampling capacitors of a 10-bit SAR. A 1 V differential step settles to 1 mV on
-the SAR capacitors in 15.6 to 19.1 ns over the corners, and the macro sleeps between inference
-bursts on 1.4 uA at the fast hot corner (both from the schematic, see Results). It runs from
-1.62 to 1.98 V and from -20 to 105 C.
+the SAR capacitors in 13.7 to 20.9 ns over the corners, and the macro sleeps between inference
+bursts on 1.23 uA at the fast hot corner (both with the drawn core extracted, see Results). It
+runs from 1.62 to 1.98 V and from -20 to 105 C.
 
 The first stage is an nfet_01v8_lvt pair with pfet_01v8_lvt loads under lvt cascodes. Each
 compensation capacitor runs from a stage-2 drain to the source of its own half's cascode, so the
 cascode acts as a common-gate current buffer and there is no right-half-plane zero and no nulling
-resistor. The common-mode feedback senses the outputs through res_high_po resistors and steers a
-quarter of each stage-1 load. A small sequencer wakes the amplifier in a fixed order.
+resistor. The common-mode feedback senses the outputs through res_high_po resistors and steers
+the whole of each stage-1 load, so the loads can fall below any pair current and the common mode
+has one stable state. A MIM capacitor from the sense node to VSS cuts the CM loop gain above
+about 1 MHz and keeps its DC gain. A small sequencer wakes the amplifier in a fixed order.
 
 ```
                Cin 1 pF                        half p shown, half n is its mirror image
   INP ---||---+-- gp --> lvt pair --> o1p --> lvt PMOS CS --+-- DRP = OUTP --+--> SAR switch + csar
-              |          lvt load + CMFB share               |               |
+              |          lvt load steered by the CMFB        |               |
   VCMI --S1---+          lvt cascode, xp <------ Cc ---------+       S3 OUTP-OUTN, clamps to VCMO
               |                       o1p --EQ-- o1n                         |
-              +-------------||--- Cf 0.5 pF ---------- OUTN        res_high_po sense --> CMFB
-  gs_bias:  IBIAS --> vbn vbp vbpc              gs_seq:  CLK PD RST --> bias_en amp_en rst_int READY
+              +-------------||--- Cf 0.5 pF ---------- OUTN    res_high_po sense, lag C --> CMFB
+  gs_bias:  IBIAS --> vbn vbpc                  gs_seq:  CLK PD RST --> bias_en amp_en rst_int READY
 ```
 
 ## Results
 
-Every figure below comes from the schematic with junction areas and estimated wire loads. No
-layout is drawn yet, so no figure is from an extracted layout, and no figure comes from a model.
-All were made by `signoff run signoff/gumsettle.toml`, whose rows are the specification's.
-The worst corner is given for rows judged at every corner.
+The OTA core (gs_core: both stages, Cc, the CMFB and the wake holds) is drawn by
+`layout/gs_core.py` and extracted by Magic with capacitance only. Rows marked extracted ran on
+that netlist. The bias, the capacitor network and the sequencer are simulated from their
+schematics with junction areas and estimated wire loads in every row. No figure comes from a
+model. Every figure was made by `signoff run signoff/gumsettle.toml`, whose rows are the
+specification's (the last three are the project's own). The schematic column was made by
+`signoff sim signoff/gumsettle.toml BENCH --corner CORNER --samples 0 --schematic`, on the
+core's schematic, which carries no wire loads since the core is drawn. The worst
+corner is given for rows judged at every corner, the fifth corner (ss_cold with res and cap low)
+included.
 
-| Row | Limit | Worst | Corner | Bench |
-|---|---|---|---|---|
-| Gain, whole circuit woken and reset (`function_tt`) | 1.98 to 2.02 | 1.9969 | tt | conv |
-| Gain at every corner (`function`) | 1.98 to 2.02 | 1.9966 | ss_hot | conv |
-| Gain with mismatch, 10 samples (`function_mismatch`) | 1.98 to 2.02 | 1.9959 | tt | conv |
-| Settling of the 1 V step to 1 mV (`settle`) | 70 ns | 19.1 ns | ff_hot | conv |
-| Settling at tt, stretch (`settle_stretch`) | 50 ns | 15.6 ns | tt | conv |
-| Power-down release to a settled step (`wake`) | 300 ns | 209 ns | ss_cold | conv |
-| Start-up from zero charge (`startup`) | 300 ns | 200 ns | ss_cold | startup |
-| DC differential gain (`dc_gain`) | 66 dB | 69.2 dB | ss_hot | loop |
-| Differential phase margin (`pm_diff`) | 55 deg | 67.3 deg | ff_hot | loop |
-| Common-mode phase margin (`pm_cm`) | 45 deg | 53.6 deg | ff_hot | loop |
-| Offset sigma, 30 samples (`offset_sigma`) | 3 mV | 1.71 mV | tt | offset |
-| Noise at 1 MHz, stretch (`noise_stretch`) | 12 nV/rtHz | 19.3 nV/rtHz, missed | ss_hot | noise |
-| Power-down current, CLK running (`pd_current`) | 5 uA | 1.40 uA | ff_hot | sleep |
-| Power (`power`) | 4 mW | 2.08 mW | tt | conv |
+| Row | Limit | Worst | Corner | Core | Schematic core | Bench |
+|---|---|---|---|---|---|---|
+| Gain, whole circuit woken and reset (`function_tt`) | 1.98 to 2.02 | 1.9969 | tt | extracted | | conv |
+| Gain at every corner (`function`) | 1.98 to 2.02 | 1.9963 | ff_hot | extracted | | conv |
+| Gain with mismatch, 10 samples (`function_mismatch`) | 1.98 to 2.02 | 1.9960 | tt | extracted | | conv |
+| Settling of the 1 V step to 1 mV (`settle`) | 70 ns | 20.9 ns | ff_hot | extracted | 19.4 ns | conv |
+| Settling at tt, stretch (`settle_stretch`) | 50 ns | 13.7 ns | tt | extracted | 10.5 ns | conv |
+| Power-down release to a settled step (`wake`) | 300 ns | 226.0 ns | ss_cold_rclow | extracted | | conv |
+| Start-up from zero charge (`startup`) | 300 ns | 226.1 ns | ss_cold_rclow | extracted | | startup |
+| DC differential gain (`dc_gain`) | 66 dB | 69.75 dB | ff_hot | extracted | 69.77 dB | loop |
+| Differential phase margin (`pm_diff`) | 55 deg | 66.5 deg | ff_hot | extracted | 67.0 deg | loop |
+| Common-mode phase margin (`pm_cm`) | 45 deg | 53.4 deg | ff_hot | extracted | 54.4 deg | loop |
+| Offset sigma, 30 samples (`offset_sigma`) | 3 mV | 1.96 mV | tt | extracted | | offset |
+| Noise at 1 MHz, stretch (`noise_stretch`) | 12 nV/rtHz | 19.6 nV/rtHz, missed | ss_hot | extracted | | noise |
+| Power-down current, CLK running (`pd_current`) | 5 uA | 1.23 uA | ff_hot | extracted | | sleep |
+| Power (`power`) | 4 mW | 2.13 mW | tt | extracted | | conv |
+| Output common mode 1 us after release from the low state (`latch`) | -10 to 10 mV | -2.57 mV | ff_hot | extracted | | latch |
+| First step after READY, from its own edge (`first_step`) | 70 ns | 16.0 ns | ss_cold_rclow | extracted | | conv |
+| The same with mismatch, 10 samples at ss_cold (`first_step_mismatch`) | 70 ns | 15.6 ns | ss_cold | extracted | | conv |
 
-The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis.
-The model, the sequencer's logic bench and flow, and the drawn core are not built yet. Their rows
-and every other open item are listed in `signoff/pending`, which CI prints.
+The drawn core alone passes `signoff run signoff/gs_core.toml`: zero DRC errors in the KLayout
+deck and in Magic, an LVS match, and 68.99 dB of open-loop gain at ff_hot against 66 dB on its
+own bench (`core_dc_gain`, worst of tt, ss_cold and ff_hot). It is 195.0 x 112.9 um
+(`doc/img/gs_core_layout.png`). The noise figure is an estimate from `.noise`, because ngspice
+has no periodic noise analysis. The model and the sequencer's logic bench and flow are not built
+yet. Their rows and every other open item are listed in `signoff/pending`, which CI prints.
+`doc/crossings.rst` gives the shortest benches at the crossings of the specification's ranges.
 
 ## Setting up
 
-You need the tools that come with the chip machine (ngspice, Yosys with read_slang, the SKY130
-PDK under `$PDK_ROOT`) and the sign-off command `signoff`. Only a run whose last line is
+You need the tools that come with the chip machine (ngspice, Yosys with read_slang, Magic,
+KLayout's Python module in `$PYTHON_EXE`, the SKY130 PDK under `$PDK_ROOT`) and the sign-off
+command `signoff`. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list, and it is not a sign-off.
 
@@ -66,10 +82,13 @@ Run the tests:
 
     make test
 
-`make build` synthesises the sequencer to `build/gs_seq.spice`. `make bench BENCH=loop
+`make build` synthesises the sequencer to `build/gs_seq.spice` and draws the core to
+`build/layout/gs_core.gds` (Magic's device generators, then `layout/gs_core.py` in KLayout's
+Python), and `make layout-image` redraws its picture. `make bench BENCH=loop
 CORNER=ss_hot` runs one bench at one corner, `make sweeps` runs the device sweeps behind every
 size and redraws `doc/img/device_sweeps.png`, and `make signoff` runs the whole sign-off.
-`bash .ci/run` is what CI runs. `make conv` and `make test` install the Python packages in
+`python3 scripts/crossings.py` runs the crossing benches outside CI and rewrites
+`doc/crossings.rst`. `bash .ci/run` is what CI runs. `make conv` and `make test` install the Python packages in
 `requirements.txt` first.
 
 ## Pins
@@ -91,8 +110,10 @@ size and redraws `doc/img/device_sweeps.png`, and `make signoff` runs the whole 
 
 While PD is high the bias branch is open, every bias gate is at its off rail, the stage-1
 outputs and cascode sources are held at VDD, the outputs are clamped to VCMO and CLK is stopped
-at the pin. After PD falls, bias_en rises on the second gated clock edge, amp_en on the sixth
-and READY on the tenth, about 95 ns later. Reset (rst_int) is RST or not READY, through gates
+at the pin. After PD falls, bias_en rises on the second gated clock edge, amp_en on the twelfth
+and READY on the twentieth, about 195 ns later. Every mirror gate is on vbn from BIAS on, so
+the ten BIAS clocks let vbn charge before the stage-2 sinks and the CMFB tail are switched in,
+and the eight SETTLE clocks let the output common mode come within about 20 mV of VCMO. Reset (rst_int) is RST or not READY, through gates
 only, so the summing nodes are tied to VCMI, the stage-1 outputs are shorted and OUTP is shorted
 to OUTN until both READY is high and RST is low. The input may move one clock after RST falls.
 OUTP - OUTN is then twice the change of INP - INN since reset.
@@ -106,6 +127,9 @@ OUTP - OUTN is then twice the change of INP - INN since reset.
 | `benches/` | ngspice testbenches and their post scripts |
 | `extract/` | the settling, loop-gain and operating-point extractors |
 | `sweeps/` | device sweeps that every size comes from |
+| `layout/` | the Magic device cells and the klayout.db script that draws gs_core |
+| `crossings/` | the corners of the crossing runs, outside the sign-off |
+| `scripts/` | the sequencer netlist converter and the crossing runner |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `doc/` | the design review, design notes and plots |
 | `tests/` | unit tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
