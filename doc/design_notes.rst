@@ -100,7 +100,9 @@ which each input device gives 18.6 nV/rtHz (channel noise, flicker is small at
 1 MHz), each fixed load 9.6 and each CMFB share device 6.2. The input pair at
 1.04 mS is therefore the first lever. Meeting the row needs about 1.7 times the
 pair's gm, or a smaller noise gain through less parasitic on the summing
-nodes. The row is printed and gates nothing, and it is not closed yet.
+nodes. The row is printed and gates nothing, and it is not closed yet. Since
+the whole load is steered (below), the share devices carry what the fixed
+loads did, and the extracted core gives 14.3 to 19.6 nV/rtHz.
 
 A second common-mode state
 --------------------------

@@ -112,7 +112,7 @@ arithmetic and single-device operating points.
    * - 14
      - The wake time left out the reset phase and the first step.
      - moderate
-     - The sequence is 10 clocks, RST is released at READY, and the step
+     - The sequence is 10 clocks (20 since rows 17 and 22), RST is released at READY, and the step
        comes one clock later.
      - ``wake`` row.
    * - 15
