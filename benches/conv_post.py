@@ -31,13 +31,18 @@ def edges(t, source, threshold=1e-6):
     return [(float(t[start]), float(np.sign(source[end] - source[start]))) for start, end in zip(starts, ends)]
 
 
-def vbn_kick(t, vbn, amp_en, vdd, release):
-    """Droop and rise of vbn in the window after the one amp_en edge, in mV."""
-    high = amp_en > vdd / 2
+def one_rise(t, signal, vdd, release, name):
+    """Time of the one rising edge of a logic signal after the power-down release."""
+    high = signal > vdd / 2
     rises = np.flatnonzero(~high[:-1] & high[1:] & (t[1:] > release))
     if len(rises) != 1:
-        raise SystemExit(f"expected one amp_en edge after the power-down release, found {len(rises)}")
-    edge = float(t[rises[0] + 1])
+        raise SystemExit(f"expected one {name} edge after the power-down release, found {len(rises)}")
+    return float(t[rises[0] + 1])
+
+
+def vbn_kick(t, vbn, amp_en, vdd, release):
+    """Droop and rise of vbn in the window after the one amp_en edge, in mV."""
+    edge = one_rise(t, amp_en, vdd, release, "amp_en")
     if t[-1] < edge + VBN_WINDOW:
         raise SystemExit("the run ends inside the vbn window after amp_en")
     before = float(np.interp(edge - VBN_BEFORE, t, vbn))
@@ -47,11 +52,7 @@ def vbn_kick(t, vbn, amp_en, vdd, release):
 
 def common_mode(t, vcm, ready, vdd, release, windows, vcmo):
     """Output common-mode error at the READY edge and the worst one at the SAR samples, in mV."""
-    high = ready > vdd / 2
-    rises = np.flatnonzero(~high[:-1] & high[1:] & (t[1:] > release))
-    if len(rises) != 1:
-        raise SystemExit(f"expected one READY edge after the power-down release, found {len(rises)}")
-    at_ready = float(np.interp(t[rises[0] + 1], t, vcm)) - vcmo
+    at_ready = float(np.interp(one_rise(t, ready, vdd, release, "READY"), t, vcm)) - vcmo
     samples = [float(np.interp(end - SAMPLE, t, vcm)) - vcmo for _, end in windows]
     return at_ready * 1e3, max(samples, key=abs) * 1e3
 

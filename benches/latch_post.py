@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from extract import wrdata  # noqa: E402
+from benches.conv_post import edges  # noqa: E402
 from benches.holdpoint import TOLERANCE, parameter  # noqa: E402
 
 # the read comes this long after the release; latch.sp runs 10 ns past it
@@ -27,12 +28,12 @@ def figures(data, vcmo):
     cm = data["outcm"]
     force = data["v(force)"]
 
-    # find the one release of the forcing
-    on = force > 0.5
-    falls = np.flatnonzero(on[:-1] & ~on[1:])
-    if len(falls) != 1 or on[-1]:
-        raise SystemExit(f"expected one release of the forcing, found {len(falls)}")
-    release = float(t[falls[0] + 1])
+    # find the one release of the forcing, which must stay released
+    moves = edges(t, force)
+    releases = [start for start, sign in moves if sign < 0]
+    if len(moves) != 1 or len(releases) != 1:
+        raise SystemExit(f"expected one release of the forcing, found {len(releases)}")
+    release = releases[0]
     read = release + HOLD
     if t[-1] < read:
         raise SystemExit(f"the run ends at {t[-1] * 1e9:.1f} ns, before the read at {read * 1e9:.1f} ns")

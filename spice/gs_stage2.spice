@@ -6,7 +6,6 @@
 xinva en_b amp_en VDD VSS gs_inv
 xinvb en en_b VDD VSS gs_inv
 
-
 * headers, one a side, 4 uA/um for a 14 mV drop at tt
 xmhp vddp en_b VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=103 ps=123
 xmhn vddn en_b VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=103 ps=123
