@@ -11,8 +11,11 @@ CORNER ?= tt
 all: build
 
 include mk/seq.mk
+include mk/logic.mk
+include mk/flow.mk
 include mk/sweeps.mk
 include mk/layout.mk
+include mk/model.mk
 
 # Install the Python packages the scripts and tests import
 deps:

@@ -1,0 +1,2 @@
+finish:
+	@echo "nothing built"

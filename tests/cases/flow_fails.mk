@@ -1,0 +1,3 @@
+finish:
+	@echo "synthesis failed"
+	@exit 2

@@ -1,0 +1,2 @@
+finish:
+	@sleep 60
