@@ -239,3 +239,38 @@ single net explains the change. With the couplings of o1, x, dr, the sense
 inputs or the summing nodes removed in turn from the extracted netlist, the
 step settles in 13.0 to 16.4 ns, and removing the x-to-dr coupling alone makes
 it 15.5 ns because that coupling adds margin. The layout is kept as drawn.
+
+Two poles against the transistor step
+-------------------------------------
+
+The settling model must agree with one transistor step on the SAR load
+within 15 % at each corner (``model_agreement``). Its poles come from the
+loop testbench at the hold point, its slew rate from an open-loop step of the
+pair gates by 0.4 V (``model/slew.sp``), and the transistor step from
+``model/step.sp``, all on the extracted core in the same run of
+``signoff sim signoff/gumsettle.toml model --corner CORNER --samples 0``.
+Three forms were tried. The errors are given at tt, ss_cold, ss_hot, ff_hot
+and ss_cold_rclow.
+
+1. Slew limit (tanh) on the integrator ahead of the second pole, poles set by
+   the measured crossover and margin: +27.1, +19.5, +16.8, -12.6 and -14.4 %.
+   The transistor output starts about 1.5 ns later and then approaches its
+   final value faster than the model does.
+2. The output as the node that Cc integrates onto, with a hard limit at the
+   slew rate and the second pole on the error that the pair sees, poles as
+   before: +14.5, +11.1, +4.1, -2.6 and -26.0 %.
+3. Form 2 with both poles fitted to log T from 0.3 to 3 times the crossover:
+   +14.8, +19.0, +13.2, +0.2 and -11.4 %. This is the model as built.
+
+The cause lies in the loop gain at the slow corners. There the current
+buffer's zero sits above the crossover. At ss_cold the phase at 100 MHz is
+-102.8 deg against -109.8 deg for two poles with the same crossover and
+margin, and |T| at 200 MHz is 0.236 against 0.195. The step of T / (1 + T),
+taken from the measured T by a one-off numerical inverse transform that is not
+kept in the repository, overshoots by 4 per mille at ss_cold and 12 per mille
+at ss_cold_rclow, where those two poles give none. Small steps of the
+transistors (``model/step.sp`` run once with ``vstep`` at 2.5 mV) overshoot by
+3 and 9 per mille. A wider fit band helps ss_cold_rclow and
+hurts ss_cold, one for the other, and no band holds both within 15 %. Two
+poles cannot follow that zero, so the row stays open at 19.0 % (ss_cold). A
+third-order loop with the buffer's zero and pole is the next form to try.

@@ -43,7 +43,8 @@ arithmetic and single-device operating points.
      - serious
      - A kit AND gate stops CLK at the pin while PD is high, and PD sets the
        synchroniser flops.
-     - ``pd_current`` row, with CLK running in the sleep bench.
+     - ``pd_current`` row, with CLK running in the sleep bench. The
+       ``logic_bench`` row checks the outputs with the clock stopped in SLEEP.
    * - 4
      - Grounding IBIAS left the 20 uA reference flowing in power-down.
      - serious
@@ -96,7 +97,8 @@ arithmetic and single-device operating points.
      - Slew was budgeted on the wrong stage, so 0.5 V took 11 ns, not 6 ns.
      - moderate
      - Tail at 160 uA and the settling budget recomputed.
-     - ``settle`` row.
+     - ``settle`` row, and the slew rate that the ``model`` testbench measures
+       at every corner.
    * - 12
      - A 16 um2 lvt pair alone gave 1.93 mV of offset sigma, and its gates
        exceeded the budgeted parasitic.

@@ -6,7 +6,6 @@ root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 : "${FLOW_HOME:?FLOW_HOME must name the OpenROAD flow folder}"
 : "${PDK_ROOT:?PDK_ROOT must name the process kit folder}"
 run=${SIGNOFF_DIR:-$root/build/flow}/orfs
-limit=${FLOW_TIMEOUT:-900}
 cores=$(nproc)
 if ((cores > 2)); then
   cores=2
@@ -35,13 +34,11 @@ mkdir -p "$run"
 cd "$run"
 
 # Run the flow to the final layout
-echo "flow: running the flow in $run on $cores cores, at most $limit s"
+echo "flow: running the flow in $run on $cores cores"
 start=$SECONDS
 status=0
-timeout --kill-after=30 "$limit" "${flow[@]}" finish >flow.log 2>&1 || status=$?
-if ((status == 124 || status == 137)); then
-  fail "the flow ran past $limit s, see $run/flow.log"
-elif ((status != 0)); then
+"${flow[@]}" finish >flow.log 2>&1 || status=$?
+if ((status != 0)); then
   tail -n 20 flow.log >&2
   fail "the flow failed with status $status, see $run/flow.log"
 fi

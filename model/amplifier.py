@@ -28,7 +28,7 @@ class Parameters:
     a0     amplifier DC gain A0 at the hold point
     f_p1   dominant pole of the amplifier
     f_p2   non-dominant pole
-    slew   SR, the largest rate of the differential output
+    slew   SR, slew rate of the differential output
     offset Vos, input-referred offset at the pair gates
     noise  white input noise density referred to INP - INN, V/rtHz
     """

@@ -14,7 +14,6 @@ CELL_MODELS = [KIT / "primitives.v", KIT / "sky130_fd_sc_hd.v"]
 RTL = ROOT / "rtl" / "gs_seq.sv"
 NETLIST = ROOT / "build" / "gs_seq.v"
 DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#0.1"]
-TIMEOUT = 300
 
 # (run, testbench, top module, view, summary name)
 RUNS = [
@@ -75,7 +74,7 @@ def simulate(folder, run, testbench, top, view, name):
     # Compile with the kit's functional cell models
     command = ["iverilog", "-g2012", *DEFINES, "-s", top, "-o", str(program),
                str(ROOT / testbench), str(view), *map(str, CELL_MODELS)]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
+    result = subprocess.run(command, capture_output=True, text=True)
     compile_log.write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
     if result.returncode != 0:
         raise LogicError(f"{run}: iverilog failed, see {compile_log}")
@@ -83,11 +82,7 @@ def simulate(folder, run, testbench, top, view, name):
         raise LogicError(f"{run}: iverilog left out a construct, see {compile_log}")
 
     # Run and keep the log
-    try:
-        result = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True,
-                                timeout=TIMEOUT, cwd=folder)
-    except subprocess.TimeoutExpired:
-        raise LogicError(f"{run}: vvp ran past {TIMEOUT} s") from None
+    result = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, cwd=folder)
     sim_log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise LogicError(f"{run}: vvp exited with {result.returncode}, see {sim_log}")

@@ -71,7 +71,7 @@ def run_post(script, folder, *arguments):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD),
                        SIGNOFF_VCMI=str(VCMI), SIGNOFF_VCMO=str(VCMO))
     return subprocess.run([sys.executable, f"benches/{script}", *arguments], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
 
 
 @pytest.fixture

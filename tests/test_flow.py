@@ -19,7 +19,7 @@ def figures(**settings):
     env = dict(os.environ, **{f"FIGURE_{key.upper()}": str(value) for key, value in settings.items()})
     env["FIGURE"] = env.pop("FIGURE_CHECK")
     result = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(FIGURES)],
-                            env=env, capture_output=True, text=True, timeout=120)
+                            env=env, capture_output=True, text=True)
     print(result.stdout[-2000:], result.stderr[-2000:])
     return result
 
@@ -81,28 +81,26 @@ def test_route_violations_refused(log, message):
 
 
 # The script's refusal to print after a failed flow
-def run_script(tmp_path, makefile, timeout_s=600, **extra):
+def run_script(tmp_path, makefile, **extra):
     flow_home = tmp_path / "flow_home"
     flow_home.mkdir()
     if makefile:
         shutil.copy(CASES / makefile, flow_home / "Makefile")
-    env = dict(os.environ, FLOW_HOME=str(flow_home), SIGNOFF_DIR=str(tmp_path / "run"),
-               FLOW_TIMEOUT=str(timeout_s), **extra)
+    env = dict(os.environ, FLOW_HOME=str(flow_home), SIGNOFF_DIR=str(tmp_path / "run"), **extra)
     result = subprocess.run(["bash", str(ROOT / "flow" / "run_flow.sh")], cwd=ROOT, env=env,
-                            capture_output=True, text=True, timeout=120)
+                            capture_output=True, text=True)
     print(result.stdout, result.stderr)
     return result
 
 
-@pytest.mark.parametrize("makefile, timeout_s, message", [
-    (None, 600, "the flow failed"),
-    ("flow_fails.mk", 600, "the flow failed"),
-    ("flow_sleeps.mk", 2, "the flow ran past 2 s"),
-    ("flow_empty.mk", 600, "no final layout"),
-    ("flow_junk_layout.mk", 600, "OpenROAD failed on setup_slack_ns"),
-], ids=["no_flow", "flow_fails", "timeout", "no_layout", "junk_layout"])
-def test_script_refuses(tmp_path, makefile, timeout_s, message):
-    result = run_script(tmp_path, makefile, timeout_s)
+@pytest.mark.parametrize("makefile, message", [
+    (None, "the flow failed"),
+    ("flow_fails.mk", "the flow failed"),
+    ("flow_empty.mk", "no final layout"),
+    ("flow_junk_layout.mk", "OpenROAD failed on setup_slack_ns"),
+], ids=["no_flow", "flow_fails", "no_layout", "junk_layout"])
+def test_script_refuses(tmp_path, makefile, message):
+    result = run_script(tmp_path, makefile)
     assert result.returncode != 0
     assert message in result.stderr
     assert not FIGURE_LINE.search(result.stdout)

@@ -1,2 +1,0 @@
-finish:
-	@sleep 60

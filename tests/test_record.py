@@ -1,0 +1,59 @@
+# Recorder and sweep tests
+
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import record  # noqa: E402
+from model import amplifier, sweep  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_bench_figures_of_a_log():
+    figures = record.bench_figures(CASES / "record_model.log")
+    assert figures == {"model_settle_ns": "15.7974", "transistor_settle_ns": "13.7618", "settle_error_pct": "14.7920"}
+
+
+@pytest.mark.parametrize("name", ["record_model_twice.log", "record_model_garbled.log", "no_such.log"])
+def test_bench_figures_refuse(name):
+    with pytest.raises(SystemExit):
+        record.bench_figures(CASES / name)
+
+
+@pytest.mark.parametrize("report", [{"verdict": "FAIL", "name": "gumsettle", "not_run": []},
+                                    {"verdict": "OPEN", "name": "gumsettle", "not_run": ["spec"]}])
+def test_verdict_refuses_an_unfinished_run(tmp_path, report):
+    (tmp_path / "report.json").write_text(json.dumps(report))
+    with pytest.raises(SystemExit):
+        record.verdict(tmp_path)
+
+
+def test_verdict_of_an_open_run(tmp_path):
+    (tmp_path / "report.json").write_text(json.dumps({"verdict": "OPEN", "name": "gumsettle", "not_run": []}))
+    assert record.verdict(tmp_path) == ("OPEN", "gumsettle")
+
+
+def test_sweep_of_a_one_pole_loop():
+    parameters = amplifier.load(CASES / "model_parameters.json")
+    parameters = amplifier.Parameters(**{**parameters.__dict__, "f_p1": 1e4})
+    rows = sweep.sweep(parameters, "tt")
+    assert len(rows) == 2 * len(sweep.STEPS)
+    assert all(row["status"] == "settled" for row in rows)
+    tau = 1 / (2 * 3.141592653589793 * parameters.f_p1 * (1 + parameters.t0))
+    small = next(row for row in rows if row["step_v"] == "0.01" and row["direction"] == "fall")
+    # a 10 mV step settles to 1 mV after about ln(10) time constants
+    assert float(small["settle_ns"]) == pytest.approx(tau * 2.302585 * 1e9, rel=0.02)
+
+
+def test_sweep_keeps_a_failed_step():
+    parameters = amplifier.load(CASES / "model_parameters.json")
+    slow = amplifier.Parameters(**{**parameters.__dict__, "f_p1": 10.0})
+    rows = sweep.sweep(slow, "tt")
+    large = [row for row in rows if row["step_v"] == "1"]
+    assert large and all(row["status"].startswith("failed") for row in large)
