@@ -265,7 +265,7 @@ and ss_cold_rclow.
 The cause lies in the loop gain at the slow corners. There the current
 buffer's zero sits above the crossover. At ss_cold the phase at 100 MHz is
 -102.8 deg against -109.8 deg for two poles with the same crossover and
-margin, and |T| at 200 MHz is 0.236 against 0.195. The step of T / (1 + T),
+margin, and ``|T|`` at 200 MHz is 0.236 against 0.195. The step of T / (1 + T),
 taken from the measured T by a one-off numerical inverse transform that is not
 kept in the repository, overshoots by 4 per mille at ss_cold and 12 per mille
 at ss_cold_rclow, where those two poles give none. Small steps of the

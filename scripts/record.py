@@ -9,9 +9,12 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
+from collections import defaultdict
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
 from model import amplifier  # noqa: E402
 
@@ -32,6 +35,116 @@ def verdict(run):
     if report.get("verdict") not in ("PASS", "OPEN") or report.get("not_run"):
         raise SystemExit(f"record: the run ended {report.get('verdict')!r}, with {report.get('not_run') or 'nothing'} not run")
     return report["verdict"], report["name"]
+
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ss_cold_rclow"]
+# rows whose command has no analog corner
+COMMANDS = ["logic_bench", "logic_reset", "flow_setup", "flow_hold", "flow_route"]
+CONFIGURATIONS = ["signoff/gumsettle.limits.toml", "signoff/gumsettle.toml"]
+
+# short names of the rows and where each figure comes from
+LABELS = {
+    "function_tt": ("Gain, woken and reset, tt", "extracted core"),
+    "function": ("Gain, woken and reset", "extracted core"),
+    "function_mismatch": ("Gain with mismatch, worst of 10 samples", "extracted core"),
+    "settle": ("Settling of the 1 V step to 1 mV", "extracted core"),
+    "settle_stretch": ("Settling at tt (stretch)", "extracted core"),
+    "wake": ("Power-down release to a settled step", "extracted core"),
+    "startup": ("Start-up from zero charge", "extracted core"),
+    "dc_gain": ("DC differential gain", "extracted core"),
+    "pm_diff": ("Differential phase margin", "extracted core"),
+    "pm_cm": ("Common-mode phase margin", "extracted core"),
+    "offset_sigma": ("Input offset sigma, 30 samples", "extracted core"),
+    "noise_stretch": ("Input noise at 1 MHz (stretch, .noise estimate)", "extracted core"),
+    "pd_current": ("Power-down supply current, CLK running", "extracted core"),
+    "power": ("Power over a conversion", "extracted core"),
+    "model_agreement": ("Model settling against the transistors", "model and extracted core"),
+    "logic_bench": ("Sequencer testbench failures", "RTL and netlist in Icarus"),
+    "logic_reset": ("Unknown outputs after reset", "RTL and netlist in Icarus"),
+    "flow_setup": ("Setup slack, slow corner, 5 % derate", "routed sequencer in OpenROAD"),
+    "flow_hold": ("Hold slack, fast corner, 5 % derate", "routed sequencer in OpenROAD"),
+    "flow_route": ("Detailed-routing violations", "routed sequencer in OpenROAD"),
+    "latch": ("Output common mode after release from the low state", "extracted core"),
+    "first_step": ("First step after READY", "extracted core"),
+    "first_step_mismatch": ("First step with mismatch at ss_cold, worst of 10 samples", "extracted core"),
+}
+
+
+def limits():
+    """Every row of the configuration with its bounds, in the order they are written."""
+    rows = {}
+    for name in CONFIGURATIONS:
+        for row in tomllib.loads((ROOT / name).read_text()).get("spec", []):
+            rows[row["name"]] = row
+    return rows
+
+
+def bound(row):
+    low, high = row.get("min"), row.get("max")
+    text = f"{low:g} to {high:g}" if low is not None and high is not None else (
+        f"at least {low:g}" if low is not None else f"at most {high:g}")
+    return text + (" (stretch)" if row.get("stretch") else "")
+
+
+def margin(row, value):
+    """Distance of value inside its nearer bound, negative outside."""
+    low, high = row.get("min"), row.get("max")
+    return min(value - low if low is not None else math.inf, high - value if high is not None else math.inf)
+
+
+def characteristics(values_csv, out):
+    """Tables of the recorded figures: one column a corner, and one for single-corner rows."""
+    figures = defaultdict(dict)
+    units = {}
+    with open(values_csv, newline="") as handle:
+        for entry in csv.DictReader(handle):
+            figures[entry["row"]][entry["where"]] = float(entry["value"])
+            units[entry["row"]] = entry["unit"]
+    rows = limits()
+    missing = sorted(set(rows) - set(figures))
+    if missing:
+        raise SystemExit(f"record: {values_csv} has no figure for {', '.join(missing)}")
+
+    corner_rows, single_rows = [], []
+    for name, row in rows.items():
+        label, source = LABELS[name]
+        found = figures[name]
+        base = {"row": name, "characteristic": label, "limit": bound(row), "unit": units[name], "source": source}
+        if set(found) == set(CORNERS):
+            corner_rows.append({**base, **{corner: f"{found[corner]:.5g}" for corner in CORNERS}})
+            continue
+        if row.get("samples") and not row.get("statistic"):
+            where = min(found, key=lambda key: margin(row, found[key]))
+            single_rows.append({**base, "value": f"{found[where]:.5g}", "where": where})
+            continue
+        if len(found) != 1:
+            raise SystemExit(f"record: row {name} has figures at {', '.join(found)}, neither one corner nor all")
+        (where, value), = found.items()
+        if name in COMMANDS:
+            where = "no corner"
+        single_rows.append({**base, "value": f"{value:.5g}", "where": where})
+
+    header = f"# generated by: python3 scripts/record.py from {values_csv}\n"
+    for path, table, columns in (
+        (out / "corners.csv", corner_rows, ["row", "characteristic", "limit", "unit", *CORNERS, "source"]),
+        (out / "single.csv", single_rows, ["row", "characteristic", "limit", "unit", "value", "where", "source"]),
+    ):
+        with open(path, "w", newline="") as handle:
+            handle.write(header)
+            writer = csv.DictWriter(handle, columns, extrasaction="ignore")
+            writer.writeheader()
+            writer.writerows(table)
+        list_table(path.with_suffix(".rst"), table, columns, values_csv)
+
+
+def list_table(path, rows, columns, source):
+    """An RST list-table of rows for the datasheet to include."""
+    lines = [f".. generated by python3 scripts/record.py from {source}", "", ".. list-table::", "   :header-rows: 1", ""]
+    for index, row in enumerate([dict(zip(columns, columns))] + rows):
+        for position, column in enumerate(columns):
+            text = str(row.get(column, "")) or " "
+            lines.append(("   * - " if position == 0 else "     - ") + text)
+    path.write_text("\n".join(lines) + "\n")
 
 
 def bench_figures(log):
@@ -87,12 +200,17 @@ def main(argv=None):
     shutil.copyfile(run / "spec" / "values.csv", arguments.out / "values.csv")
     print(f"record: {run / 'spec' / 'values.csv'} copied", file=sys.stderr)
 
+    # tabulate the figures by corner
+    characteristics(arguments.out / "values.csv", arguments.out)
+
     # tabulate the model's parameters of every corner
     with open(arguments.out / "model_parameters.csv", "w", newline="") as handle:
         handle.write(f"# generated by: python3 scripts/record.py {run} --out {arguments.out}\n")
         writer = csv.DictWriter(handle, PARAMETER_COLUMNS)
         writer.writeheader()
-        writer.writerows(parameter_rows(run))
+        model_rows = parameter_rows(run)
+        writer.writerows(model_rows)
+    list_table(arguments.out / "model_parameters.rst", model_rows, PARAMETER_COLUMNS, run / "spec" / "model")
 
     # say which run made them
     (arguments.out / "run.txt").write_text(

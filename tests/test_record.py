@@ -57,3 +57,24 @@ def test_sweep_keeps_a_failed_step():
     rows = sweep.sweep(slow, "tt")
     large = [row for row in rows if row["step_v"] == "1"]
     assert large and all(row["status"].startswith("failed") for row in large)
+
+
+# worst sample of a two-sided row, in both orders
+@pytest.mark.parametrize("values", [(1.996, 2.015), (2.015, 1.996)])
+def test_margin_picks_the_nearer_bound(values):
+    row = {"min": 1.98, "max": 2.02}
+    found = {f"tt sample {index}": value for index, value in enumerate(values, 1)}
+    worst = min(found, key=lambda key: record.margin(row, found[key]))
+    assert found[worst] == 2.015
+
+
+def test_margin_is_negative_outside():
+    assert record.margin({"max": 70}, 75.0) == pytest.approx(-5.0)
+    assert record.margin({"min": 66}, 69.0) == pytest.approx(3.0)
+
+
+def test_characteristics_refuse_a_missing_row(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nsettle,tt,13.7,ns,schematic\n")
+    with pytest.raises(SystemExit):
+        record.characteristics(values, tmp_path)

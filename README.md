@@ -5,7 +5,7 @@ gain-of-two switched-capacitor stage around a fully differential two-stage OTA, 
 2 pF per-side sampling capacitors of a 10-bit SAR. A 1 V differential step settles to 1 mV on
 the SAR capacitors in 13.7 to 20.9 ns over the corners, and the macro sleeps between inference
 bursts on 1.23 uA at the fast hot corner (both with the drawn core extracted, see Results). It
-runs from 1.62 to 1.98 V and from -20 to 105 C.
+runs from 1.62 to 1.98 V and from -20 to 105 C. `doc/datasheet.rst` is its datasheet.
 
 The first stage is an nfet_01v8_lvt pair with pfet_01v8_lvt loads under lvt cascodes. Each
 compensation capacitor runs from a stage-2 drain to the source of its own half's cascode, so the
@@ -30,12 +30,14 @@ about 1 MHz and keeps its DC gain. A small sequencer wakes the amplifier in a fi
 The OTA core (gs_core: both stages, Cc, the CMFB and the wake holds) is drawn by
 `layout/gs_core.py` and extracted by Magic with capacitance only. Rows marked extracted ran on
 that netlist. The bias, the capacitor network and the sequencer are simulated from their
-schematics with junction areas and estimated wire loads in every row. No figure comes from a
-model. Every figure was made by `signoff run signoff/gumsettle.toml`, whose rows are the
-specification's (the last three are the project's own). The schematic column was made by
+schematics with junction areas and estimated wire loads in every row. Every figure was made by
+one run of `signoff run signoff/gumsettle.toml`, named in `results/run.txt` and copied into
+`results/` by `make record`. The same run gives the datasheet, `doc/datasheet.rst`, which
+lists every corner. The rows are the specification's, and the last three are the project's
+own. The schematic column was made by
 `signoff sim signoff/gumsettle.toml BENCH --corner CORNER --samples 0 --schematic`, on the
-core's schematic, which carries no wire loads since the core is drawn. The worst
-corner is given for rows judged at every corner, the fifth corner (ss_cold with res and cap low)
+core's schematic, which carries no wire loads since the core is drawn. The worst corner is
+given for rows judged at every corner, the fifth corner (ss_cold with res and cap low)
 included.
 
 | Row | Limit | Worst | Corner | Core | Schematic core | Bench |
@@ -54,23 +56,38 @@ included.
 | Noise at 1 MHz, stretch (`noise_stretch`) | 12 nV/rtHz | 19.6 nV/rtHz, missed | ss_hot | extracted | | noise |
 | Power-down current, CLK running (`pd_current`) | 5 uA | 1.23 uA | ff_hot | extracted | | sleep |
 | Power (`power`) | 4 mW | 2.13 mW | tt | extracted | | conv |
+| Model settling against the transistors (`model_agreement`) | 15 % | 19.0 %, missed | ss_cold | model and extracted | | model |
+| Sequencer testbench failures (`logic_bench`) | 0 | 0 | no corner | RTL and netlist | | logic |
+| Unknown outputs after reset (`logic_reset`) | 0 | 0 | no corner | RTL and netlist | | logic |
+| Setup slack, slow corner, 5 % derate (`flow_setup`) | 0 ns | 2.384 ns | ss -40 C 1.60 V | routed | | flow |
+| Hold slack, fast corner, 5 % derate (`flow_hold`) | 0 ns | 0.164 ns | ff -40 C 1.95 V | routed | | flow |
+| Routing violations (`flow_route`) | 0 | 0 | | routed | | flow |
 | Output common mode 1 us after release from the low state (`latch`) | -10 to 10 mV | -2.57 mV | ff_hot | extracted | | latch |
 | First step after READY, from its own edge (`first_step`) | 70 ns | 16.0 ns | ss_cold_rclow | extracted | | conv |
 | The same with mismatch, 10 samples at ss_cold (`first_step_mismatch`) | 70 ns | 15.6 ns | ss_cold | extracted | | conv |
+
+The run ends SIGNOFF OPEN. Its one open row is `model_agreement`, which the model meets at
+four corners (0.2 to 14.8 %) and misses at ss_cold. At the slow corners the loop gain carries
+the current buffer's zero above its crossover, which a two-pole model cannot follow
+(`doc/design_notes.rst`, "Two poles against the transistor step", gives the three forms
+tried). The noise row is a stretch row and is missed at every corner. Both stay listed in
+`signoff/pending`, which CI prints.
 
 The drawn core alone passes `signoff run signoff/gs_core.toml`: zero DRC errors in the KLayout
 deck and in Magic, an LVS match, and 68.99 dB of open-loop gain at ff_hot against 66 dB on its
 own bench (`core_dc_gain`, worst of tt, ss_cold and ff_hot). It is 195.0 x 112.9 um
 (`doc/img/gs_core_layout.png`). The noise figure is an estimate from `.noise`, because ngspice
-has no periodic noise analysis. The model and the sequencer's logic bench and flow are not built
-yet. Their rows and every other open item are listed in `signoff/pending`, which CI prints.
-`doc/crossings.rst` gives the shortest benches at the crossings of the specification's ranges.
+has no periodic noise analysis. `doc/crossings.rst` gives the shortest benches at the
+crossings of the specification's ranges. Four planted faults are caught: two in circuits
+(`cascode_bias_wide`, which moves the model's A0 and fails `dc_gain`, and `miller_cc`, which
+fails `pm_diff`), one in the layout (`pair_finger_swap`, caught by LVS in
+`signoff/gs_core.toml`) and one in the logic (`seq_ready_early`, which fails `logic_bench`).
 
 ## Setting up
 
 You need the tools that come with the chip machine (ngspice, Yosys with read_slang, Magic,
-KLayout's Python module in `$PYTHON_EXE`, the SKY130 PDK under `$PDK_ROOT`) and the sign-off
-command `signoff`. Only a run whose last line is
+KLayout's Python module in `$PYTHON_EXE`, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts in
+`$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`) and the sign-off command `signoff`. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list, and it is not a sign-off.
 
@@ -88,7 +105,10 @@ Python), and `make layout-image` redraws its picture. `make bench BENCH=loop
 CORNER=ss_hot` runs one bench at one corner, `make sweeps` runs the device sweeps behind every
 size and redraws `doc/img/device_sweeps.png`, and `make signoff` runs the whole sign-off.
 `python3 scripts/crossings.py` runs the crossing benches outside CI and rewrites
-`doc/crossings.rst`. `bash .ci/run` is what CI runs. `make conv` and `make test` install the Python packages in
+`doc/crossings.rst`. `make logic` runs the sequencer's testbench and reset test in Icarus, and
+`make flow` runs the stock OpenROAD flow on it. After `make signoff`, `make record` copies the
+run's figures into `results/`, sweeps the model's step size (`make model-sweep`, into
+`results/model_sweep.csv`) and redraws the datasheet's plots in `doc/img/`. `bash .ci/run` is what CI runs. `make conv` and `make test` install the Python packages in
 `requirements.txt` first.
 
 ## Pins
@@ -129,7 +149,11 @@ OUTP - OUTN is then twice the change of INP - INN since reset.
 | `sweeps/` | device sweeps that every size comes from |
 | `layout/` | the Magic device cells and the klayout.db script that draws gs_core |
 | `crossings/` | the corners of the crossing runs, outside the sign-off |
-| `scripts/` | the sequencer netlist converter and the crossing runner |
+| `model/` | the settling model, its testbench command and decks, and the step-size sweep |
+| `tb/` | the sequencer's self-checking testbench, its reset test and their runner |
+| `flow/` | the OpenROAD flow configuration, constraints and script for the sequencer |
+| `results/` | the recorded figures of one sign-off run and the model's sweep, all generated |
+| `scripts/` | the sequencer netlist converter, the crossing runner, the recorder and the plots |
 | `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | the design review, design notes and plots |
+| `doc/` | the datasheet, the design review, design notes and plots |
 | `tests/` | unit tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
