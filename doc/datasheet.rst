@@ -297,8 +297,8 @@ notes, "Two poles against the transistor step").
 
 The plot below shows the model's settling time to 1 mV against the size of
 a rising differential output step, from ``make model-sweep`` on the same run
-(``results/model_sweep.csv``, falling steps alike). Small steps settle in 2 to
-3 ns and the full 1 V step in 15.6 to 21.5 ns.
+(``results/model_sweep.csv``, falling steps alike). The 2 mV steps settle in 2.3 to
+3.2 ns and the full 1 V step in 15.6 to 21.5 ns.
 
 .. image:: img/model_sweep.png
    :width: 70 %
