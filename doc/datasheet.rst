@@ -11,7 +11,8 @@ the corners, and the macro wakes from power-down to a settled step in under
 Every figure below comes from one run, ``signoff run signoff/gumsettle.toml``,
 whose tree and verdict are given in ``results/run.txt``. Its figures were
 copied by ``make record`` into ``results/values.csv`` and tabulated by
-corner in ``results/``, whose tables are included below. The OTA core (both stages, Cc, the CMFB and the wake holds) ran from
+corner in ``results/``, whose tables are included below. The plots are drawn
+from the same run by ``scripts/plot_datasheet.py``, which ``make record`` calls. The OTA core (both stages, Cc, the CMFB and the wake holds) ran from
 its drawn layout, extracted with capacitance only, in every analog row. The
 bias network, the capacitor network and the sequencer ran from their
 schematics with junction areas and estimated wire loads, the sequencer as

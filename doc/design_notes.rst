@@ -272,5 +272,12 @@ at ss_cold_rclow, where those two poles give none. Small steps of the
 transistors (``model/step.sp`` run once with ``vstep`` at 2.5 mV) overshoot by
 3 and 9 per mille. A wider fit band helps ss_cold_rclow and
 hurts ss_cold, one for the other, and no band holds both within 15 %. Two
-poles cannot follow that zero, so the row stays open at 19.0 % (ss_cold). A
-third-order loop with the buffer's zero and pole is the next form to try.
+poles cannot follow that zero, so the row stays open at 19.0 % (ss_cold).
+
+A fourth form, run once outside the repository on the loop data of the same
+run, added the buffer's zero and a third pole and fitted all four to log T
+from 0.3 to 8 times the crossover. It gave +15.9, +20.1, +43.4, -3.2 and
+0.0 %, worse than two poles. The transistors settle a full step faster than
+their own small steps (13.8 ns against about 14.5 ns to 1 per mille at tt), so
+the recovery from slewing, which a differential rate limit does not describe,
+sets much of the difference.

@@ -3,10 +3,10 @@
 
 import argparse
 import csv
+import hashlib
 import json
 import math
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -25,16 +25,35 @@ PARAMETER_COLUMNS = ["corner", "gain", "beta", "a0_db", "f_p1_khz", "f_p2_mhz", 
 BENCH_FIGURES = ["model_settle_ns", "transistor_settle_ns", "settle_error_pct"]
 
 
-def verdict(run):
-    """The run's verdict and name from its report, refusing a run that did not finish."""
+def report_of(run):
     path = run / "report.json"
     try:
-        report = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except (FileNotFoundError, json.JSONDecodeError) as error:
         raise SystemExit(f"record: {path} can't be read: {error}") from None
+
+
+def verdict(run):
+    """The run's verdict and name from its report, refusing a run that did not finish."""
+    report = report_of(run)
     if report.get("verdict") not in ("PASS", "OPEN") or report.get("not_run"):
         raise SystemExit(f"record: the run ended {report.get('verdict')!r}, with {report.get('not_run') or 'nothing'} not run")
     return report["verdict"], report["name"]
+
+
+def check_inputs(run, root=ROOT):
+    """Count the run's input files, refusing a run whose inputs have changed since."""
+    inputs = report_of(run).get("inputs") or {}
+    if not inputs:
+        raise SystemExit("record: the run's report lists no inputs")
+    changed = []
+    for name, digest in inputs.items():
+        path = root / name
+        if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+            changed.append(name)
+    if changed:
+        raise SystemExit(f"record: the run is older than the tree, {', '.join(changed)} changed since")
+    return len(inputs)
 
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ss_cold_rclow"]
@@ -97,7 +116,7 @@ def characteristics(values_csv, out):
     figures = defaultdict(dict)
     units = {}
     with open(values_csv, newline="") as handle:
-        for entry in csv.DictReader(handle):
+        for entry in csv.DictReader(line for line in handle if not line.startswith("#")):
             figures[entry["row"]][entry["where"]] = float(entry["value"])
             units[entry["row"]] = entry["unit"]
     rows = limits()
@@ -191,13 +210,17 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     run = arguments.run
 
-    # check the run and name the tree it ran on
+    # check the run and that its inputs are the tree's
     result, name = verdict(run)
+    count = check_inputs(run)
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
     arguments.out.mkdir(parents=True, exist_ok=True)
 
-    # copy the figures as signoff wrote them
-    shutil.copyfile(run / "spec" / "values.csv", arguments.out / "values.csv")
+    # copy the figures as signoff wrote them, under a line that names their source
+    source = run / "spec" / "values.csv"
+    if not source.is_file():
+        raise SystemExit(f"record: {source} does not exist")
+    (arguments.out / "values.csv").write_text(f"# copied by: python3 scripts/record.py from {source}\n" + source.read_text())
     print(f"record: {run / 'spec' / 'values.csv'} copied", file=sys.stderr)
 
     # tabulate the figures by corner
@@ -216,7 +239,7 @@ def main(argv=None):
     (arguments.out / "run.txt").write_text(
         f"command: signoff run signoff/{name}.toml\n"
         f"verdict: SIGNOFF {result}\n"
-        f"tree: {commit or 'unknown'}\n"
+        f"inputs: {count} files, as in the tree at {commit or 'an unknown commit'} when recorded\n"
         f"recorded by: python3 scripts/record.py {run} --out {arguments.out}\n"
     )
     print(f"record: SIGNOFF {result} on {commit}, written to {arguments.out}", file=sys.stderr)

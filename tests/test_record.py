@@ -78,3 +78,18 @@ def test_characteristics_refuse_a_missing_row(tmp_path):
     values.write_text("row,where,value,unit,netlist\nsettle,tt,13.7,ns,schematic\n")
     with pytest.raises(SystemExit):
         record.characteristics(values, tmp_path)
+
+
+def test_check_inputs_refuses_a_changed_file(tmp_path):
+    (tmp_path / "deck.sp").write_text("* deck\n")
+    (tmp_path / "report.json").write_text(json.dumps({"inputs": {"deck.sp": "0" * 64}}))
+    with pytest.raises(SystemExit):
+        record.check_inputs(tmp_path, root=tmp_path)
+
+
+def test_check_inputs_counts_matching_files(tmp_path):
+    import hashlib
+    (tmp_path / "deck.sp").write_text("* deck\n")
+    digest = hashlib.sha256(b"* deck\n").hexdigest()
+    (tmp_path / "report.json").write_text(json.dumps({"inputs": {"deck.sp": digest}}))
+    assert record.check_inputs(tmp_path, root=tmp_path) == 1
