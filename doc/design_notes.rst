@@ -281,3 +281,17 @@ from 0.3 to 8 times the crossover. It gave +15.9, +20.1, +43.4, -3.2 and
 their own small steps (13.8 ns against about 14.5 ns to 1 per mille at tt), so
 the recovery from slewing, which a differential rate limit does not describe,
 sets much of the difference.
+
+Release of PD with CLK high
+---------------------------
+
+While the sequencer testbench was written, it found READY on the 19th rising CLK
+edge after some releases of PD, where the state table gives the 20th. It
+happened for every release while CLK was high (39 in the testbench, RTL
+only). The clock gate's output then rises with the release itself, the same
+instant at which PD stops setting the synchroniser. The RTL takes that as the
+first clock edge and the netlist does not, and silicon can do either. The edge
+is harmless, since the second synchroniser flop, the count, amp_en and READY
+all have D equal to Q there. The testbench now decides from bias_en at the
+first full edge which of the two the design took, and holds every later edge
+to the table. The datasheet gives READY on the 19th or 20th edge.
