@@ -13,14 +13,19 @@ from extract import loopgain, opcheck, wrdata  # noqa: E402
 from benches import holdpoint  # noqa: E402
 
 
-def loop(run, mode):
+def loop_gain(run, mode):
+    """Frequency, the voltage run's vectors and the Tian loop gain of one mode."""
     voltage = wrdata.read(run / f"{mode}_v.dat")
     current = wrdata.read(run / f"{mode}_i.dat")
     freq = voltage["frequency"]
     same = len(current["frequency"]) == len(freq) and np.allclose(current["frequency"], freq, rtol=1e-6, atol=0)
     if not same:
         raise SystemExit(f"{mode}: the voltage and current runs have different frequencies")
-    T = loopgain.tian(voltage["vdr"], voltage["vm"], current["idr"], current["iout"])
+    return freq, voltage, loopgain.tian(voltage["vdr"], voltage["vm"], current["idr"], current["iout"])
+
+
+def loop(run, mode):
+    freq, voltage, T = loop_gain(run, mode)
     return freq, voltage, loopgain.margins(freq, T)
 
 

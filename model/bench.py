@@ -11,9 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import holdpoint  # noqa: E402
 from benches.conv_post import edges  # noqa: E402
-from benches.loop_post import loop as loop_gain  # noqa: E402
+from benches.loop_post import loop_gain  # noqa: E402
 from benches.noise_post import SPOT, density_at  # noqa: E402
-from extract import loopgain, settling, wrdata  # noqa: E402
+from extract import settling, wrdata  # noqa: E402
 from model import amplifier, fit, spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -65,9 +65,7 @@ def main():
     folder = run / "loop"
     spice.run(BENCHES / "loop.sp", folder, header, netlist, ["op.txt", "dm_v.dat", "dm_i.dat", "cm_v.dat", "cm_i.dat"])
     hold = holdpoint.require(folder / "op.txt")
-    freq, voltage, _ = loop_gain(folder, "dm")
-    current = wrdata.read(folder / "dm_i.dat")
-    T = loopgain.tian(voltage["vdr"], voltage["vm"], current["idr"], current["iout"])
+    freq, voltage, T = loop_gain(folder, "dm")
     measured_loop = fit.loop(freq, T, voltage["vdr"], voltage["vgate"])
 
     # input noise at the hold point

@@ -1,8 +1,7 @@
 # Model parameters from block simulations
 
-from dataclasses import dataclass
-
 import math
+from dataclasses import dataclass
 
 import numpy as np
 from scipy.optimize import least_squares

@@ -15,6 +15,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.conv_post import edges  # noqa: E402
+from benches.loop_post import loop_gain  # noqa: E402
 from extract import loopgain, wrdata  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ss_cold_rclow"]
@@ -65,18 +66,12 @@ def step_plot(run, out):
     save(figure, out / "step_response.png")
 
 
-def tian(folder, mode):
-    voltage = wrdata.read(folder / f"{mode}_v.dat")
-    current = wrdata.read(folder / f"{mode}_i.dat")
-    return voltage["frequency"], loopgain.tian(voltage["vdr"], voltage["vm"], current["idr"], current["iout"])
-
-
 def loop_plot(run, out):
     """Differential and common-mode loop gain at the hold point, magnitude and phase."""
     figure, axes = plt.subplots(2, 2, figsize=(SIZE[0] * 1.5, SIZE[1] * 1.3), sharex=True)
     for column, mode, title in ((0, "dm", "differential loop"), (1, "cm", "common-mode loop")):
         for corner in CORNERS:
-            freq, T = tian(corner_folder(run, "loop", corner), mode)
+            freq, _, T = loop_gain(corner_folder(run, "loop", corner), mode)
             axes[0][column].semilogx(freq, 20 * np.log10(np.abs(T)), label=corner)
             axes[1][column].semilogx(freq, loopgain.phase_deg(T), label=corner)
         axes[0][column].set_title(title)

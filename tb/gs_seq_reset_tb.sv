@@ -7,24 +7,7 @@ module gs_seq_reset_tb;
   localparam int HALF_PERIOD = 5;
   localparam int WAKE_EDGES = 24;
 
-  logic CLK;
-  logic PD;
-  logic RST;
-  bit clock_on;
-  wire bias_en;
-  wire amp_en;
-  wire rst_int;
-  wire READY;
-
-  gs_seq dut (
-    .CLK    (CLK),
-    .PD     (PD),
-    .RST    (RST),
-    .bias_en(bias_en),
-    .amp_en (amp_en),
-    .rst_int(rst_int),
-    .READY  (READY)
-  );
+  `include "gs_seq_dut.svh"
 
   // Leave every input unknown at power-up
   initial begin

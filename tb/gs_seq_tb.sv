@@ -15,24 +15,7 @@ module gs_seq_tb;
   localparam int SEED = 5;
   localparam int SHOWN = 40;
 
-  logic CLK;
-  logic PD;
-  logic RST;
-  bit clock_on;
-  wire bias_en;
-  wire amp_en;
-  wire rst_int;
-  wire READY;
-
-  gs_seq dut (
-    .CLK    (CLK),
-    .PD     (PD),
-    .RST    (RST),
-    .bias_en(bias_en),
-    .amp_en (amp_en),
-    .rst_int(rst_int),
-    .READY  (READY)
-  );
+  `include "gs_seq_dut.svh"
 
   // Run the clock on a 5 ns grid
   initial begin

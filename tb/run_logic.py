@@ -72,7 +72,7 @@ def simulate(folder, run, testbench, top, view, name):
     sim_log = folder / f"{run}.log"
 
     # Compile with the kit's functional cell models
-    command = ["iverilog", "-g2012", *DEFINES, "-s", top, "-o", str(program),
+    command = ["iverilog", "-g2012", *DEFINES, "-I", str(ROOT / "tb"), "-s", top, "-o", str(program),
                str(ROOT / testbench), str(view), *map(str, CELL_MODELS)]
     result = subprocess.run(command, capture_output=True, text=True)
     compile_log.write_text(" ".join(command) + "\n" + result.stdout + result.stderr)

@@ -1,0 +1,20 @@
+// Sequencer under test
+
+  logic CLK;
+  logic PD;
+  logic RST;
+  bit clock_on;
+  wire bias_en;
+  wire amp_en;
+  wire rst_int;
+  wire READY;
+
+  gs_seq dut (
+    .CLK    (CLK),
+    .PD     (PD),
+    .RST    (RST),
+    .bias_en(bias_en),
+    .amp_en (amp_en),
+    .rst_int(rst_int),
+    .READY  (READY)
+  );
