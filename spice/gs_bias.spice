@@ -18,11 +18,13 @@ xmref nref vbn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=1
 * The cascode-bias diode must see the same header drop as the stage-1 loads, or their VSD moves.
 xmh vddb en_b VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=0.15 nf=5 ad=8.7 as=8.7 pd=61.7 ps=61.7
 
-* cascode bias, 25x the cascode density
-* The density ratio sets the VSD of the stage-1 loads at about 0.3 V at tt.
-xmo2 n2 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmc2 vbpc vcn n2 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmp2 vbpc vbpc vddb VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* cascode bias, 60 uA, the diode at the stage-2 density
+* The diode's VSG tracks the stage-2 VSG, which sets the room above o1, so the loads get
+* that room less one cascode VSG at every corner. 60 uA charges the 1.4 pF of cascode gates
+* on vbpc within BIAS.
+xmo2 n2 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xmc2 vbpc vcn n2 VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xmp2 vbpc vbpc vddb VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * start branch, no cascode
 * vcn is fed from here because a cascoded branch would have a stable zero state with vcn low.

@@ -2,8 +2,11 @@
 
 .subckt gs_capnet VDD VSS INP INN gp gn OUTP OUTN VCMI rst_int
 
-* buffer reset
-xinva rst_b rst_int VDD VSS gs_inv
+* buffer reset, four inverters in parallel for the 0.3 pF of switch gates on rst_b
+xinva1 rst_b rst_int VDD VSS gs_inv
+xinva2 rst_b rst_int VDD VSS gs_inv
+xinva3 rst_b rst_int VDD VSS gs_inv
+xinva4 rst_b rst_int VDD VSS gs_inv
 xinvb rst rst_b VDD VSS gs_inv
 
 * input caps, two 0.5 pF units with the bottom plate on the driven side
@@ -18,15 +21,17 @@ xcin2 gn INN sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcfp gp OUTN sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcfn gn OUTP sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
-* S1, summing nodes to VCMI, small for little charge injection
-xs1pn gp rst VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs1pp gp rst_b VCMI VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs1nn gn rst VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs1np gn rst_b VCMI VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* S1, summing nodes to VCMI, 0.9 kOhm at ss_cold for a 2.1 ns reset time constant
+* Body effect all but turns the NMOS off at 0.9 V when cold, so the lvt PMOS carries the
+* reset there. The NMOS stays for the other corners and to cancel part of the injection.
+xs1pn gp rst VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs1pp gp rst_b VCMI VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xs1nn gn rst VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs1np gn rst_b VCMI VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
-* S3, output short, sized for the stage-2 mismatch current
-xs3n OUTP rst OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs3p OUTP rst_b OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* S3, output short, sized with EQ for a reset-state gain A_r of 0.25 at ss_cold
+xs3n OUTP rst OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xs3p OUTP rst_b OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * wire loads and bottom plates
 cw_gp gp VSS 30f

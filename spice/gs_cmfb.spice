@@ -17,28 +17,28 @@ xcsn outn sense sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * the loop gain is still 35 dB, so the crossover falls to about 22 MHz and the DC gain is kept.
 xcsg sense VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* tail, 4x the bias diode, switched in its source
+* tail, 10x the bias diode, switched in its source
 * Mirrored from vbn like the stage-1 tail, so the share it sets tracks the pair current.
-xmtail tail vbn ts VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=5.8 pd=33.2 ps=41.5
+xmtail tail vbn ts VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
-* tail switch, 40 um for a 1 mV drop
+* tail switch, 100 um for a 1 mV drop at 200 uA
 * Each mV across it takes about 1 % off the tail and moves the output common mode by 1 mV.
-xmts ts en VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=43 ps=43
+xmts ts en VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 
-* error pair, 2 uA/um, short for a small gate load on the sense node
-xmc1 vcmfb sense tail VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2
-xmc2 dump VCMO tail VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2
+* error pair, 2.5 uA/um, 40 um2 a side for 0.9 mV sigma of output common mode
+xmc1 vcmfb sense tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xmc2 dump VCMO tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * header, 2 uA/um like the stage-1 header
-xmh vddc en_b VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=7.25 pd=41.2 ps=51.5
+xmh vddc en_b VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 
-* diode loads, half the share device, above cascode replicas
+* diode loads, half the share device, above cascode replicas at half the cascode
 * Each diode runs at the share device's own VSD, so each share carries twice its current.
-* 27.25 um rather than 28 centres the static CM error over the corners.
-xmd1 xd1 vcmfb vddc VDD sky130_fd_pr__pfet_01v8_lvt w=27.25 l=0.5 nf=2 ad=3.95 as=7.9 pd=27.8 ps=55.7
-xmr1 vcmfb vbpc xd1 VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=4 ad=17.4 as=26.1 pd=122 ps=183
-xmd2 xd2 dump vddc VDD sky130_fd_pr__pfet_01v8_lvt w=27.25 l=0.5 nf=2 ad=3.95 as=7.9 pd=27.8 ps=55.7
-xmr2 dump vbpc xd2 VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=4 ad=17.4 as=26.1 pd=122 ps=183
+* 18.5 um rather than 20 centres the static CM error over the corners.
+xmd1 xd1 vcmfb vddc VDD sky130_fd_pr__pfet_01v8_lvt w=18.5 l=1 nf=2 ad=2.682 as=5.365 pd=19.08 ps=38.16
+xmr1 vcmfb vbpc xd1 VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
+xmd2 xd2 dump vddc VDD sky130_fd_pr__pfet_01v8_lvt w=18.5 l=1 nf=2 ad=2.682 as=5.365 pd=19.08 ps=38.16
+xmr2 dump vbpc xd2 VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
 
 * park share gates, minimum size
 xmpk vcmfb en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -10,10 +10,11 @@ xinvb en en_b VDD VSS gs_inv
 xmhp vddp en_b VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=103 ps=123
 xmhn vddn en_b VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=103 ps=123
 
-* common source, 2.5 uA/um: VSG 0.55 V at ff_hot leaves room for the cascoded loads
-* L=1 because gm/gds is 24 at L=0.5 and 72 at L=1.
-xm5p drp o1p vddp VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=26.1 pd=165 ps=185
-xm5n drn o1n vddn VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=26.1 pd=165 ps=185
+* common source, 3.3 uA/um at L=1.5: VSG 0.7 V at ff_hot leaves room for the quiet loads
+* L=1.5 for gm/gds near 100 against 66 at L=1, which keeps the DC gain above 68 dB. L=2 gave
+* 2 dB more but its gate on o1 took pm_cm to 50 deg at ff_hot.
+xm5p drp o1p vddp VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=1.5 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+xm5n drn o1n vddn VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=1.5 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 
 * sinks, 20x the bias diode
 * The gates stay on vbn and the sinks are switched in their drains. A source switch let each
