@@ -36,6 +36,7 @@ def main():
     print("loop: checking the hold-phase operating point", file=sys.stderr)
     hold = holdpoint.require(run / "op.txt")
     print(f"output_cm_mv = {(hold['output_cm'] - holdpoint.parameter('vcmo')) * 1e3:.3f}")
+    holdpoint.print_margins(hold)
 
     # differential loop
     freq, voltage, differential = loop(run, "dm")

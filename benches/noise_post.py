@@ -27,7 +27,7 @@ def density_at(freq, spectrum, spot):
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     print("noise: checking the hold-phase operating point", file=sys.stderr)
-    holdpoint.require(run / "op.txt")
+    holdpoint.print_margins(holdpoint.require(run / "op.txt"))
     data = wrdata.read(run / "noise.dat")
     density = density_at(data["frequency"], np.real(data["inoise_spectrum"]), SPOT)
     print(f"vn_nv = {density * 1e9:.3f}")

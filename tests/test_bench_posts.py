@@ -448,11 +448,14 @@ def misses(error):
 def test_holdpoint_passes(signoff_env):
     values = holdpoint.require(HOLD)
     print("hold point", {name: round(values[name], 4) for name in ("output_cm", "output_dm", "pair_vds_p",
-                                                                    "cascode_vsd_n")})
+                                                                    "load_margin", "cascode_margin")})
     assert values["output_cm"] == pytest.approx(0.8002)
     assert values["output_dm"] == pytest.approx(0.8e-3)
     assert values["pair_vds_n"] == pytest.approx(0.538)
-    assert values["cascode_vsd_p"] == pytest.approx(0.27)
+    assert values["load_margin_p"] == pytest.approx(0.16)
+    assert values["load_margin_n"] == pytest.approx(0.162)
+    assert values["cascode_margin_p"] == pytest.approx(0.17)
+    assert values["cascode_margin"] == pytest.approx(0.17)
 
 
 @pytest.mark.parametrize("shifts", [
@@ -481,11 +484,15 @@ def test_holdpoint_inside(signoff_env, shifts):
     ({"v(outp)": 10e-3, "v(outn)": -10e-3}, {"output_dm"}),
     ({"v(outp)": -10e-3, "v(outn)": 10e-3}, {"output_dm"}),
     ({"v(xdut.xcore.o1p)": -0.4}, {"pair_vds_p"}),
-    ({"v(xdut.xcore.o1p)": 0.22}, {"cascode_vsd_p"}),
+    ({"v(xdut.xcore.o1p)": 0.22}, {"cascode_margin_p"}),
     ({"v(xdut.xcore.o1n)": -0.4}, {"pair_vds_n"}),
-    ({"v(xdut.xcore.o1n)": 0.22}, {"cascode_vsd_n"}),
+    ({"v(xdut.xcore.o1n)": 0.22}, {"cascode_margin_n"}),
     ({"v(xdut.xcore.tail)": 0.4}, {"pair_vds_p", "pair_vds_n"}),
-    ({"v(xdut.xcore.xp)": -0.2, "v(xdut.xcore.xn)": -0.2}, {"cascode_vsd_p", "cascode_vsd_n"}),
+    ({"v(xdut.xcore.xp)": -0.2, "v(xdut.xcore.xn)": -0.2}, {"cascode_margin_p", "cascode_margin_n"}),
+    ({"v(xdut.xcore.xp)": 0.17}, {"load_margin_p"}),
+    ({"v(xdut.xcore.xs1.vdd1)": -0.2}, {"load_margin_p", "load_margin_n"}),
+    ({"load_vdsat": 0.17}, {"load_margin_p", "load_margin_n"}),
+    ({"cascode_vdsat": 0.18}, {"cascode_margin_p", "cascode_margin_n"}),
 ])
 def test_holdpoint_off(signoff_env, shifts, rules):
     path = shifted_op(signoff_env, shifts)
