@@ -57,7 +57,9 @@ print v(xdut.gp) v(xdut.gn) v(outp) v(outn) v(xdut.xcore.o1p) v(xdut.xcore.o1n) 
 
 * noise referred to INP, which is also the INP - INN reference at this gain
 noise v(sarp, sarn) vinp_s dec 20 1k 100meg
-setplot noise1
+
+* The spectrum is the plot before the integrated one, whatever number the op runs left it.
+setplot previous
 wrdata noise.dat inoise_spectrum onoise_spectrum
 .endc
 .end

@@ -6,7 +6,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 AMPLIFIER = ROOT / "spice" / "gs_amp.spice"
-FIXTURES = ROOT / "benches" / "fixtures.spice"
+# bench files that the decks include as they are
+SUPPLIED = {path.name: path for path in (ROOT / "benches" / "fixtures.spice", ROOT / "benches" / "replicas.spice")}
 
 # ngspice settings of every run, as signoff sets them for its own decks
 SPICEINIT = """set num_threads=1
@@ -48,8 +49,8 @@ def compose(deck, header, netlist):
         name = Path(match.group(1)).name
         if name == AMPLIFIER.name:
             out.append(amplifier_subcircuit())
-        elif name == FIXTURES.name:
-            out.append(f".include {FIXTURES}")
+        elif name in SUPPLIED:
+            out.append(f".include {SUPPLIED[name]}")
         else:
             raise SimulationError(f"{deck} includes {match.group(1)}, which the model bench does not supply")
     return "\n".join(out) + "\n"

@@ -171,7 +171,7 @@ def test_compose_replaces_the_amplifier_include(tmp_path):
     deck.write_text("* title\n.include ../spice/gs_amp.spice\n.include fixtures.spice\nr1 a 0 1\n.end\n")
     text = spice.compose(deck, "header.spice", "cells.spice")
     assert ".subckt gs_amp " in text and "gs_core.spice" not in text
-    assert str(spice.FIXTURES) in text
+    assert str(spice.SUPPLIED["fixtures.spice"]) in text
 
 
 def test_compose_refuses_an_unknown_include(tmp_path):
