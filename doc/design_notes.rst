@@ -94,15 +94,19 @@ only falling moves of PD as releases.
 Noise above the stretch row
 ---------------------------
 
-The noise testbench gives 14.0 to 19.3 nV/rtHz at 1 MHz over the corners,
-against the 12 nV/rtHz stretch row. At tt the output density is 31 nV/rtHz, of
-which each input device gives 18.6 nV/rtHz (channel noise, flicker is small at
-1 MHz), each fixed load 9.6 and each CMFB share device 6.2. The input pair at
-1.04 mS is therefore the first lever. Meeting the row needs about 1.7 times the
-pair's gm, or a smaller noise gain through less parasitic on the summing
-nodes. The row is printed and gates nothing, and it is not closed yet. Since
-the whole load is steered (below), the share devices carry what the fixed
-loads did, and the extracted core gives 14.3 to 19.6 nV/rtHz.
+The noise testbench gave 14.0 to 19.6 nV/rtHz at 1 MHz over the corners,
+against the 12 nV/rtHz stretch row. At ss_hot the input pair carried 70 % of
+the output noise power and the CMFB-steered loads 29 %, and the noise gain
+of about 1.8 multiplied both. The pair (30/1 um at 80 uA) gave 1.04 mS.
+
+The pair is now 144/0.6 um at 200 uA a side, about 3 mS at ss_hot, so the
+tail is 400 uA and Cc grew to 2 pF to keep the crossover. The loads run in
+strong inversion at 5 uA/um (40/1 um), where their gm is about a third of
+gm1. The first cut had the pair at 120/0.5 um and gave 7.2 to 9.8 nV/rtHz,
+but stage 1 gave only 34 dB and the amplifier 65.7 dB at ss_hot. L = 0.6 um
+brought 0.7 dB more for 0.8 nV/rtHz more, because the wider gate adds to
+the noise gain. The testbench now gives 7.7 to 10.7 nV/rtHz on the schematic
+at the four locked corners.
 
 A second common-mode state
 --------------------------
@@ -295,3 +299,45 @@ is harmless, since the second synchroniser flop, the count, amp_en and READY
 all have D equal to Q there. The testbench now decides from bias_en at the
 first full edge which of the two the design took, and holds every later edge
 to the table. The datasheet gives READY on the 19th or 20th edge.
+
+Room for quiet loads
+--------------------
+
+Loads quiet enough for the noise row need about 0.45 V of VSD at ff_hot,
+where o1 sat only 0.59 V below VDD. The stage-2 device at 2.5 uA/um and
+L = 1 um set that room. At 5 uA/um and L = 1 um its VSG rose to 0.75 V at
+ff_hot, but gm/gds fell to 66 and the amplifier gave 65.7 dB at ss_hot.
+L = 2 um at 2.5 uA/um gave 69.3 dB, but its 320 um2 of gate on o1 took pm_diff
+to 60.5 deg and pm_cm to 50.0 deg at ff_hot (loop testbench). The device is
+now 120/1.5 um at 3.3 uA/um, for 69.7 to 73.8 dB and at least 69.5 deg.
+
+The room above o1 is split between the load and the cascode by vbpc. With
+its diode at the stage-2 density the loads got 0.27 V at ss_cold and 0.37 V
+at ff_hot, under their own saturation voltage (0.32 and 0.45 V), because
+the cascode's source sits below VDD and body effect raises its VSG. The
+diode now runs at 10 uA/um (6/1 um), and the loads keep 75 to 85 mV above
+their saturation voltage at every corner. The loop and noise testbenches
+print both margins from replicas of the load and the cascode biased at the
+operating point, and fail when either is gone.
+
+Cascode bias too slow for the wake
+----------------------------------
+
+With the new cascodes (2 x 400/0.5 um) and their CMFB replicas on vbpc,
+about 3.3 pF hung on a node that the bias network discharged from VDD with
+20 uA. At ss_cold vbpc was still 1.4 V at amp_en and reached its level
+only 60 ns later, so the cascodes stayed off, o1 fell to 0 V and the outputs
+went to the upper rail. The common mode was 292 mV low at READY, the first
+step settled 72 ns after its edge and the wake took 282 ns (conv). The
+cascode-bias branch now carries 60 uA and the cascodes are 320/0.5 um, so
+vbpc settles within BIAS. The wake is 219 to 224 ns and the first step 9 to
+14 ns over the five corners.
+
+CMFB mirror at four to one
+--------------------------
+
+A 4:1 share against its diode would have halved the CMFB current. It pulled
+the pole of the diode node down to the CM crossover, and pm_cm fell from
+55.4 to 44.1 deg at ff_hot (loop testbench). The share stays 2:1, with a
+200 uA CMFB tail.
+

@@ -9,7 +9,10 @@ names the fix taken and the test or run that now covers it. Row 15 came from a
 second reading of the plan, in which nothing was simulated. Rows 16 to 18 came
 from simulating the first circuit at its corners, and rows 19 to 22 from a
 reading of the proposed repairs against the first circuit's netlists, with
-arithmetic and single-device operating points.
+arithmetic and single-device operating points. Rows 23 to 27 came from reading
+the drawn core, the model, the sequencer and the datasheet as netlists,
+waveforms and documents, and rows 28 to 32 from a second reading of the plan
+that followed them, with arithmetic and three single-device operating points.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +195,94 @@ arithmetic and single-device operating points.
        gate stays on vbn, which is at VSS in power-down.
      - ``wake`` and ``first_step`` rows; the crossing runs with the reference
        at 16 and 24 uA.
+   * - 23
+     - A reset phase took hundreds of nanoseconds at ss_cold. With the input
+       moved by 0.25 V differential 20, 40 and 80 ns before RST fell, the
+       output was left 457, 260 and 95 mV off. S1 (1 um lvt NMOS, 2 um lvt
+       PMOS) barely conducts at 0.9 V with a 1.62 V drive when cold.
+     - serious
+     - S1, EQ and S3 are resized for a 2 ns reset time constant at ss_cold
+       (row 28), and the reset phase is two clocks.
+     - ``reset`` row at every corner (the reset testbench moves the input by
+       0.25 V and 0.5 V at the start of a two-clock reset phase),
+       ``reset_mismatch`` (10 samples at ss_cold) and the datasheet's reset
+       timing.
+   * - 24
+     - The noise stretch row missed by 64 % (19.6 nV/rtHz at ss_hot). The
+       whole-load CMFB shares added noise comparable to the pair's.
+     - moderate
+     - gm1 near 3 mS, strong-inversion loads at about a third of gm1, Cc
+       and the tail scaled with gm1 (row 31).
+     - ``noise_stretch`` row at every corner.
+   * - 25
+     - The drawn core settled 30 % slower than its schematic at tt (13.7
+       against 10.5 ns), with about 100 fF on each of o1, x and dr and long
+       vertical channels.
+     - moderate
+     - The core is redrawn along the signal, with the pair, cascodes, Cc,
+       stage 2 and its sink in one column a side.
+     - ``settle`` and ``settle_stretch`` rows on the extracted core, against
+       a target of 10 % over the schematic at tt.
+   * - 26
+     - With mismatch the output common mode at the SAR sampling instant read
+       9.0 mV at ss_cold against the 10 mV window, and no row judged it.
+     - moderate
+     - The CMFB pair is 40 um2 a side instead of 10 um2.
+     - ``cm_sample_mismatch`` row (10 samples at ss_cold).
+   * - 27
+     - The model's agreement at ss_cold was tried in only one family of forms,
+       all with a rate limit and two poles.
+     - moderate
+     - Two more forms, the pair's measured large-signal curve and the current
+       buffer's zero, are the next piece of work on the model.
+     - ``model_agreement`` row at every corner.
+   * - 28
+     - The reset budget used the wrong capacitance and half the kick. S1 is in
+       effect a PMOS-only switch at ss_cold, and in reset the amplifier keeps
+       a gain A_r from the summing-node difference to the output, which
+       multiplies Cf by (1 + A_r).
+     - serious
+     - tau = R_S1 [Cin + Cp + Cf (1 + A_r)] at most 2.7 ns at ss_cold with
+       A_r at most 0.5: S1 is 24 um of lvt PMOS beside 4 um of lvt NMOS,
+       EQ and S3 give A_r of 0.25, and rst_b is driven by four inverters.
+     - ``reset`` and ``reset_mismatch`` rows. The reset testbench prints the
+       summing-node difference at the RST edge and A_r.
+   * - 29
+     - A standby release through a two-flop synchroniser and the 8-clock
+       SETTLE cannot meet 100 ns (115 to 126 ns).
+     - serious
+     - The standby budget is 130 ns. This row guides the standby mode, which
+       is the next piece of work, and its testbench and rows come with it.
+     - Not covered yet. The standby testbench and its rows come with the
+       STBY pin.
+   * - 30
+     - The stage-1 tail, with its gate on vbn and no switch, drew its current
+       through the o1 holds in BIAS, and would use up a 0.25 mA standby
+       budget.
+     - serious
+     - A series switch (80 um, opened by amp_en) sits between the tail and
+       the pair's common source. It drops at most 8 mV at 400 uA.
+     - ``wake``, ``first_step`` and ``startup`` rows with the switch in place,
+       and the tail switch's drop in the loop testbench's operating point.
+       The standby-current row comes with the STBY pin.
+   * - 31
+     - The noise recipe used up the OTA budget, and loads quiet enough for it
+       did not fit under o1 at ff_hot, where o1 sat 0.59 V below VDD.
+     - serious
+     - The stage-2 device runs at 3.3 uA/um at L = 1.5 um, which raises its
+       VSG to 0.7 V at ff_hot. The cascode-bias diode sits at the stage-2
+       density, so the loads get that room less one cascode VSG at every
+       corner.
+     - ``noise_stretch`` and ``dc_gain`` rows. The loop and noise testbenches
+       print the load and cascode saturation margins and fail when either is
+       gone.
+   * - 32
+     - Macro LVS would compare against a sequencer netlist that the routed
+       block does not contain: the project's own Yosys run gives 28 cells,
+       the flow's final netlist 40.
+     - serious
+     - ``make build`` is to take the benches' sequencer netlist from the
+       flow's final netlist. This row guides the work that draws the whole
+       macro, and its check comes with it.
+     - Not covered yet. The macro configuration's LVS and a build check on
+       the cell list come with the drawn macro.
