@@ -1,0 +1,82 @@
+* gumsettle reset phase: an input move during the wake, a long reset, three two-clock resets
+
+.include ../spice/gumsettle.spice
+.include fixtures.spice
+
+* timing
+* RST falls before READY as in conv.sp, so rst_int falls at READY. The input moves two clocks
+* before READY is expected, and every output is read tread after READY or after RST falls, with
+* the input still. The long reset gives the reference output and the reset-state references.
+* Each two-clock reset phase follows an input move that puts the output near -0.5 V and settles
+* for tsettle, and its own input move comes exactly at its RST rising edge.
+* The long reset lasts 400 ns, not 150 ns: at ss_cold the wake move leaves the output 0.47 V off
+* and the summing nodes settle with a time constant near 44 ns, so after 150 ns the references
+* still held 2 mV of summing-node difference, and after 300 ns 0.07 mV (reset_post.py refuses a
+* difference that moves more than 10 uV over the last 20 ns).
+* The first phase's +0.25 V move comes with the output at -0.5 V, which S3 returns to zero; on
+* the summing nodes the two nearly cancel (Cin 0.25 V against Cf 0.5 V), so it is the mildest
+* case. The -0.5 V move adds to the output's return and is the hardest.
+.param tpd=20n tready={tpd+195*tclk/10} twake={tready-2*tclk} tread=60n
+.param tlong={tready+tread+4*tclk} tlonglen=400n treset={2*tclk} tsettle=60n tgap=20n
+.param tpre1={tlong+tlonglen+tread+tgap} trst1={tpre1+tsettle}
+.param tpre2={trst1+treset+tread+tgap} trst2={tpre2+tsettle}
+.param tpre3={trst2+treset+tread+tgap} trst3={tpre3+tsettle}
+.param tstop={trst3+treset+tread+tclk}
+.csparam tstop={tstop}
+
+* supplies and references
+vdd VDD 0 {vdd}
+vcmi_s vcmi_s 0 {vcmi}
+rcmi vcmi_s VCMI {rsrc}
+vcmo_s vcmo_s 0 {vcmo}
+rcmo vcmo_s VCMO {rsrc}
+xibias VDD IBIAS bench_ibias
+
+* clock and power-down
+vclk_s clk_s 0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
+rclk clk_s CLK {rsrc}
+vpd_s pd_s 0 pwl(0 {vdd} {tpd} {vdd} {tpd+tedge} 0)
+rpd pd_s PD {rsrc}
+
+* reset: released at READY, then the long reset and three two-clock reset phases
+vrst_s rst_s 0 pwl(0 {vdd} {tready} {vdd} {tready+tedge} 0
++ {tlong} 0 {tlong+tedge} {vdd} {tlong+tlonglen} {vdd} {tlong+tlonglen+tedge} 0
++ {trst1} 0 {trst1+tedge} {vdd} {trst1+treset} {vdd} {trst1+treset+tedge} 0
++ {trst2} 0 {trst2+tedge} {vdd} {trst2+treset} {vdd} {trst2+treset+tedge} 0
++ {trst3} 0 {trst3+tedge} {vdd} {trst3+treset} {vdd} {trst3+treset+tedge} 0)
+rrst rst_s RST {rsrc}
+
+* input, INP - INN = 2 dvin about vcmi: -0.25 V, +0.25 V during the wake, then before and at each
+* reset phase 0 and +0.25 V, 0 and +0.5 V, +0.25 V and -0.25 V
+.param d0=-0.125 dw=0.125 dp1=0 d1=0.125 dp2=0 d2=0.25 dp3=0.125 d3=-0.125
+vinp_s inp_s 0 pwl(0 {vcmi+d0} {twake} {vcmi+d0} {twake+tedge} {vcmi+dw}
++ {tpre1} {vcmi+dw} {tpre1+tedge} {vcmi+dp1} {trst1} {vcmi+dp1} {trst1+tedge} {vcmi+d1}
++ {tpre2} {vcmi+d1} {tpre2+tedge} {vcmi+dp2} {trst2} {vcmi+dp2} {trst2+tedge} {vcmi+d2}
++ {tpre3} {vcmi+d2} {tpre3+tedge} {vcmi+dp3} {trst3} {vcmi+dp3} {trst3+tedge} {vcmi+d3})
+vinn_s inn_s 0 pwl(0 {vcmi-d0} {twake} {vcmi-d0} {twake+tedge} {vcmi-dw}
++ {tpre1} {vcmi-dw} {tpre1+tedge} {vcmi-dp1} {trst1} {vcmi-dp1} {trst1+tedge} {vcmi-d1}
++ {tpre2} {vcmi-d1} {tpre2+tedge} {vcmi-dp2} {trst2} {vcmi-dp2} {trst2+tedge} {vcmi-d2}
++ {tpre3} {vcmi-d2} {tpre3+tedge} {vcmi-dp3} {trst3} {vcmi-dp3} {trst3+tedge} {vcmi-d3})
+rinp inp_s INP {rsrc}
+rinn inn_s INN {rsrc}
+
+* macro and SAR load
+xdut VDD 0 IBIAS INP INN OUTP OUTN VCMI VCMO CLK PD RST READY gumsettle
+xsarp OUTP sarp VDD 0 bench_sar
+xsarn OUTN sarn VDD 0 bench_sar
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(sarp) v(sarn) v(outp) v(outn) v(xdut.xamp.gp) v(xdut.xamp.gn) v(inp_s) v(inn_s) v(pd_s) v(rst_s) v(ready) v(xdut.rst_int)
+
+* transient from power-down
+tran 0.05n $&tstop
+let vout = v(sarp) - v(sarn)
+let vo = v(outp) - v(outn)
+let vsum = v(xdut.xamp.gp) - v(xdut.xamp.gn)
+let vin = v(inp_s) - v(inn_s)
+wrdata reset.dat vout vo vsum vin v(pd_s) v(rst_s) v(ready) v(xdut.rst_int)
+.endc
+.end

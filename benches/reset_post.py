@@ -1,0 +1,242 @@
+#!/usr/bin/env python3
+# Reset bench figures: the output error after two-clock reset phases and after a move in the wake
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from extract import settling, wrdata  # noqa: E402
+from benches.conv_post import edges, one_rise  # noqa: E402
+from benches.holdpoint import parameter  # noqa: E402
+
+VECTORS = ("vout", "vo", "vsum", "vin", "v(pd_s)", "v(rst_s)", "v(ready)", "v(xdut.rst_int)")
+
+# each output is read this long after RST falls (or READY rises), as the mean over the window
+# that ends there, and must not move more than STILL peak to peak inside it
+READ = 60e-9
+WINDOW = 5e-9
+STILL = 0.2e-3
+
+# the long reset: at least LONG_MIN, with the summing-node difference moving less than
+# LONG_DRIFT over its last LONG_TAIL, so that its references hold no leftover of the wake
+LONG_MIN = 100e-9
+LONG_TAIL = 20e-9
+LONG_DRIFT = 10e-6
+
+# each reset phase's own input move starts with its RST rising edge, within EDGE_TOLERANCE, and
+# rst_int falls within RST_INT_DELAY of READY or of each RST fall
+EDGE_TOLERANCE = 0.5e-9
+RST_INT_DELAY = 3e-9
+
+# the summing-node difference at an rst_int fall, the long-reset references and the end of the
+# A_r fit are all taken this long before the last sample of rst_int above VDD/2: the switches'
+# own charge injection reaches the summing nodes while rst_int is still falling towards it
+# (about 0.1 ns before it on the extracted core at ss_cold)
+EDGE_LEAD = 0.3e-9
+
+# the three reset-phase moves, in V differential, and how far a run's may be from them
+MOVES = {"error_025_mv": 0.25, "error_050_mv": 0.5, "error_050n_mv": -0.5}
+MOVE_TOLERANCE = 0.01
+
+# the move before each reset phase must move the output by twice the input within this
+GAIN_TOLERANCE = 0.1
+
+# A_r fit: samples whose summing-node difference is below SUM_FLOOR are left out, the fit needs
+# MIN_POINTS samples, and the lag term is dropped when the two regressors are this collinear
+SUM_FLOOR = 0.1e-3
+MIN_POINTS = 20
+COND_MAX = 1e3
+
+
+def falls(t, signal, vdd, after):
+    """Times of the falling edges of a logic signal after a given time, from its level against vdd/2."""
+    high = (signal > vdd / 2).astype(float)
+    return [start for start, sign in edges(t, high) if sign < 0 and start > after]
+
+
+def read(t, v, when, what):
+    """Mean of v over the window that ends at when, refused if v still moves there."""
+    if when > t[-1]:
+        raise SystemExit(f"the run ends at {t[-1] * 1e9:.1f} ns, before the read of {what} at {when * 1e9:.1f} ns")
+    mean, ptp = settling.final_value(t, v, when, WINDOW)
+    if ptp > STILL:
+        raise SystemExit(f"the output still moves {ptp * 1e3:.3f} mV peak to peak at the read of {what} "
+                         f"({when * 1e9:.1f} ns, limit {STILL * 1e3:g} mV)")
+    return mean
+
+
+def reset_gain(t, s, o, start, end):
+    """Reset-state gain A_r from the summing-node difference s to the output difference o.
+
+    s and o are taken against their long-reset references. In a reset phase the output follows
+    A_r s through its own pole (S3 and the stage-2 output), which at the cold slow corner is
+    not much faster than a two-clock phase, so a plain ratio o / s over the phase is the
+    output's lagging response, not A_r. The fit therefore takes the least-squares solution of
+        o = A_r s - tau do/dt
+    over the samples from the middle of the phase [start, end) to its end, EDGE_LEAD before the
+    rst_int fall. A_r falls as the difference grows (the pair compresses), so this is the gain
+    at the level that the later half holds, which the log prints. Checked against a DC sweep of
+    the summing-node difference in reset on the schematic: 0.50 at tt against 0.53 fitted over
+    2 to 14 mV, and at ss_cold 2.95 at zero, 1.9 at 30 mV and 1.5 at 50 mV, against 2.25 fitted
+    over 34 to 60 mV, where the plain slope gives 1.83.
+
+    Small signals: samples with |s| below SUM_FLOOR are left out. When the later half of the
+    phase holds fewer than MIN_POINTS samples above it (a reset so fast that the difference has
+    gone by mid-phase), the fit takes every sample of the phase after the peak of the kick that
+    is above the floor. When that too has fewer than MIN_POINTS, A_r cannot be measured
+    and the run is refused. When s and do/dt are too collinear for the lag to be told apart
+    (condition number above COND_MAX, as for a single exponential) or the fitted lag is
+    negative, A_r is the plain least-squares slope of o against s over the same samples.
+    """
+    middle = start + (end - start) / 2
+    phase = (t >= start) & (t < end)
+    if not np.any(phase):
+        raise SystemExit("the 0.5 V reset phase holds no samples")
+    kept = phase & (t >= middle) & (np.abs(s) >= SUM_FLOOR)
+    window = "later half"
+    if np.count_nonzero(kept) < MIN_POINTS:
+        peak = t[phase][np.argmax(np.abs(s[phase]))]
+        kept = phase & (t > peak) & (np.abs(s) >= SUM_FLOOR)
+        window = "after the kick"
+        if np.count_nonzero(kept) < MIN_POINTS:
+            raise SystemExit(f"the summing-node difference in the 0.5 V reset phase is above {SUM_FLOOR * 1e3:g} mV "
+                             f"at only {np.count_nonzero(kept)} samples: A_r cannot be measured")
+
+    x = s[kept]
+    y = o[kept]
+    lag = -np.gradient(o, t)[kept]
+    columns = np.column_stack((x, lag))
+    norms = np.linalg.norm(columns, axis=0)
+    method = "plain slope"
+    gain = float(np.dot(x, y) / np.dot(x, x))
+    if norms[1] > 0 and np.linalg.cond(columns / norms) <= COND_MAX:
+        (fitted, tau), *_ = np.linalg.lstsq(columns, y, rcond=None)
+        if tau >= 0:
+            gain, method = float(fitted), f"with a lag of {tau * 1e9:.2f} ns"
+    print(f"reset: A_r {gain:.4f} {method}, {window} of the 0.5 V phase, {len(x)} samples, summing-node "
+          f"difference {np.min(np.abs(x)) * 1e3:.3f} to {np.max(np.abs(x)) * 1e3:.3f} mV", file=sys.stderr)
+    return gain
+
+
+def figures(data, vdd):
+    missing = [name for name in VECTORS if name not in data]
+    if missing:
+        raise SystemExit(f"the run has no {', '.join(missing)}")
+    t = data["time"]
+    vout = data["vout"]
+    vin = data["vin"]
+
+    # power-down release and READY
+    releases = [start for start, sign in edges(t, data["v(pd_s)"]) if sign < 0]
+    if len(releases) != 1:
+        raise SystemExit(f"expected one PD release, found {len(releases)}")
+    release = releases[0]
+    ready = one_rise(t, data["v(ready)"], vdd, release, "READY")
+
+    # RST: released before READY, then the long reset and three reset phases
+    rst = edges(t, data["v(rst_s)"])
+    if len(rst) != 9:
+        raise SystemExit(f"expected 9 RST edges (the release and four reset phases), found {len(rst)}")
+    if [sign for _, sign in rst] != [-1.0] + [1.0, -1.0] * 4:
+        raise SystemExit("RST edges out of order: expected a release, then rising and falling edges in turn")
+    if rst[0][0] > ready:
+        raise SystemExit("RST falls after READY, so rst_int does not fall at READY")
+    phases = [(rst[index][0], rst[index + 1][0]) for index in range(1, 9, 2)]
+    (long_rise, long_fall), short = phases[0], phases[1:]
+    if long_fall - long_rise < LONG_MIN:
+        raise SystemExit(f"the long reset lasts {(long_fall - long_rise) * 1e9:.1f} ns, "
+                         f"less than {LONG_MIN * 1e9:g} ns")
+
+    # rst_int falls at READY and after each RST fall
+    expected = [ready] + [fall for _, fall in phases]
+    cleared = falls(t, data["v(xdut.rst_int)"], vdd, release)
+    if len(cleared) != len(expected):
+        raise SystemExit(f"expected {len(expected)} rst_int falls after the power-down release, found {len(cleared)}")
+    for cause, edge in zip(expected, cleared):
+        if not 0 <= edge - cause <= RST_INT_DELAY:
+            raise SystemExit(f"rst_int falls at {edge * 1e9:.2f} ns, not within {RST_INT_DELAY * 1e9:g} ns "
+                             f"after {cause * 1e9:.2f} ns")
+
+    # input moves: one in the wake, then one before and one at each reset phase
+    moves = [start for start, _ in edges(t, vin)]
+    if len(moves) != 7:
+        raise SystemExit(f"expected 7 input moves (one in the wake, then one before and one at each of three "
+                         f"reset phases), found {len(moves)}")
+    wake = moves[0]
+    if not release < wake < ready:
+        raise SystemExit("the first input move is not inside the wake")
+
+    # the wake read and the reference read after the long reset
+    if ready + READ > long_rise:
+        raise SystemExit("the long reset starts before the wake read")
+    wake_level = read(t, vout, ready + READ, "the wake")
+    reference = read(t, vout, long_fall + READ, "the reference")
+    _, drift = settling.final_value(t, data["vsum"], cleared[1] - EDGE_LEAD, LONG_TAIL)
+    if drift > LONG_DRIFT:
+        raise SystemExit(f"the summing-node difference still moves {drift * 1e3:.4f} mV over the last "
+                         f"{LONG_TAIL * 1e9:g} ns of the long reset (limit {LONG_DRIFT * 1e3:g} mV)")
+    sum_ref, _ = settling.final_value(t, data["vsum"], cleared[1] - EDGE_LEAD, WINDOW)
+    out_ref, _ = settling.final_value(t, data["vo"], cleared[1] - EDGE_LEAD, WINDOW)
+
+    # each reset phase: the move before it, its own move, and the read after it
+    errors = {}
+    gain_window = None
+    previous, previous_level = long_fall + READ, reference
+    for index, (rise, fall) in enumerate(short):
+        before, at = moves[1 + 2 * index], moves[2 + 2 * index]
+        if not previous < before < rise - WINDOW:
+            raise SystemExit(f"the move before reset phase {index + 1} is not between the read before it and "
+                             f"its RST edge")
+        if abs(at - rise) > EDGE_TOLERANCE:
+            raise SystemExit(f"the input moves at {at * 1e9:.2f} ns, not with the RST rising edge of reset phase "
+                             f"{index + 1} at {rise * 1e9:.2f} ns")
+        settled = read(t, vout, rise, f"the output before reset phase {index + 1}")
+        step = float(np.interp(rise, t, vin)) - float(np.interp(previous, t, vin))
+        if step == 0 or abs((settled - previous_level) / (2 * step) - 1) > GAIN_TOLERANCE:
+            raise SystemExit(f"the move before reset phase {index + 1} moved the output by "
+                             f"{settled - previous_level:+.4f} V for an input change of {step:+.4f} V, "
+                             f"not twice that within {GAIN_TOLERANCE:.0%}")
+        change = float(np.interp(fall, t, vin)) - float(np.interp(rise, t, vin))
+        names = [name for name, size in MOVES.items() if abs(change - size) <= MOVE_TOLERANCE]
+        if len(names) != 1 or names[0] in errors:
+            raise SystemExit(f"reset phase {index + 1} moves the input by {change:+.4f} V; the three phases must "
+                             f"move it by {', '.join(f'{size:+g}' for size in MOVES.values())} V, once each")
+        level = read(t, vout, fall + READ, f"reset phase {index + 1}")
+        errors[names[0]] = (level - reference) * 1e3
+        if names[0] == "error_050_mv":
+            gain_window = (rise, cleared[2 + index] - EDGE_LEAD)
+        previous, previous_level = fall + READ, level
+
+    # summing-node difference at every rst_int fall but the long reset's, which is the reference
+    sums = [float(np.interp(edge - EDGE_LEAD, t, data["vsum"])) - sum_ref for edge in [cleared[0]] + cleared[2:]]
+    a_r = reset_gain(t, data["vsum"] - sum_ref, data["vo"] - out_ref, *gain_window)
+    print(f"reset: reference output {reference * 1e3:.4f} mV, summing-node difference "
+          f"{sum_ref * 1e3:.4f} mV and output difference {out_ref * 1e3:.4f} mV at the end of the long reset",
+          file=sys.stderr)
+
+    values = {"reset_error_mv": max(errors.values(), key=abs)}
+    values.update((name, errors[name]) for name in MOVES)
+    values.update({
+        "wake_error_mv": (wake_level - reference) * 1e3,
+        "wake_move_ns": (ready - wake) * 1e9,
+        "sum_edge_mv": max(sums, key=abs) * 1e3,
+        "a_r": a_r,
+    })
+    return values
+
+
+def main():
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = parameter("vdd")
+    print(f"reset: reading {run / 'reset.dat'}", file=sys.stderr)
+    for name, value in figures(wrdata.read(run / "reset.dat"), vdd).items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
