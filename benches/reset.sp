@@ -18,6 +18,7 @@
 * case. The -0.5 V move adds to the output's return and is the hardest.
 .param tpd=20n tready={tpd+195*tclk/10} twake={tready-2*tclk} tread=60n
 .param tlong={tready+tread+4*tclk} tlonglen=400n treset={2*tclk} tsettle=60n tgap=20n
+.param tprobe={tlong+150n} tprobelen=100n iprobe=10u
 .param tpre1={tlong+tlonglen+tread+tgap} trst1={tpre1+tsettle}
 .param tpre2={trst1+treset+tread+tgap} trst2={tpre2+tsettle}
 .param tpre3={trst2+treset+tread+tgap} trst3={tpre3+tsettle}
@@ -60,6 +61,13 @@ vinn_s inn_s 0 pwl(0 {vcmi-d0} {twake} {vcmi-d0} {twake+tedge} {vcmi-dw}
 rinp inp_s INP {rsrc}
 rinn inn_s INN {rsrc}
 
+* A_r probe: a differential bench current into the summing nodes in the middle of the long reset
+* The reset-state gain is the step of OUTP - OUTN over the step of the summing-node difference
+* that it causes, both read once settled, so no lag or kick enters it.
+vprobe probe 0 pwl(0 0 {tprobe} 0 {tprobe+tedge} 1 {tprobe+tprobelen} 1 {tprobe+tprobelen+tedge} 0)
+gprobep 0 xdut.xamp.gp probe 0 {iprobe}
+gproben xdut.xamp.gn 0 probe 0 {iprobe}
+
 * macro and SAR load
 xdut VDD 0 IBIAS INP INN OUTP OUTN VCMI VCMO CLK PD RST READY gumsettle
 xsarp OUTP sarp VDD 0 bench_sar
@@ -69,7 +77,7 @@ xsarn OUTN sarn VDD 0 bench_sar
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(sarp) v(sarn) v(outp) v(outn) v(xdut.xamp.gp) v(xdut.xamp.gn) v(inp_s) v(inn_s) v(pd_s) v(rst_s) v(ready) v(xdut.rst_int)
+save v(sarp) v(sarn) v(outp) v(outn) v(xdut.xamp.gp) v(xdut.xamp.gn) v(inp_s) v(inn_s) v(pd_s) v(rst_s) v(ready) v(xdut.rst_int) v(probe)
 
 * transient from power-down
 tran 0.05n $&tstop
@@ -77,6 +85,6 @@ let vout = v(sarp) - v(sarn)
 let vo = v(outp) - v(outn)
 let vsum = v(xdut.xamp.gp) - v(xdut.xamp.gn)
 let vin = v(inp_s) - v(inn_s)
-wrdata reset.dat vout vo vsum vin v(pd_s) v(rst_s) v(ready) v(xdut.rst_int)
+wrdata reset.dat vout vo vsum vin v(pd_s) v(rst_s) v(ready) v(xdut.rst_int) v(probe)
 .endc
 .end

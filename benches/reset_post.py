@@ -13,7 +13,7 @@ from extract import settling, wrdata  # noqa: E402
 from benches.conv_post import edges, one_rise  # noqa: E402
 from benches.holdpoint import parameter  # noqa: E402
 
-VECTORS = ("vout", "vo", "vsum", "vin", "v(pd_s)", "v(rst_s)", "v(ready)", "v(xdut.rst_int)")
+VECTORS = ("vout", "vo", "vsum", "vin", "v(pd_s)", "v(rst_s)", "v(ready)", "v(xdut.rst_int)", "v(probe)")
 
 # each output is read this long after RST falls (or READY rises), as the mean over the window
 # that ends there, and must not move more than STILL peak to peak inside it
@@ -32,10 +32,10 @@ LONG_DRIFT = 10e-6
 EDGE_TOLERANCE = 0.5e-9
 RST_INT_DELAY = 3e-9
 
-# the summing-node difference at an rst_int fall, the long-reset references and the end of the
-# A_r fit are all taken this long before the last sample of rst_int above VDD/2: the switches'
-# own charge injection reaches the summing nodes while rst_int is still falling towards it
-# (about 0.1 ns before it on the extracted core at ss_cold)
+# the summing-node difference at an rst_int fall and the long-reset references are taken this
+# long before the last sample of rst_int above VDD/2: the switches' own charge injection reaches
+# the summing nodes while rst_int is still falling towards it (about 0.1 ns before it on the
+# extracted core at ss_cold)
 EDGE_LEAD = 0.3e-9
 
 # the three reset-phase moves, in V differential, and how far a run's may be from them
@@ -45,11 +45,12 @@ MOVE_TOLERANCE = 0.01
 # the move before each reset phase must move the output by twice the input within this
 GAIN_TOLERANCE = 0.1
 
-# A_r fit: samples whose summing-node difference is below SUM_FLOOR are left out, the fit needs
-# MIN_POINTS samples, and the lag term is dropped when the two regressors are this collinear
-SUM_FLOOR = 0.1e-3
-MIN_POINTS = 20
-COND_MAX = 1e3
+# A_r probe: both differences are read over PROBE_WINDOW before the probe turns on and before it
+# turns off, the probe must move the summing-node difference by PROBE_MIN, and neither difference
+# may move more than PROBE_STILL of that step inside a window
+PROBE_WINDOW = 10e-9
+PROBE_MIN = 0.5e-3
+PROBE_STILL = 0.02
 
 
 def falls(t, signal, vdd, after):
@@ -69,57 +70,31 @@ def read(t, v, when, what):
     return mean
 
 
-def reset_gain(t, s, o, start, end):
-    """Reset-state gain A_r from the summing-node difference s to the output difference o.
+def reset_gain(t, s, o, probe, start, end):
+    """Reset-state gain A_r: the step of o over the step of s that the probe causes in [start, end)."""
+    moves = edges(t, probe)
+    if [sign for _, sign in moves] != [1.0, -1.0]:
+        raise SystemExit(f"expected the A_r probe to turn on and off once, found {len(moves)} moves")
+    on, off = moves[0][0], moves[1][0]
+    if not start + PROBE_WINDOW <= on < off <= end:
+        raise SystemExit("the A_r probe does not lie inside the long reset")
 
-    s and o are taken against their long-reset references. In a reset phase the output follows
-    A_r s through its own pole (S3 and the stage-2 output), which at the cold slow corner is
-    not much faster than a two-clock phase, so a plain ratio o / s over the phase is the
-    output's lagging response, not A_r. The fit therefore takes the least-squares solution of
-        o = A_r s - tau do/dt
-    over the samples from the middle of the phase [start, end) to its end, EDGE_LEAD before the
-    rst_int fall. A_r falls as the difference grows (the pair compresses), so this is the gain
-    at the level that the later half holds, which the log prints. Checked against a DC sweep of
-    the summing-node difference in reset on the schematic: 0.50 at tt against 0.53 fitted over
-    2 to 14 mV, and at ss_cold 2.95 at zero, 1.9 at 30 mV and 1.5 at 50 mV, against 2.25 fitted
-    over 34 to 60 mV, where the plain slope gives 1.83.
-
-    Small signals: samples with |s| below SUM_FLOOR are left out. When the later half of the
-    phase holds fewer than MIN_POINTS samples above it (a reset so fast that the difference has
-    gone by mid-phase), the fit takes every sample of the phase after the peak of the kick that
-    is above the floor. When that too has fewer than MIN_POINTS, A_r cannot be measured
-    and the run is refused. When s and do/dt are too collinear for the lag to be told apart
-    (condition number above COND_MAX, as for a single exponential) or the fitted lag is
-    negative, A_r is the plain least-squares slope of o against s over the same samples.
-    """
-    middle = start + (end - start) / 2
-    phase = (t >= start) & (t < end)
-    if not np.any(phase):
-        raise SystemExit("the 0.5 V reset phase holds no samples")
-    kept = phase & (t >= middle) & (np.abs(s) >= SUM_FLOOR)
-    window = "later half"
-    if np.count_nonzero(kept) < MIN_POINTS:
-        peak = t[phase][np.argmax(np.abs(s[phase]))]
-        kept = phase & (t > peak) & (np.abs(s) >= SUM_FLOOR)
-        window = "after the kick"
-        if np.count_nonzero(kept) < MIN_POINTS:
-            raise SystemExit(f"the summing-node difference in the 0.5 V reset phase is above {SUM_FLOOR * 1e3:g} mV "
-                             f"at only {np.count_nonzero(kept)} samples: A_r cannot be measured")
-
-    x = s[kept]
-    y = o[kept]
-    lag = -np.gradient(o, t)[kept]
-    columns = np.column_stack((x, lag))
-    norms = np.linalg.norm(columns, axis=0)
-    method = "plain slope"
-    gain = float(np.dot(x, y) / np.dot(x, x))
-    if norms[1] > 0 and np.linalg.cond(columns / norms) <= COND_MAX:
-        (fitted, tau), *_ = np.linalg.lstsq(columns, y, rcond=None)
-        if tau >= 0:
-            gain, method = float(fitted), f"with a lag of {tau * 1e9:.2f} ns"
-    print(f"reset: A_r {gain:.4f} {method}, {window} of the 0.5 V phase, {len(x)} samples, summing-node "
-          f"difference {np.min(np.abs(x)) * 1e3:.3f} to {np.max(np.abs(x)) * 1e3:.3f} mV", file=sys.stderr)
-    return gain
+    # read both differences before the probe and at the end of it
+    steps = []
+    for name, v in (("summing-node", s), ("output", o)):
+        before, spread_before = settling.final_value(t, v, on, PROBE_WINDOW)
+        during, spread_during = settling.final_value(t, v, off, PROBE_WINDOW)
+        steps.append((name, during - before, max(spread_before, spread_during)))
+    (_, sum_step, _), (_, out_step, _) = steps
+    if abs(sum_step) < PROBE_MIN:
+        raise SystemExit(f"the A_r probe moved the summing-node difference by {sum_step * 1e3:.4f} mV, "
+                         f"less than {PROBE_MIN * 1e3:g} mV")
+    for name, _, spread in steps:
+        if spread > PROBE_STILL * abs(sum_step):
+            raise SystemExit(f"the {name} difference moves {spread * 1e3:.4f} mV inside an A_r probe window")
+    print(f"reset: A_r probe moved the summing-node difference by {sum_step * 1e3:.3f} mV and OUTP - OUTN by "
+          f"{out_step * 1e3:.3f} mV", file=sys.stderr)
+    return out_step / sum_step
 
 
 def figures(data, vdd):
@@ -184,7 +159,6 @@ def figures(data, vdd):
 
     # each reset phase: the move before it, its own move, and the read after it
     errors = {}
-    gain_window = None
     previous, previous_level = long_fall + READ, reference
     for index, (rise, fall) in enumerate(short):
         before, at = moves[1 + 2 * index], moves[2 + 2 * index]
@@ -207,13 +181,11 @@ def figures(data, vdd):
                              f"move it by {', '.join(f'{size:+g}' for size in MOVES.values())} V, once each")
         level = read(t, vout, fall + READ, f"reset phase {index + 1}")
         errors[names[0]] = (level - reference) * 1e3
-        if names[0] == "error_050_mv":
-            gain_window = (rise, cleared[2 + index] - EDGE_LEAD)
         previous, previous_level = fall + READ, level
 
     # summing-node difference at every rst_int fall but the long reset's, which is the reference
     sums = [float(np.interp(edge - EDGE_LEAD, t, data["vsum"])) - sum_ref for edge in [cleared[0]] + cleared[2:]]
-    a_r = reset_gain(t, data["vsum"] - sum_ref, data["vo"] - out_ref, *gain_window)
+    a_r = reset_gain(t, data["vsum"], data["vo"], data["v(probe)"], long_rise, long_fall - LONG_TAIL)
     print(f"reset: reference output {reference * 1e3:.4f} mV, summing-node difference "
           f"{sum_ref * 1e3:.4f} mV and output difference {out_ref * 1e3:.4f} mV at the end of the long reset",
           file=sys.stderr)

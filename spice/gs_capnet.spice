@@ -21,13 +21,14 @@ xcin2 gn INN sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcfp gp OUTN sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcfn gn OUTP sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
-* S1, summing nodes to VCMI, 0.9 kOhm at ss_cold for a 2.1 ns reset time constant
+* S1, summing nodes to VCMI, 0.6 kOhm at ss_cold for a 1.4 ns reset time constant
+* At 24 um a 0.5 V move still left 1.1 mV after a two-clock reset phase at ss_cold.
 * Body effect all but turns the NMOS off at 0.9 V when cold, so the lvt PMOS carries the
 * reset there. The NMOS stays for the other corners and to cancel part of the injection.
 xs1pn gp rst VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs1pp gp rst_b VCMI VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xs1pp gp rst_b VCMI VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
 xs1nn gn rst VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs1np gn rst_b VCMI VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xs1np gn rst_b VCMI VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
 
 * S3, output short, sized with EQ for a reset-state gain A_r of 0.25 at ss_cold
 xs3n OUTP rst OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16

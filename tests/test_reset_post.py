@@ -41,6 +41,13 @@ TAU_SUM = 15e-9
 A_R = 2.0
 TAU_VO = 7e-9
 
+# the A_r probe in the long reset: its start after the long reset's rise, its length, the step
+# it makes in the summing-node difference and the time constant of that step
+PROBE_START = 150e-9
+PROBE_LENGTH = 100e-9
+PROBE_STEP = 5e-3
+TAU_PROBE = 2e-9
+
 
 def schedule(long=LONG):
     """The long reset's fall, and the move before and the RST rise of each reset phase."""
@@ -74,7 +81,7 @@ def lagged(u, kick, gain, tau_sum, tau_vo, start):
 
 
 def reset_run(errors=ERRORS, wake_error=WAKE_ERROR, kicks=KICKS, gain=A_R, tau_sum=TAU_SUM, tau_vo=TAU_VO,
-              long=LONG, phases=3, levels=LEVELS):
+              long=LONG, phases=3, levels=LEVELS, probe_step=PROBE_STEP, probe_start=PROBE_START):
     """Columns of reset.dat."""
     long_fall, before, rises = schedule(long)
     before, rises = before[:phases], rises[:phases]
@@ -109,6 +116,14 @@ def reset_run(errors=ERRORS, wake_error=WAKE_ERROR, kicks=KICKS, gain=A_R, tau_s
         vsum[inside] = REF_SUM + kick * np.exp(-u / tau_sum)
         vo[inside] = REF_VO + lagged(u, kick, gain, tau_sum, tau_vo, float(np.interp(start, t, vout)) - REF_VO)
 
+    # the probe's step in the long reset, in and out, with the output following through its pole
+    on, off = T_LONG + probe_start, T_LONG + probe_start + PROBE_LENGTH
+    probe = pwl(t, [(0.0, 0.0), (on, 0.0), (on + T_EDGE, 1.0), (off, 1.0), (off + T_EDGE, 0.0)])
+    for edge, size in ((on, probe_step), (off, -probe_step)):
+        u = np.clip(t - edge, 0.0, None)
+        vsum += np.where(t >= edge, size * (1 - np.exp(-u / TAU_PROBE)), 0.0)
+        vo += np.where(t >= edge, gain * size * (1 - np.exp(-u / max(tau_vo, TAU_PROBE))), 0.0)
+
     vectors = {
         "vout": vout,
         "vo": vo,
@@ -118,6 +133,7 @@ def reset_run(errors=ERRORS, wake_error=WAKE_ERROR, kicks=KICKS, gain=A_R, tau_s
         "v(rst_s)": pwl(t, rst_points),
         "v(ready)": pwl(t, ready_points),
         "v(xdut.rst_int)": rst_int,
+        "v(probe)": probe,
     }
     return t, vectors
 
@@ -201,38 +217,52 @@ def test_reset_moves_by_size(tmp_path):
     assert values["reset_error_mv"] == pytest.approx(-0.8, abs=1e-4)
 
 
-@pytest.mark.parametrize("gain, tau_vo", [(A_R, TAU_VO), (0.5, 2e-9), (2.8, 12e-9)])
-def test_reset_gain(tmp_path, gain, tau_vo):
-    # A plain ratio of the two differences would read the output's lag as gain, so it must be off here.
-    t, vectors = reset_run(gain=gain, tau_vo=tau_vo)
+@pytest.mark.parametrize("gain", [A_R, 0.25, -0.5, 4.0])
+def test_reset_gain(tmp_path, gain):
+    # The probe's settled steps give A_r, whatever the output's lag in the short phases.
+    values = figures(tmp_path, gain=gain)
+    print(f"A_r {gain}: {values['a_r']:.4f}")
+    assert values["a_r"] == pytest.approx(gain, rel=1e-3)
+
+
+def test_reset_gain_not_from_the_phases(tmp_path):
+    # A plain ratio over the 0.5 V phase reads the lag as gain; the probe does not.
+    t, vectors = reset_run()
     rise = schedule()[2][1]
     later = (t >= rise + PHASE / 2) & (t < rise + PHASE)
     s = vectors["vsum"][later] - REF_SUM
     plain = np.dot(s, vectors["vo"][later] - REF_VO) / np.dot(s, s)
-    values = figures(tmp_path, gain=gain, tau_vo=tau_vo)
-    print(f"A_r {gain} with a {tau_vo * 1e9:g} ns lag: {values['a_r']:.4f} (plain slope {plain:.4f})")
-    assert abs(plain / gain - 1) > 0.1
-    assert values["a_r"] == pytest.approx(gain, rel=0.01)
-
-
-def test_reset_gain_fast(tmp_path):
-    # The difference is gone by mid-phase, so the fit starts at the kick.
-    values = figures(tmp_path, tau_sum=1e-9, tau_vo=0.4e-9)
-    print(f"fast reset: A_r {values['a_r']:.4f}")
-    assert values["a_r"] == pytest.approx(A_R, rel=0.02)
-
-
-def test_reset_gain_without_lag(tmp_path):
-    # An output that follows at once gives collinear regressors and the plain slope.
-    values = figures(tmp_path, tau_vo=0.0)
-    print(f"no lag: A_r {values['a_r']:.4f}")
+    values = figures(tmp_path)
+    print(f"plain slope {plain:.4f}, probe {values['a_r']:.4f}")
+    assert abs(plain / A_R - 1) > 0.1
     assert values["a_r"] == pytest.approx(A_R, rel=1e-3)
 
 
 def test_reset_gain_too_small(tmp_path):
-    kicks = KICKS[:3] + (0.5e-3,) + KICKS[4:]
-    with pytest.raises(SystemExit, match="A_r cannot be measured") as error:
-        figures(tmp_path, kicks=kicks, tau_sum=1e-9, tau_vo=0.4e-9)
+    with pytest.raises(SystemExit, match="A_r probe moved the summing-node difference by") as error:
+        figures(tmp_path, probe_step=0.2e-3)
+    print("refused:", error.value)
+
+
+def test_reset_gain_unsettled(tmp_path):
+    # An output pole as long as the probe leaves the output moving in its window.
+    with pytest.raises(SystemExit, match="output difference moves .* inside an A_r probe window") as error:
+        figures(tmp_path, tau_vo=40e-9)
+    print("refused:", error.value)
+
+
+def test_reset_probe_outside_long_reset(tmp_path):
+    with pytest.raises(SystemExit, match="A_r probe does not lie inside the long reset") as error:
+        figures(tmp_path, probe_start=-20e-9)
+    print("refused:", error.value)
+
+
+def test_reset_probe_missing(tmp_path):
+    t, vectors = reset_run()
+    vectors["v(probe)"] = np.zeros_like(t)
+    path = write_wrdata(tmp_path / "reset.dat", ("time", t), vectors)
+    with pytest.raises(SystemExit, match="A_r probe to turn on and off once") as error:
+        reset_post.figures(wrdata.read(path), VDD)
     print("refused:", error.value)
 
 
@@ -388,7 +418,7 @@ def test_reset_truncated(tmp_path, cut):
 
 
 @pytest.mark.parametrize("garble, message", [
-    ("row", "unparsed row"), ("header", "header row is missing"), ("short_row", "row has 3 columns, expected 9"),
+    ("row", "unparsed row"), ("header", "header row is missing"), ("short_row", "row has 3 columns, expected 10"),
 ])
 def test_reset_garbled(tmp_path, garble, message):
     path = reset_file(tmp_path)
