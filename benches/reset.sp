@@ -4,18 +4,12 @@
 .include fixtures.spice
 
 * timing
-* RST falls before READY as in conv.sp, so rst_int falls at READY. The input moves two clocks
-* before READY is expected, and every output is read tread after READY or after RST falls, with
-* the input still. The long reset gives the reference output and the reset-state references.
-* Each two-clock reset phase follows an input move that puts the output near -0.5 V and settles
-* for tsettle, and its own input move comes exactly at its RST rising edge.
-* The long reset lasts 400 ns, not 150 ns: at ss_cold the wake move leaves the output 0.47 V off
-* and the summing nodes settle with a time constant near 44 ns, so after 150 ns the references
-* still held 2 mV of summing-node difference, and after 300 ns 0.07 mV (reset_post.py refuses a
-* difference that moves more than 10 uV over the last 20 ns).
-* The first phase's +0.25 V move comes with the output at -0.5 V, which S3 returns to zero; on
-* the summing nodes the two nearly cancel (Cin 0.25 V against Cf 0.5 V), so it is the mildest
-* case. The -0.5 V move adds to the output's return and is the hardest.
+* RST falls before READY as in conv.sp, so rst_int falls at READY. The wake move comes two
+* clocks before READY. Each two-clock reset phase follows a move that puts the output near
+* -0.5 V, and its own move comes with its RST rising edge. Every output is read tread after
+* READY or after RST falls, with the input still.
+* The long reset gives the reference output. It lasts 400 ns because a slow reset leaves the
+* summing nodes moving after 150 ns, which reset_post.py refuses.
 .param tpd=20n tready={tpd+195*tclk/10} twake={tready-2*tclk} tread=60n
 .param tlong={tready+tread+4*tclk} tlonglen=400n treset={2*tclk} tsettle=60n tgap=20n
 .param tprobe={tlong+150n} tprobelen=100n iprobe=10u
