@@ -31,6 +31,14 @@ def edges(t, source, threshold=1e-6):
     return [(float(t[start]), float(np.sign(source[end] - source[start]))) for start, end in zip(starts, ends)]
 
 
+def pd_release(t, pd):
+    """Time of the one falling move of the PD source."""
+    releases = [start for start, sign in edges(t, pd) if sign < 0]
+    if len(releases) != 1:
+        raise SystemExit(f"expected one PD release, found {len(releases)}")
+    return releases[0]
+
+
 def one_rise(t, signal, vdd, release, name):
     """Time of the one rising edge of a logic signal after the power-down release."""
     high = signal > vdd / 2
@@ -66,10 +74,7 @@ def figures(data, vdd, count, vcmo):
     vin = data["vin"]
 
     # find the power-down release and the input steps
-    releases = [start for start, sign in edges(t, data["v(pd_s)"]) if sign < 0]
-    if len(releases) != 1:
-        raise SystemExit(f"expected one PD release, found {len(releases)}")
-    release = releases[0]
+    release = pd_release(t, data["v(pd_s)"])
     steps = [start for start, _ in edges(t, vin)]
     if len(steps) != count or count < 2:
         raise SystemExit(f"expected {count} input steps, found {len(steps)}")

@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from extract import settling, wrdata  # noqa: E402
-from benches.conv_post import edges, one_rise  # noqa: E402
+from benches.conv_post import edges, one_rise, pd_release  # noqa: E402
 from benches.holdpoint import parameter  # noqa: E402
 
 VECTORS = ("vout", "vo", "vsum", "vin", "v(pd_s)", "v(rst_s)", "v(ready)", "v(xdut.rst_int)", "v(probe)")
@@ -106,10 +106,7 @@ def figures(data, vdd):
     vin = data["vin"]
 
     # power-down release and READY
-    releases = [start for start, sign in edges(t, data["v(pd_s)"]) if sign < 0]
-    if len(releases) != 1:
-        raise SystemExit(f"expected one PD release, found {len(releases)}")
-    release = releases[0]
+    release = pd_release(t, data["v(pd_s)"])
     ready = one_rise(t, data["v(ready)"], vdd, release, "READY")
 
     # RST: released before READY, then the long reset and three reset phases
