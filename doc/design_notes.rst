@@ -341,3 +341,19 @@ the pole of the diode node down to the CM crossover, and pm_cm fell from
 55.4 to 44.1 deg at ff_hot (loop testbench). The share stays 2:1, with a
 200 uA CMFB tail.
 
+Common-mode tail in the full step
+---------------------------------
+
+After the stage was quietened, the 1 V step at tt settled in 13.2 to 18.7 ns
+on the schematic, depending on Cc and on the size of S1, with no trend. The
+error does not ring down cleanly. Stage 2 slews its two sides unequally (the
+rising side on its PMOS, the falling side on its 400 uA sink), so the output
+common mode moves up by about 25 mV and then down by 22 mV, and the CM loop
+brings it back with a time constant near 8 ns. The output difference follows
+it with a tail of about -1.3 mV at 13 ns (conv at tt, S1 at 36 um), so the
+settling time lands either side of that tail's crossing of the 1 mV band. A
+0.1 V step, scaled to 1 V, shows no tail and settles by 15 ns. A smaller lag
+capacitor on the sense node (1.35 and 0.97 pF against 2 pF) left the settle
+at 18.2 to 18.6 ns and cost pm_cm 4 to 9 deg at ff_hot, so the lag capacitor
+is kept. The settle stays far inside the 70 ns row, and figures compared
+between netlists are read with this tail in mind.
