@@ -26,16 +26,18 @@ xsarn drn sarn VDD 0 bench_sar
 
 * inputs at VCMI with the signal and the servo split across them
 * The servo integrates the output difference on 1 F and saturates at 0.1 V, so the operating
-* point has no output offset and the servo is 80 dB below the signal at 10 Hz.
+* point has no output offset and the servo is 80 dB below the signal at 10 Hz. The core is
+* non-inverting from gp to drp, so the servo takes the output difference with a positive
+* sign. With the opposite sign its loop was positive, and a state with the servo clipped
+* and the outputs at the rails was a second operating point.
 vsig sig 0 dc 0 ac 1
 bgp gp 0 v = {vcmi} + v(sig) / 2 - 0.1 * tanh(v(servo) / 0.1) / 2
 bgn gn 0 v = {vcmi} - v(sig) / 2 + 0.1 * tanh(v(servo) / 0.1) / 2
-bservo 0 servo i = -1e-6 * (v(drp) - v(drn))
+bservo 0 servo i = 1e-6 * (v(drp) - v(drn))
 cservo servo 0 1
 rservo servo 0 1e12
 
 * start the search at the balanced point
-* Without it the operating point can settle with the outputs at the rails and the servo clipped.
 .nodeset v(servo)=0 v(drp)={vcmo} v(drn)={vcmo}
 
 .control

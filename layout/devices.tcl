@@ -1,36 +1,38 @@
 # gs_core device cells
 
 # Each row gives the cell, the generator, the total W, L and fingers of a transistor,
-# w and l of a MIM, or the total l and segment count of a sense resistor.
+# w and l of a MIM, or the total l and segment count of a sense resistor, then the share of
+# each source and drain strip covered by met1, in percent.
 set devices {
-  pair        nfet_01v8_lvt      30     1      4
-  s1_tail     nfet_01v8          64     1      8
-  s1_eqn      nfet_01v8_lvt      2      0.15   1
-  s1_eqp      pfet_01v8_lvt      4      0.35   1
-  s1_head     pfet_01v8          80     0.15   8
-  s1_load     pfet_01v8_lvt      56     0.5    4
-  s1_casc     pfet_01v8_lvt      240    0.5    8
-  s2_head     pfet_01v8          100    0.15   10
-  s2_drive    pfet_01v8_lvt      160    1      16
-  s2_sink     nfet_01v8          160    1      16
-  s2_switch   nfet_01v8          40     0.15   4
-  cm_tail     nfet_01v8          32     1      4
-  cm_switch   nfet_01v8          40     0.15   4
-  cm_pair     nfet_01v8_lvt      20     0.5    2
-  cm_head     pfet_01v8          40     0.15   4
-  cm_diode    pfet_01v8_lvt      27.25  0.5    2
-  cm_casc     pfet_01v8_lvt      120    0.5    4
-  cm_park     pfet_01v8          1      0.15   1
-  cm_hold     nfet_01v8          1      0.15   1
-  wk_hold     pfet_01v8          2      0.15   1
-  wk_clamp_n  nfet_01v8_lvt      4      0.15   1
-  wk_clamp_p  pfet_01v8_lvt      8      0.35   1
-  inv_n       nfet_01v8          0.84   0.15   1
-  inv_p       pfet_01v8          1.68   0.15   1
-  cc          cap_mim_m3_1       19.9   19.9   -
-  cs          cap_mim_m3_1       11     11     -
-  csg         cap_mim_m3_1       32     32     -
-  rs          res_high_po_0p35   -      196    8
+  pair        nfet_01v8_lvt      144    0.6    8    100
+  s1_tail     nfet_01v8          160    1      16   100
+  s1_switch   nfet_01v8          80     0.15   8    100
+  s1_eqn      nfet_01v8_lvt      6      0.15   1    100
+  s1_eqp      pfet_01v8_lvt      12     0.35   2    100
+  s1_head     pfet_01v8          200    0.15   20   100
+  s1_load     pfet_01v8_lvt      40     1      4    100
+  s1_casc     pfet_01v8_lvt      320    0.5    16   25
+  s2_head     pfet_01v8          100    0.15   10   100
+  s2_drive    pfet_01v8_lvt      120    1.5    12   100
+  s2_sink     nfet_01v8          160    1      16   100
+  s2_switch   nfet_01v8          40     0.15   4    100
+  cm_tail     nfet_01v8          80     1      8    100
+  cm_switch   nfet_01v8          100    0.15   10   100
+  cm_pair     nfet_01v8_lvt      40     1      4    100
+  cm_head     pfet_01v8          100    0.15   10   100
+  cm_diode    pfet_01v8_lvt      18.5   1      2    100
+  cm_casc     pfet_01v8_lvt      160    0.5    8    40
+  cm_park     pfet_01v8          1      0.15   1    100
+  cm_hold     nfet_01v8          1      0.15   1    100
+  wk_hold     pfet_01v8          2      0.15   1    100
+  wk_clamp_n  nfet_01v8_lvt      4      0.15   1    100
+  wk_clamp_p  pfet_01v8_lvt      8      0.35   1    100
+  inv_n       nfet_01v8          0.84   0.15   1    100
+  inv_p       pfet_01v8          1.68   0.15   1    100
+  cc          cap_mim_m3_1       31.6   31.6   -    -
+  cs          cap_mim_m3_1       11     11     -    -
+  csg         cap_mim_m3_1       32     32     -    -
+  rs          res_high_po_0p35   -      196    8    -
 }
 
 set out [file normalize build/layout/devices]
@@ -38,7 +40,7 @@ file mkdir $out
 cd $out
 
 # draw each cell and write its GDS
-foreach {name generator width length fingers} $devices {
+foreach {name generator width length fingers cover} $devices {
   puts "drawing $name ($generator)"
   set params [sky130::sky130_fd_pr__${generator}_defaults]
   switch -glob $generator {
@@ -64,6 +66,8 @@ foreach {name generator width length fingers} $devices {
       dict set params nf $count
       dict set params topc 1
       dict set params botc 0
+      dict set params viasrc $cover
+      dict set params viadrn $cover
       # Metal on the guard ring's bottom side becomes the row's supply rail.
       dict set params viagb 100
     }

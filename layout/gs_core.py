@@ -1,6 +1,7 @@
 # gs_core layout
 
 import os
+import re
 import sys
 from collections import defaultdict
 
@@ -8,14 +9,16 @@ import klayout.db as db
 
 BUILD = os.environ.get("LAYOUT_DIR", "build/layout")
 DEVICES = os.path.join(BUILD, "devices")
+TABLE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "devices.tcl")
 
 LAYERS = {
-    "nwell": (64, 20), "li": (67, 20), "mcon": (67, 44),
+    "nwell": (64, 20), "diff": (65, 20), "li": (67, 20), "mcon": (67, 44),
     "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44),
     "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "via4": (71, 44),
     "m5": (72, 20),
 }
-PIN = {"m1": (68, 16, 68, 5), "m2": (69, 16, 69, 5), "m3": (70, 16, 70, 5)}
+PIN = {"m1": (68, 16, 68, 5), "m2": (69, 16, 69, 5), "m3": (70, 16, 70, 5),
+       "m4": (71, 16, 71, 5)}
 SPACE = {"li": 0.17, "m1": 0.14, "m2": 0.14, "m3": 0.3, "m4": 0.3, "m5": 1.6}
 
 # via size, spacing and the larger enclosure of the two metals
@@ -34,15 +37,22 @@ top = layout.create_cell("gs_core")
 shapes = defaultdict(list)
 drawn_in_cells = defaultdict(list)
 labels = []
-PMOS_ROW = []
+PMOS_BOXES = []
 
 
 def box(x0, y0, x1, y1):
     return db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
 
 
+GRID = 0.005
+
+
+def snap(v):
+    return round(v / GRID) * GRID
+
+
 def draw(layer, net, b):
-    shapes[(layer, net)].append(b)
+    shapes[(layer, net)].append(db.DBox(snap(b.left), snap(b.bottom), snap(b.right), snap(b.top)))
 
 
 def tag(layer, net, b):
@@ -84,6 +94,8 @@ def stack(net, x, y, lower, upper, width=None, height=None):
         metal = STACK[k]
         w = max(PAD[metal], width or 0)
         h = max(PAD[metal], height or width or 0)
+        if metal == "m4" and upper == "m5":
+            w, h = max(w, PAD["m5"]), max(h, PAD["m5"])
         pads[metal] = db.DBox(x - w / 2, y - h / 2, x + w / 2, y + h / 2)
         draw(metal, net, pads[metal])
     for k in range(i + 1, j, 2):
@@ -103,6 +115,25 @@ def pin(layer, net, x0, y0, x1, y1):
     labels.append((pin_layer, pin_type, text_layer, text_type, net, b))
 
 
+# read the device table that Magic drew the cells from
+def read_table(path):
+    text = open(path).read()
+    body = re.search(r"set devices \{(.*?)\n\}", text, re.S)
+    if not body:
+        sys.exit("no device table in %s" % path)
+    rows = {}
+    for line in body.group(1).splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 6:
+            sys.exit("bad device row in %s: %s" % (path, line.strip()))
+        name, generator, width, length, fingers, cover = fields
+        rows[name] = {"generator": generator, "w": width, "l": length,
+                      "nf": None if fingers == "-" else int(fingers), "cover": cover}
+    return rows
+
+
 # read a device cell and sort its metal into strips, gate pads and the ring
 CELLS = {}
 
@@ -117,25 +148,23 @@ def load(name):
     info = {"cell": cell, "bbox": cell.dbbox()}
 
     def boxes(layer):
-        index = layout.find_layer(*LAYERS[layer]) if layer in LAYERS else None
+        index = layout.find_layer(*LAYERS[layer])
         if index is None:
             return []
         return [s.dbbox() for s in cell.shapes(index).each() if not s.is_text()]
 
-    info["m1"] = boxes("m1")
-    info["m3"] = boxes("m3")
-    info["m4"] = boxes("m4")
+    for layer in ("m1", "m3", "m4", "nwell"):
+        info[layer] = boxes(layer)
+    info["pmos"] = bool(info["nwell"])
     CELLS[name] = info
     return info
 
 
 def load_mos(name):
     info = load(name)
-    index = layout.find_layer(65, 20)
-    diff = [s.dbbox() for s in info["cell"].shapes(index).each()][0]
+    diff = [s.dbbox() for s in info["cell"].shapes(layout.find_layer(*LAYERS["diff"])).each()][0]
     ring = [b for b in info["m1"]
-            if b.width() > 1.0 and b.height() < 0.3 and b.top < diff.bottom]
-    ring = ring[0]
+            if b.width() > 1.0 and b.height() < 0.3 and b.top < diff.bottom][0]
     strips = sorted([b for b in info["m1"] if b != ring
                      and b.bottom < diff.top and b.top > diff.bottom],
                     key=lambda b: b.left)
@@ -143,34 +172,51 @@ def load_mos(name):
                   key=lambda b: b.left)
     info.update(diff=diff, ring=ring, yb=ring.bottom, strips=strips,
                 top_pads=[b for b in pads if b.bottom > diff.top],
-                bottom_pads=[b for b in pads if b.top < diff.bottom])
+                bottom_pads=[b for b in pads if b.top < diff.bottom],
+                height=info["bbox"].top - ring.bottom)
     return info
 
 
-class Mos:
-    # Local x is the cell's own, and d is the height above the row's rail, measured
-    # towards the routing channel in both rows.
+def width(name):
+    return CELLS[name]["bbox"].width()
 
-    def __init__(self, name, x, rail, pmos=False, mirror=False):
+
+def height(name):
+    return CELLS[name]["height"]
+
+
+def kind(name):
+    return "p" if CELLS[name]["pmos"] else "n"
+
+
+class Mos:
+    # Local x is the cell's own, and d is the distance from the ring's outer edge (the
+    # rail line) into the cell. An up device has its ring at the bottom.
+
+    def __init__(self, name, x, rail, up=True, mirror=False):
+        self.name = name
         self.info = CELLS[name]
-        self.x, self.rail, self.pmos, self.mirror = x, rail, pmos, mirror
+        self.x, self.rail, self.up, self.mirror = x, rail, up, mirror
         yb = self.info["yb"]
-        if pmos:
-            code = db.DTrans.R180 if mirror else db.DTrans.M0
-            self.trans = db.DTrans(code, x, rail + yb)
-        else:
+        if up:
             code = db.DTrans.M90 if mirror else db.DTrans.R0
             self.trans = db.DTrans(code, x, rail - yb)
+        else:
+            code = db.DTrans.R180 if mirror else db.DTrans.M0
+            self.trans = db.DTrans(code, x, rail + yb)
         top.insert(db.DCellInstArray(self.info["cell"].cell_index(), self.trans))
-        tag("m1", "VDD" if pmos else "VSS", self.trans * self.info["ring"])
-        if pmos:
-            PMOS_ROW.append(self.trans * self.info["bbox"])
+        self.pmos = self.info["pmos"]
+        self.supply = "VDD" if self.pmos else "VSS"
+        tag("m1", self.supply, self.trans * self.info["ring"])
+        self.bbox = self.trans * self.info["bbox"]
+        if self.pmos:
+            PMOS_BOXES.append(self.bbox)
 
     def X(self, xl):
         return self.x - xl if self.mirror else self.x + xl
 
     def Y(self, d):
-        return self.rail - d if self.pmos else self.rail + d
+        return self.rail + d if self.up else self.rail - d
 
     def local(self, b):
         return self.trans * b
@@ -181,19 +227,37 @@ class Mos:
     def sx(self, k):
         return self.info["strips"][k].center().x
 
+    def gx(self, k):
+        return self.X(self.sx(k))
+
     def d(self, y):
         return y - self.info["yb"]
+
+    def point(self, xl, d):
+        return self.X(xl), self.Y(d)
+
+    # span of the met1 strips as distances from the rail line
+    def span(self):
+        strip = self.info["strips"][0]
+        return self.d(strip.bottom), self.d(strip.top)
+
+    def gate_d(self):
+        return self.d(self.info["top_pads"][0].center().y)
 
     def strips(self, net, ks):
         for k in ks:
             tag("m1", net, self.local(self.info["strips"][k]))
 
-    def bus(self, net, ks, d, h=0.5, left=None, right=None):
-        # run met2 over the strips at height d, with via1 on each
+    def loc(self, x):
+        return self.x - x if self.mirror else x - self.x
+
+    # run met2 over the strips at distance d, with via1 on each, out to any points in reach
+    def bus(self, net, ks, d, h=0.5, reach=()):
         self.strips(net, ks)
         xs = [self.sx(k) for k in ks]
-        x0 = min(xs) - 0.16 if left is None else left
-        x1 = max(xs) + 0.16 if right is None else right
+        ends = [self.loc(x) for x in reach]
+        x0 = min([min(xs) - 0.16] + [x - 0.2 for x in ends])
+        x1 = max([max(xs) + 0.16] + [x + 0.2 for x in ends])
         self.rect("m2", net, x0, d - h / 2, x1, d + h / 2)
         for x in xs:
             b = box(self.X(x - 0.16), self.Y(d - h / 2), self.X(x + 0.16), self.Y(d + h / 2))
@@ -201,8 +265,8 @@ class Mos:
             vias("via1", net, b)
 
     def gate(self, net, side=-1):
-        # At L = 0.15 the generator alternates gate contacts top and bottom, so both
-        # bars are joined by a met1 link on one side.
+        # At L = 0.15 the generator alternates gate contacts between both ends of the
+        # fingers, so the two bars are joined by a met1 link on one side.
         tops = self.info["top_pads"]
         bottoms = self.info["bottom_pads"]
         for b in tops + bottoms:
@@ -225,36 +289,59 @@ class Mos:
         else:
             self.rect("m1", net, x0, self.d(t.bottom), x1, self.d(t.top))
 
-    def gate_stack(self, net, xl, upto="m3"):
-        d = self.d(self.info["top_pads"][0].bottom) + 0.2
+    # stack from the gate bar up to a metal
+    def gate_stack(self, net, xl, upto="m3", out=0.2):
+        d = self.d(self.info["top_pads"][0].bottom) + out
         stack(net, self.X(xl), self.Y(d), "m1", upto)
-        return d
-
-    def point(self, xl, d):
-        return self.X(xl), self.Y(d)
+        return self.point(xl, d)
 
 
-def track(net, y, x0, x1, width=0.4):
-    hwire("m4", net, min(x0, x1) - 0.25, max(x0, x1) + 0.25, y, width)
+class Part:
+    def __init__(self, name, x, y, mirror=False, flip=False):
+        self.info = CELLS[name]
+        code = db.DTrans.M90 if mirror else db.DTrans.R0
+        if flip:
+            code = db.DTrans.R180 if mirror else db.DTrans.M0
+        self.trans = db.DTrans(code, x, y)
+        self.x, self.y, self.mirror = x, y, mirror
+        top.insert(db.DCellInstArray(self.info["cell"].cell_index(), self.trans))
+        self.bbox = self.trans * self.info["bbox"]
+
+    # the top plate is the larger met4 shape, the rest of met4 and all met3 the bottom plate
+    def plates(self, top_net, bottom_net):
+        plate = max(self.info["m4"], key=lambda b: b.area())
+        for b in self.info["m4"]:
+            tag("m4", top_net if b == plate else bottom_net, self.trans * b)
+        for b in self.info["m3"]:
+            tag("m3", bottom_net, self.trans * b)
+        self.plate = self.trans * plate
+        self.bottom = self.trans * max(self.info["m3"], key=lambda b: b.area())
+        return self.plate
 
 
-def strap(dev, net, xl, d_bus, width=0.4, rail_d=-0.8):
-    # run met3 from a supply bus to the row's met1 rail
-    x = dev.X(xl)
-    stack(net, x, dev.Y(d_bus), "m2", "m3", width=width)
-    vwire("m3", net, x, dev.Y(d_bus), dev.Y(rail_d), width)
-    stack(net, x, dev.Y(rail_d), "m1", "m3", width=width)
+GAP = 0.5
+WELL_GAP = 1.5
 
 
-def tie(net, point, y_rail):
-    x, y = point
-    stack(net, x, y, "m2", "m3")
-    vwire("m3", net, x, y, y_rail, 0.4)
-    stack(net, x, y_rail, "m1", "m3")
+# centres of cells packed side by side from an edge, in one direction
+def pack(names, edge, direction=1):
+    centres = []
+    previous = None
+    for name in names:
+        if previous is not None:
+            edge += direction * (GAP if kind(name) == kind(previous) else WELL_GAP)
+        centres.append(edge + direction * width(name) / 2)
+        edge += direction * width(name)
+        previous = name
+    return centres
 
 
+def packed_width(names):
+    return abs(pack(names, 0.0)[-1]) + width(names[-1]) / 2 if names else 0.0
+
+
+# bring both strips of a one-finger device out sideways on met2
 def single(dev, low_net, high_net, d_low, d_high, out=0.85):
-    # bring both strips of a one-finger device out sideways on met2
     for k, net, d, side in ((0, low_net, d_low, -1), (1, high_net, d_high, 1)):
         dev.strips(net, [k])
         x = dev.sx(k)
@@ -265,81 +352,289 @@ def single(dev, low_net, high_net, d_low, d_high, out=0.85):
     return dev.point(-out, d_low), dev.point(out, d_high)
 
 
-def mos_gate(dev, net, xl, side=-1):
+# join a point on met2 to a met1 rail through met3
+RAIL_STACKS = defaultdict(list)
+
+
+def tie(net, point, y_rail, width=0.4):
+    x, y = point
+    stack(net, x, y, "m2", "m3")
+    vwire("m3", net, x, y, y_rail, width)
+    stack(net, x, y_rail, "m1", "m3", width=width if width > 0.5 else None)
+    RAIL_STACKS[round(y_rail, 3)].append(x)
+
+
+# the nearest free place on a rail, stepping away from x
+def free_x(x, y_rail, step=-0.5):
+    taken = RAIL_STACKS[round(y_rail, 3)]
+    while any(abs(x - other) <= 0.9 for other in taken):
+        x += step
+    return x
+
+
+# strap a supply bus to its rail at every other strip, clear of lanes and earlier rail stacks
+def straps(dev, net, ks, d_bus, y_rail, clear=(), width=0.6):
+    taken = RAIL_STACKS[round(y_rail, 3)]
+    placed = []
+    for k in ks[1::2] + ks[0::2]:
+        x = dev.gx(k)
+        if len(placed) < max(1, len(ks) // 2) and all(
+                abs(x - other) > 0.9 for other in list(taken) + list(clear) + placed):
+            tie(net, dev.point(dev.sx(k), d_bus), y_rail, width)
+            placed.append(x)
+    if not placed:
+        sys.exit("no room to strap %s of %s to its rail" % (net, dev.name))
+
+
+# a met3 riser between two points at one x, from their own metals
+def riser(net, x, y0, y1, lower0="m2", lower1="m2", width=0.4):
+    stack(net, x, y0, lower0, "m3")
+    stack(net, x, y1, lower1, "m3")
+    if abs(y1 - y0) < 1.2:
+        width = max(width, PAD["m3"])
+    vwire("m3", net, x, min(y0, y1), max(y0, y1), width)
+
+
+def mos_gate(dev, net, xl, side=-1, upto="m3"):
     dev.gate(net, side)
-    d = dev.gate_stack(net, xl)
-    return dev.point(xl, d)
+    return dev.gate_stack(net, xl, upto)
 
 
-def switch_to_tracks(dev, low_net, high_net, d_low, d_high, gate_net):
-    # take both strips and the gate of a one-finger switch to their own tracks
-    low, high = single(dev, low_net, high_net, d_low, d_high)
-    to_track(low_net, low, low_net)
-    to_track(high_net, high, high_net)
-    to_track(gate_net, mos_gate(dev, gate_net, 0.0), gate_net, lower="m3")
-
-
+# met4 tracks: each net's track spans the points attached to it
 TRACKS = {}
 ATTACH = defaultdict(list)
 
 
-def to_track(net, point, level, width=0.4, lower="m2"):
-    # run met3 from a device to the net's track
+def to_track(net, point, level=None, lower="m2", width=0.4):
+    level = level or net
     x, y = point
     y1 = TRACKS[level]
-    stack(net, x, y, lower, "m3", width=width if width > 0.5 else None)
-    vwire("m3", net, x, y, y1, width)
-    stack(net, x, y1, "m3", "m4", width=width if width > 0.5 else None)
+    stack(net, x, y, lower, "m3")
+    if abs(y1 - y) < 1.2:
+        width = max(width, PAD["m3"])
+    vwire("m3", net, x, min(y, y1), max(y, y1), width)
+    stack(net, x, y1, "m3", "m4")
     ATTACH[(net, level)].append(x)
 
 
-def land(net, x, level):
-    ATTACH[(net, level)].append(x)
-    stack(net, x, TRACKS[level], "m4", "m5", width=1.2)
+LINE_LAYER = {}
+
+
+def draw_tracks():
+    for (net, level), xs in sorted(ATTACH.items()):
+        layer = LINE_LAYER.get(level, "m4")
+        width = 0.3 if layer == "m2" else 0.4
+        hwire(layer, net, min(xs) - 0.25, max(xs) + 0.25, TRACKS[level], width)
+
+
+def odd(dev):
+    return list(range(1, len(dev.info["strips"]), 2))
+
+
+def even(dev):
+    return list(range(0, len(dev.info["strips"]), 2))
 
 
 # read the device cells
 print("reading device cells from %s" % DEVICES)
-for name in ("pair", "s1_tail", "s1_eqn", "s1_eqp", "s1_head", "s1_load", "s1_casc",
-             "s2_head", "s2_drive", "s2_sink", "s2_switch", "cm_tail", "cm_switch",
-             "cm_pair", "cm_head", "cm_diode", "cm_casc", "cm_park", "cm_hold", "wk_hold",
-             "wk_clamp_n", "wk_clamp_p", "inv_n", "inv_p"):
-    load_mos(name)
-for name in ("cc", "cs", "csg", "rs"):
-    load(name)
+TABLE_ROWS = read_table(TABLE)
+for name, row in TABLE_ROWS.items():
+    if row["generator"].startswith(("nfet", "pfet")):
+        load_mos(name)
+    else:
+        load(name)
 
-# set the channel tracks, bottom to top
-for level, y in (("sense", 13.6), ("vbn", 15.2), ("VCMO", 16.1), ("dump", 17.0),
-                 ("en3", 17.9), ("en2", 18.8), ("rst", 19.7), ("en_b4", 20.6),
-                 ("sn", 22.0), ("dr", 23.9), ("o1p", 25.4), ("o1n", 26.3),
-                 ("vcmfb", 27.2), ("amp_en", 28.1), ("en_b2", 29.0), ("en4", 29.9),
-                 ("en_b1", 30.8), ("rst_b", 31.7), ("en_b3", 32.6), ("vdd1", 33.5),
-                 ("vbpc", 34.4), ("x", 35.8)):
-    TRACKS[level] = y
-WIDE = {"sense": 1.2, "sn": 1.2, "dr": 1.6, "x": 1.2}
+# rows, numbered from the top rail down
+RAIL = 2.0
+INNER_RAIL = 1.5
+RING = 0.23
+CHANNEL_LOW = 3.2
+CHANNEL_HIGH = 2.6
+INVERTERS = 5
 
-NRAIL = 0.0
-PRAIL = 68.7
+R1_SIDE = ["s1_load", "wk_hold"]
+R3_SIDE = ["wk_hold"]
+R3_OUTER = ["s2_drive", "s2_head", "wk_clamp_p"]
+R4_OUTER = ["s2_switch", "s2_sink", "wk_clamp_n"]
+R1_CENTRE = ["cm_diode", "cm_head", "s1_head", "cm_diode"]
+LOW_ROW = ["rs", "cm_hold", "cm_pair", "cm_tail", "cm_pair", "cm_switch", "s1_switch", "s1_tail"]
+
+
+def tallest(names):
+    return max(height(name) for name in names)
+
+
+# rail lines where each row's rings sit, and the met1 rails around them
+# An inverter tile has its NMOS up on VSS and its PMOS hanging from its own rail, gates facing.
+INV_GATE_GAP = 0.6
+inv_n_top = height("inv_n")
+inv_pitch = max(width("inv_n"), width("inv_p")) + 0.6
+VSS_RAIL = (-RAIL / 2, RAIL / 2)
+up_rail = VSS_RAIL[1] - RING
+down_rail = VSS_RAIL[0] + RING
+inv_rail = up_rail + inv_n_top + INV_GATE_GAP + height("inv_p")
+INV_RAIL = (inv_rail - RING, inv_rail - RING + INNER_RAIL)
+
+r4_top = up_rail + max(tallest(R4_OUTER), INV_RAIL[1] - up_rail)
+mid_rail = r4_top + CHANNEL_LOW + max(tallest(R3_OUTER + R3_SIDE), height("s1_eqp"))
+MID_RAIL = (mid_rail - RING, mid_rail - RING + INNER_RAIL)
+r2_rail = MID_RAIL[1] - RING
+r2_top = r2_rail + max(height("s1_casc"), height("cm_casc"))
+top_rail = r2_top + CHANNEL_HIGH + max(tallest(R1_SIDE), tallest(R1_CENTRE))
+TOP_RAIL = (top_rail - RING, top_rail - RING + RAIL)
+
+# columns: centre, inner (stage-1 load and cascode), outer (Cc and stage 2)
+centre_width = packed_width(R1_CENTRE)
+centre_x = pack(R1_CENTRE, -centre_width / 2)
+XC = max(centre_width / 2, width("pair") / 2 + WELL_GAP + width("s1_eqp"))
+XI0 = XC + WELL_GAP
+XI1 = XI0 + max(width("s1_casc"), packed_width(R1_SIDE), INVERTERS * inv_pitch)
+XO0 = XI1 + WELL_GAP
+XO1 = XO0 + max(width("cc"), packed_width(R3_OUTER), packed_width(R4_OUTER))
+print("columns: centre %.2f, inner %.2f to %.2f, outer %.2f to %.2f" % (XC, XI0, XI1, XO0, XO1))
+print("rows: VSS %.2f, inverters %.2f, mid %.2f, cascodes %.2f to %.2f, top %.2f" % (
+    VSS_RAIL[1], INV_RAIL[0], MID_RAIL[0], r2_rail, r2_top, TOP_RAIL[1]))
 SIDES = ((-1, "p"), (1, "n"))
 
-# draw the stage-1 input pair, fingers D AA BB BB AA D between tail strips
-pair = Mos("pair", 0.0, NRAIL)
-pair.bus("tail1", [0, 1, 3, 5, 7, 9, 10], 1.3, left=-6.45 - 0.16 - 2.0)
-pair.bus("o1p", [2, 8], 3.4)
-pair.bus("o1n", [4, 6], 5.5, right=2.58 + 0.25)
-to_track("o1p", pair.point(-2.58, 3.4), "o1p")
-to_track("o1n", pair.point(2.58, 5.5), "o1n")
-label("m3", "o1p", pair.X(-2.58), 20.0)
-label("m3", "o1n", pair.X(2.58), 20.0)
+# place the centre: CMFB diodes over their cascode replicas, headers between
+diode = {}
+replica = {}
+for x, name, side in zip(centre_x, R1_CENTRE, ("p", None, None, "n")):
+    if name == "cm_diode":
+        diode[side] = Mos(name, x, top_rail, up=False, mirror=x < 0)
+        edge = (centre_width / 2 - width("cm_casc") / 2) * (1 if x > 0 else -1)
+        replica[side] = Mos("cm_casc", edge, r2_rail, mirror=x < 0)
+cm_head = Mos("cm_head", centre_x[1], top_rail, up=False)
+s1_head = Mos("s1_head", centre_x[2], top_rail, up=False)
+park = Mos("cm_park", 0.0, r2_rail)
+pair = Mos("pair", 0.0, up_rail)
+eqp = Mos("s1_eqp", -(width("pair") / 2 + WELL_GAP + width("s1_eqp") / 2), mid_rail, up=False)
+eqn = Mos("s1_eqn", width("pair") / 2 + GAP + width("s1_eqn") / 2, up_rail)
+
+# place each side's column, mirrored about the axis
+load_dev, casc, hold_x, hold_o1, drive, head2, clamp_p, switch2, sink, clamp_n, cc = (
+    {} for _ in range(11))
+for sign, side in SIDES:
+    mirror = sign < 0
+    xs = pack(R1_SIDE, XI0)
+    load_dev[side] = Mos("s1_load", sign * xs[0], top_rail, up=False, mirror=mirror)
+    hold_x[side] = Mos("wk_hold", sign * xs[1], top_rail, up=False, mirror=mirror)
+    casc[side] = Mos("s1_casc", sign * (XI0 + width("s1_casc") / 2), r2_rail, mirror=mirror)
+    hold_o1[side] = Mos("wk_hold", sign * (XI0 + width("wk_hold") / 2), mid_rail, up=False,
+                        mirror=mirror)
+    xs = pack(R3_OUTER, XO0)
+    drive[side] = Mos("s2_drive", sign * xs[0], mid_rail, up=False, mirror=mirror)
+    head2[side] = Mos("s2_head", sign * xs[1], mid_rail, up=False, mirror=mirror)
+    clamp_p[side] = Mos("wk_clamp_p", sign * xs[2], mid_rail, up=False, mirror=mirror)
+    xs = pack(R4_OUTER, XO0)
+    switch2[side] = Mos("s2_switch", sign * xs[0], up_rail, mirror=mirror)
+    sink[side] = Mos("s2_sink", sign * xs[1], up_rail, mirror=mirror)
+    clamp_n[side] = Mos("wk_clamp_n", sign * xs[2], up_rail, mirror=mirror)
+    cc_y = MID_RAIL[1] + 0.8 + CELLS["cc"]["bbox"].height() / 2
+    cc[side] = Part("cc", sign * (XO0 + width("cc") / 2), cc_y, mirror=mirror)
+
+# place the inverter tiles in the inner columns
+tiles = {}
+for sign, side in SIDES:
+    tiles[side] = []
+    for i in range(INVERTERS):
+        x = sign * (XI0 + inv_pitch / 2 + i * inv_pitch)
+        n = Mos("inv_n", x, up_rail, mirror=sign < 0)
+        p = Mos("inv_p", x, inv_rail, up=False, mirror=sign < 0)
+        tiles[side].append((n, p))
+
+# place the lower row: sense resistors, CMFB and stage-1 tail, then the capacitors
+low_x = pack(LOW_ROW, -XO1)
+low = []
+for x, name in zip(low_x, LOW_ROW):
+    if name == "rs":
+        top_edge = VSS_RAIL[0] - 1.5
+        low.append(Part("rs", x, top_edge - CELLS["rs"]["bbox"].height() / 2, flip=True))
+    else:
+        low.append(Mos(name, x, down_rail, up=False))
+rs, cm_hold, cm_pair1, cm_tail, cm_pair2, cm_switch, s1_switch, s1_tail = low
+csg_x = s1_tail.bbox.right + 1.0 + width("csg") / 2
+csg = Part("csg", csg_x, VSS_RAIL[0] - 1.0 - CELLS["csg"]["bbox"].height() / 2)
+low_bottom = down_rail - tallest(LOW_ROW[1:])
+cs = {}
+cs_y = low_bottom - 4.0 - CELLS["cs"]["bbox"].height() / 2
+cs_x = csg.bbox.left - 1.6 - width("cs") / 2
+for sign, side in SIDES:
+    cs[side] = Part("cs", sign * abs(cs_x), cs_y, mirror=sign < 0)
+print("lower row from %.2f to %.2f, csg to %.2f" % (low[0].bbox.left, s1_tail.bbox.right, csg.bbox.right))
+
+
+VSS_Y = sum(VSS_RAIL) / 2
+MID_Y = sum(MID_RAIL) / 2
+TOP_Y = sum(TOP_RAIL) / 2
+INV_Y = sum(INV_RAIL) / 2
+RISER = XC + WELL_GAP / 2
+GAP_LANE = (XI1 + XO0) / 2
+
+# met3 lanes through the centre, over the pair and beside it
+LANE_EN3 = park.x
+LANE_EN_B3 = cm_head.bbox.right - 1.0
+LANE_EN_B1 = LANE_EN_B3 + 6.6
+LANE_VBN = LANE_EN_B1 + 2.0
+LANE_EN1 = eqp.x + 0.3
+LANE_VCMFB = -(XC - 0.97)
+CENTRE_LANES = [LANE_EN3, LANE_EN_B3, LANE_EN_B1, LANE_VBN, LANE_EN1, LANE_VCMFB]
+
+# draw the supply rails across the core
+X_EDGE = XO1 + 2.3
+for net, (y0, y1) in (("VSS", VSS_RAIL), ("VDD", MID_RAIL), ("VDD", TOP_RAIL)):
+    rect("m1", net, -X_EDGE, y0, X_EDGE, y1)
+pin("m1", "VSS", -X_EDGE, VSS_RAIL[0], -X_EDGE + 3.0, VSS_RAIL[1])
+pin("m1", "VDD", -X_EDGE, TOP_RAIL[0], -X_EDGE + 3.0, TOP_RAIL[1])
+
+# join the VDD rails outside each Cc, clear of its bottom plate
+for sign in (-1, 1):
+    x = sign * (XO1 + 1.6)
+    vwire("m3", "VDD", x, MID_Y, TOP_Y, 0.8)
+    stack("VDD", x, MID_Y, "m1", "m3", width=0.8)
+    stack("VDD", x, TOP_Y, "m1", "m3", width=0.8)
+
+# feed each inverter rail from the mid rail
+for sign in (-1, 1):
+    rect("m1", "VDD", sign * (XI0 - 0.3), INV_RAIL[0], sign * (XI1 + 0.2), INV_RAIL[1])
+    x = sign * (XI1 - 0.3)
+    vwire("m3", "VDD", x, INV_Y, MID_Y, 0.6)
+    stack("VDD", x, INV_Y, "m1", "m3", width=0.6)
+    stack("VDD", x, MID_Y, "m1", "m3", width=0.6)
+
+# set the met4 tracks between the stage-2 rows and the inverters
+for i, level in enumerate(("en1", "en_b1", "en_b3", "en3", "rst_b", "amp_en", "en2", "vbn",
+                           "VCMO", "en_b2", "en_b4", "en4")):
+    TRACKS[level] = INV_RAIL[1] + 0.6 + 0.9 * i
+# rst shares the en1 level on the other side of the axis
+TRACKS["rst"] = TRACKS["en1"]
+
+# draw the input pair's buses: tail low, then o1n, then o1p
+half = TABLE_ROWS["pair"]["nf"]
+units = ("ABBA" * half)[:half]
+if len(pair.info["strips"]) != 2 * half + 3:
+    sys.exit("pair cell has %d strips, expected %d" % (len(pair.info["strips"]), 2 * half + 3))
+lo, hi = pair.span()
+d_pair = {"o1n": lo + 0.5 * (hi - lo), "o1p": lo + 0.62 * (hi - lo)}
+last = 2 * half + 2
+tail_strips = [0] + list(range(1, last, 2)) + [last]
+pair.bus("tail", tail_strips, lo + 0.7, reach=[s1_switch.x])
+label("m2", "tail", pair.X(pair.sx(1)), pair.Y(lo + 0.7))
+drains = {"o1p": [], "o1n": []}
+for j, unit in enumerate(units):
+    drains["o1p" if unit == "A" else "o1n"].append(2 * j + 2)
+eq_o1n_x = eqp.x + 1.85
+pair.bus("o1p", drains["o1p"], d_pair["o1p"], reach=[-RISER, eqn.x - 0.85])
+pair.bus("o1n", drains["o1n"], d_pair["o1n"], reach=[eq_o1n_x, RISER])
+
+# tie each dummy gate to its outer strip, so that LVS drops the dummy
 pads = pair.info["top_pads"]
-finger_net = ["tail1", "gp", "gp", "gn", "gn", "gn", "gn", "gp", "gp", "tail1"]
+finger_net = ["tail"] + [("gp" if u == "A" else "gn") for u in units for _ in (0, 1)] + ["tail"]
 bars = {"gp": pair.d(pads[0].top) + 1.0, "gn": pair.d(pads[0].top) + 1.8}
 for pad, net in zip(pads, finger_net):
     tag("m1", net, pair.local(pad))
     xc = pad.center().x
-    if net == "tail1":
-        # Tie each dummy gate to its outer strip, because LVS drops a dummy only when
-        # its gate, drain and source share one net.
+    if net == "tail":
         strip = pair.info["strips"][0 if xc < 0 else -1]
         pair.rect("m1", net, strip.left, pair.d(strip.top) - 0.3, strip.right, pair.d(pad.top))
         pair.rect("m1", net, min(strip.left, pad.left), pair.d(pad.bottom),
@@ -351,276 +646,344 @@ for pad, net in zip(pads, finger_net):
 for net in ("gp", "gn"):
     xs = [pad.center().x for pad, name in zip(pads, finger_net) if name == net]
     pair.rect("m2", net, min(xs) - 0.16, bars[net] - 0.16, max(xs) + 0.16, bars[net] + 0.16)
-for net, xl in (("gp", -3.87), ("gn", 0.0)):
-    y = pair.Y(bars[net])
-    stack(net, pair.X(xl), y, "m2", "m3")
-    vwire("m3", net, pair.X(xl), y, 12.6, 0.4)
-    pin("m3", net, pair.X(xl) - 0.2, 11.6, pair.X(xl) + 0.2, 12.6)
+    x, y = pair.X(min(xs)), pair.Y(bars[net])
+    stack(net, x, y, "m2", "m3")
+    pin("m3", net, x - 0.2, y, x + 0.2, y + 1.2)
 
-# join the stage-1 tail's drain bus to the pair's tail strips
-tail = Mos("s1_tail", -14.67, NRAIL)
-tail.bus("tail1", [1, 3, 5, 7], 1.3, right=8.22)
-tail.bus("VSS", [0, 2, 4, 6, 8], 3.0, h=0.8)
-for xl in (-2.0, 2.0):
-    strap(tail, "VSS", xl, 3.0, width=0.6)
-point = mos_gate(tail, "vbn", 0.0)
-to_track("vbn", point, "vbn", lower="m3")
-pin("m3", "vbn", point[0] - 0.2, point[1] + 1.0, point[0] + 0.2, point[1] + 2.0)
+o1_y = {"o1p": pair.Y(d_pair["o1p"]), "o1n": pair.Y(d_pair["o1n"])}
 
-# wire the equaliser
-eqn = Mos("s1_eqn", -23.11, NRAIL)
-switch_to_tracks(eqn, "o1p", "o1n", 0.9, 2.2, "rst")
+# equalise the stage-1 outputs
+low, high = single(eqn, "o1p", "o1n", 0.9, 2.2)
+riser("o1p", low[0], low[1], o1_y["o1p"])
+riser("o1n", high[0], high[1], o1_y["o1n"])
+to_track("rst", mos_gate(eqn, "rst", 0.0), lower="m3")
+eqp.bus("o1p", [1], 2.0, reach=[-RISER])
+eqp.bus("o1n", [0, 2], 4.5, reach=[eq_o1n_x])
+riser("o1n", eq_o1n_x, eqp.Y(4.5), o1_y["o1n"])
+to_track("rst_b", mos_gate(eqp, "rst_b", 0.3), lower="m3")
 
-# place the CMFB error pair around its tail
-mc1 = Mos("cm_pair", 10.3, NRAIL)
-cmtail = Mos("cm_tail", 16.73, NRAIL)
-mc2 = Mos("cm_pair", 23.16, NRAIL)
-switch = Mos("cm_switch", 27.97, NRAIL)
-cmtail.bus("tail3", [1, 3], 2.0, left=mc1.X(mc1.sx(0)) - 16.73 - 0.16,
-           right=mc2.X(mc2.sx(2)) - 16.73 + 0.16)
-for dev in (mc1, mc2):
-    dev.bus("tail3", [0, 2], 2.0)
-cmtail.bus("ts", [0, 2, 4], 7.0, right=switch.X(switch.sx(3)) - 16.73 + 0.16)
-switch.bus("ts", [1, 3], 7.0)
-switch.bus("VSS", [0, 2, 4], 3.0, h=0.8)
-strap(switch, "VSS", 0.0, 3.0, width=0.6)
-to_track("en3", mos_gate(switch, "en3", 0.0), "en3", lower="m3")
-to_track("vbn", mos_gate(cmtail, "vbn", 0.0), "vbn", lower="m3")
-mc1.bus("vcmfb", [1], 5.0, right=0.7)
-mc2.bus("dump", [1], 5.0, right=0.7)
-to_track("vcmfb", mc1.point(0.4, 5.0), "vcmfb")
-label("m3", "vcmfb", mc1.X(0.4), 20.0)
-to_track("dump", mc2.point(0.4, 5.0), "dump")
-point = mos_gate(mc1, "sense", -0.4)
-to_track("sense", point, "sense", lower="m3")
-label("m3", "xcm/sense", point[0], 12.5)
-point = mos_gate(mc2, "VCMO", -0.4)
-to_track("VCMO", point, "VCMO", lower="m3")
-pin("m3", "VCMO", point[0] - 0.2, point[1] + 1.0, point[0] + 0.2, point[1] + 2.0)
-
-# hold the sense node at VCMO beside the equaliser
-hold = Mos("cm_hold", -27.6, NRAIL)
-switch_to_tracks(hold, "VCMO", "sense", 0.85, 1.35, "en_b3")
-
-# mirror the stage-2 sinks and switches and the wake clamps
+# hold each stage-1 output at VDD beside its riser
 for sign, side in SIDES:
-    mirror = sign < 0
-    clamp = Mos("wk_clamp_n", sign * 32.2, NRAIL, mirror=mirror)
-    low, high = single(clamp, "VCMO", "sn" + side, 0.9, 3.0)
-    to_track("VCMO", low, "VCMO")
-    to_track("sn" + side, high, "sn", width=0.4)
-    pin("m3", "sn" + side, high[0] - 0.2, high[1] + 2.0, high[0] + 0.2, high[1] + 3.0)
-    to_track("en_b4", mos_gate(clamp, "en_b4", 0.0), "en_b4", lower="m3")
+    h = hold_o1[side]
+    low, high = single(h, "o1" + side, "VDD", 2.2, 0.9, out=0.85)
+    h.rect("m2", "o1" + side, -0.85, 2.2 - 0.16, h.loc(sign * RISER) - 0.2, 2.2 + 0.16)
+    stack("o1" + side, sign * RISER, h.Y(2.2), "m2", "m3")
+    tie("VDD", high, MID_Y)
+    to_track("en4", mos_gate(h, "en4", 0.0), lower="m3")
 
-    sw = Mos("s2_switch", sign * 36.44, NRAIL, mirror=mirror)
-    sink = Mos("s2_sink", sign * 50.78, NRAIL, mirror=mirror)
-    sw.bus("ds" + side, [0, 2, 4], 6.5, h=1.5, right=50.78 - 36.44 + sink.sx(1))
-    sw.bus("dr" + side, [1, 3], 9.0, h=1.2)
-    to_track("dr" + side, sw.point(0.0, 9.0), "dr", width=1.0)
-    x, y = sw.point(0.0, 9.0)
-    pin("m3", "dr" + side, x - 0.5, 12.0, x + 0.5, 12.8)
-    to_track("en2", mos_gate(sw, "en2", -1.2), "en2", lower="m3")
-    sink.bus("ds" + side, list(range(1, 17, 2)), 6.5, h=1.5)
-    sink.bus("VSS", list(range(0, 17, 2)), 2.5, h=1.5)
-    for xl in (-8.0, -3.0, 3.0, 8.0):
-        strap(sink, "VSS", xl, 2.5, width=1.0)
-    to_track("vbn", mos_gate(sink, "vbn", 0.0), "vbn", lower="m3")
-
-# place the CMFB loads in the middle of the PMOS row
-head = Mos("cm_head", 0.0, PRAIL, pmos=True)
-head.bus("VDD", [0, 2, 4], 1.5, h=0.8)
-strap(head, "VDD", 0.0, 1.5, width=0.6)
-for sign, net, gate_net in ((-1, "vcmfb", "vcmfb"), (1, "dump", "dump")):
-    mirror = sign < 0
-    diode = Mos("cm_diode", sign * 4.92, PRAIL, pmos=True, mirror=mirror)
-    casc = Mos("cm_casc", sign * 10.46, PRAIL, pmos=True, mirror=mirror)
-    xd = "xd1" if sign < 0 else "xd2"
-    diode.bus("vddc", [0, 2], 3.0)
-    diode.bus(xd, [1], 6.0, right=10.46 - 4.92 + casc.sx(0))
-    casc.bus(xd, [0, 2, 4], 6.0)
-    casc.bus(net, [1, 3], 25.0)
-    to_track(net, casc.point(-0.79, 25.0), net)
-    to_track(gate_net, mos_gate(diode, gate_net, 0.0), gate_net, lower="m3")
-    to_track("vbpc", mos_gate(casc, "vbpc", 0.79), "vbpc", lower="m3")
-head.bus("vddc", [1, 3], 3.0, left=-4.92 + 0.79 - 0.16, right=4.92 - 0.79 + 0.16)
-to_track("en_b3", mos_gate(head, "en_b3", 0.0), "en_b3", lower="m3")
-
-# place the stage-1 header on the p side, the equaliser and park device on the n side
-header = Mos("s1_head", -17.13, PRAIL, pmos=True)
-header.bus("VDD", [0, 2, 4, 6, 8], 1.6, h=0.8)
-for xl in (-1.2, 1.2):
-    strap(header, "VDD", xl, 1.6, width=0.6)
-header.bus("vdd1", [1, 3, 5, 7], 4.0, h=0.8, left=-24.215 + 1.58 + 17.13 - 0.16)
-to_track("vdd1", header.point(1.44, 4.0), "vdd1")
-to_track("en_b1", mos_gate(header, "en_b1", 0.0, side=1), "en_b1", lower="m3")
-
-eqp = Mos("s1_eqp", 15.53, PRAIL, pmos=True)
-switch_to_tracks(eqp, "o1p", "o1n", 1.0, 3.0, "rst_b")
-
-park = Mos("cm_park", 19.24, PRAIL, pmos=True)
-low, high = single(park, "VDD", "vcmfb", 0.75, 1.43)
-tie("VDD", low, PRAIL + 0.8)
-to_track("vcmfb", high, "vcmfb")
-to_track("en3", mos_gate(park, "en3", 0.0), "en3", lower="m3")
-
-# mirror the stage-1 loads and cascodes, stage-2 headers and drivers, and wake holds
+# cascodes: o1 on one riser a side from the pair, x to the load and the Cc top plate
+CH_VBPC = r2_top + 0.6
+CH_VCMFB = r2_top + 1.9
+X_STUB = XI1 - 0.5
 for sign, side in SIDES:
-    mirror = sign < 0
-    o1 = "o1" + side
-    xs = "x" + side
-    load_dev = Mos("s1_load", sign * 24.215, PRAIL, pmos=True, mirror=mirror)
-    casc = Mos("s1_casc", sign * 32.125, PRAIL, pmos=True, mirror=mirror)
-    load_dev.bus("vdd1", [0, 2, 4], 4.0, h=0.8)
-    load_dev.bus(xs, [1, 3], 10.0, h=0.6, right=32.125 - 24.215 + casc.sx(0))
-    if side == "n":
-        to_track("vdd1", load_dev.point(0.79, 4.0), "vdd1")
-    to_track("vcmfb", mos_gate(load_dev, "vcmfb", -0.79), "vcmfb", lower="m3")
-    casc.bus(xs, [0, 2, 4, 6, 8], 10.0, h=0.6)
-    casc.bus(o1, [1, 3, 5, 7], 27.0)
-    to_track(o1, casc.point(1.58, 27.0), o1)
-    to_track(xs, casc.point(3.16, 10.0), "x")
-    point = mos_gate(casc, "vbpc", -1.58)
-    to_track("vbpc", point, "vbpc", lower="m3")
-    if side == "p":
-        pin("m3", "vbpc", point[0] - 0.2, point[1] - 2.0, point[0] + 0.2, point[1] - 1.0)
+    o1, xs = "o1" + side, "x" + side
+    c, l, h, cap = casc[side], load_dev[side], hold_x[side], cc[side]
+    lo, hi = c.span()
+    d_o1, d_x = lo + 0.9, (lo + hi) / 2
+    c.bus(o1, odd(c), d_o1, reach=[sign * RISER])
+    c.bus(xs, even(c), d_x, reach=[sign * X_STUB])
+    top_net, d_top = xs, d_x
+    riser(o1, sign * RISER, o1_y[o1], c.Y(d_o1))
+    label("m3", o1, sign * RISER, c.Y(d_o1) - 2.0)
+    point = c.gate_stack("vbpc", c.loc(sign * (XI0 + 1.0)), upto="m2")
+    c.gate("vbpc", side=-1)
+    vwire("m2", "vbpc", point[0], point[1], CH_VBPC, 0.3)
+    stack("vbpc", point[0], CH_VBPC, "m2", "m2")
+    ATTACH[("vbpc", "vbpc")].append(point[0])
 
-    clamp = Mos("wk_clamp_p", sign * 38.775, PRAIL, pmos=True, mirror=mirror)
-    low, high = single(clamp, "VCMO", "sn" + side, 2.0, 6.0)
-    to_track("VCMO", low, "VCMO")
-    to_track("sn" + side, high, "sn")
-    to_track("en4", mos_gate(clamp, "en4", 0.0), "en4", lower="m3")
+    lo, hi = l.span()
+    hold_out = h.X(-0.85)
+    d_lx = (lo + hi) / 2 + 1.0
+    l.bus(xs, odd(l), d_lx, reach=[hold_out])
+    l.bus("vdd1", even(l), lo + 1.0)
+    riser(xs, l.gx(3), l.Y(d_lx), c.Y(d_x))
+    label("m3", xs, l.gx(3), (l.Y(d_lx) + c.Y(d_x)) / 2)
+    l.gate("vcmfb")
+    point = l.gate_stack("vcmfb", l.loc(sign * (XI0 + 1.0)), upto="m2")
+    vwire("m2", "vcmfb", point[0], point[1], CH_VCMFB, 0.3)
+    ATTACH[("vcmfb", "vcmfb")].append(point[0])
+    stack("vdd1", l.gx(2), TRACKS.setdefault("vdd1", l.Y(lo + 1.0) - 0.15), "m2", "m4")
+    ATTACH[("vdd1", "vdd1")].append(l.gx(2))
 
-    for x0, net, level in ((42.485, o1, o1), (46.095, xs, "x")):
-        hold = Mos("wk_hold", sign * x0, PRAIL, pmos=True, mirror=mirror)
-        low, high = single(hold, "VDD", net, 0.9, 2.2)
-        tie("VDD", low, PRAIL + 0.8)
-        to_track(net, high, level)
-        label("m3", net, high[0], TRACKS[level] + 3.0)
-        to_track("en4", mos_gate(hold, "en4", 0.0), "en4", lower="m3")
+    # hold x at VDD from the load's outer side
+    low, high = single(h, xs, "VDD", 2.2, 0.9)
+    riser(xs, low[0], low[1], l.Y(d_lx))
+    tie("VDD", high, TOP_Y)
+    to_track("en4", mos_gate(h, "en4", 0.0), lower="m3")
 
-    hs = Mos("s2_head", sign * 51.885, PRAIL, pmos=True, mirror=mirror)
-    drive = Mos("s2_drive", sign * 67.775, PRAIL, pmos=True, mirror=mirror)
-    vdd = "vdd" + side
-    hs.bus("VDD", list(range(0, 11, 2)), 2.0, h=1.2)
-    for xl in (-1.5, 1.5):
-        strap(hs, "VDD", xl, 2.0, width=1.0)
-    hs.bus(vdd, list(range(1, 11, 2)), 6.0, h=1.5, right=67.775 - 51.885 + drive.sx(0))
-    to_track("en_b2", mos_gate(hs, "en_b2", 0.0), "en_b2", lower="m3")
-    drive.bus(vdd, list(range(0, 17, 2)), 6.0, h=1.5)
-    drive.bus("dr" + side, list(range(1, 17, 2)), 9.0, h=1.2)
-    for xl in (-4.0, 4.0):
-        to_track("dr" + side, drive.point(xl, 9.0), "dr", width=1.0)
-    to_track(o1, mos_gate(drive, o1, 0.0), o1, lower="m3")
+    # reach the Cc top plate on met4 across the gap
+    plate = cap.plates(top_net, "dr" + side)
+    stack(top_net, sign * X_STUB, c.Y(d_top), "m2", "m4")
+    edge = plate.left if sign > 0 else plate.right
+    hwire("m4", top_net, min(sign * X_STUB, edge), max(sign * X_STUB, edge), c.Y(d_top), 0.6)
+TRACKS["vbpc"] = CH_VBPC
+TRACKS["vcmfb"] = CH_VCMFB
+LINE_LAYER.update(vbpc="m2", vcmfb="m2")
 
-# carry each inverter's input and output straight across the channel
-INVERTERS = {
-    "p": [("amp_en", "en_b2"), ("en_b2", "en2"), ("amp_en", "en_b4"), ("en_b4", "en4"),
-          ("amp_en", "en_b3")],
-    "n": [("amp_en", "en_b1"), ("rst_int", "rst_b"), ("rst_b", "rst"),
-          ("en_b3", "en3")],
+SN_LANE = {}
+
+# stage 2: drive and header share vddp, the drain switch and sink share ds
+for sign, side in SIDES:
+    o1, dr = "o1" + side, "dr" + side
+    vdd, ds, sn = "vdd" + side, "ds" + side, "sn" + side
+    dv, hd, sw, sk = drive[side], head2[side], switch2[side], sink[side]
+    x_dr = sign * (XO0 + 2.0)
+
+    lo, hi = dv.span()
+    dv.bus(dr, odd(dv), lo + 0.9, reach=[x_dr])
+    d_vdd = (lo + hi) / 2 + 1.0
+    dv.bus(vdd, even(dv), d_vdd)
+    lo2, hi2 = hd.span()
+    hd.bus(vdd, odd(hd), d_vdd, reach=[dv.gx(len(dv.info["strips"]) - 1)])
+    hd.bus("VDD", even(hd), lo2 + 0.9, h=0.8)
+    straps(hd, "VDD", even(hd), lo2 + 0.9, MID_Y)
+    to_track("en_b2", mos_gate(hd, "en_b2", -1.5, side=1), lower="m3")
+
+    # o1 runs on met2 from the riser to the drive's gate bar
+    dv.gate(o1)
+    point = dv.gate_stack(o1, dv.loc(sign * (XO0 + 1.3)), upto="m2")
+    hwire("m2", o1, min(sign * RISER, point[0]) - 0.2, max(sign * RISER, point[0]) + 0.2,
+          point[1], 0.4)
+    stack(o1, sign * RISER, point[1], "m2", "m3")
+
+    lo, hi = sw.span()
+    d_sw = hi - 1.5
+    sw.bus(dr, odd(sw), d_sw)
+    d_ds = lo + 1.5
+    sw.bus(ds, even(sw), d_ds, h=1.0, reach=[sk.gx(len(sk.info["strips"]) - 2)])
+    to_track("en2", mos_gate(sw, "en2", -1.3), lower="m3")
+    lo, hi = sk.span()
+    sk.bus(ds, odd(sk), d_ds, h=1.0)
+    sk.bus("VSS", even(sk), hi - 1.5, h=0.8)
+    straps(sk, "VSS", even(sk), hi - 1.5, VSS_Y)
+    to_track("vbn", mos_gate(sk, "vbn", 0.0), lower="m3")
+
+    # one dr riser joins the switch and the drive, then met4 reaches the Cc bottom plate
+    # at its contact strip, because other met3 must keep 1.2 um from the plate.
+    y_drive = dv.Y(dv.span()[0] + 0.9)
+    riser(dr, x_dr, sw.Y(d_sw), y_drive)
+    vwire("m3", dr, x_dr, y_drive, MID_Y, 0.4)
+    stack(dr, x_dr, MID_Y, "m3", "m4")
+    strip = [cc[side].trans * b for b in cc[side].info["m4"]
+             if cc[side].trans * b != cc[side].plate][0]
+    x_strip = strip.center().x
+    hwire("m4", dr, min(x_dr, x_strip) - 0.25, max(x_dr, x_strip) + 0.25, MID_Y, 0.5)
+    vwire("m4", dr, x_strip, MID_Y, strip.bottom + 1.0, strip.width())
+    pin("m3", dr, x_dr - 0.3, sw.Y(d_sw) + 1.0, x_dr + 0.3, sw.Y(d_sw) + 2.0)
+
+    # clamp the output to VCMO from both wake clamps
+    cp, cn = clamp_p[side], clamp_n[side]
+    low, high = single(cp, "VCMO", sn, 2.0, 6.0)
+    to_track("VCMO", low)
+    to_track("en4", mos_gate(cp, "en4", 0.0), lower="m3")
+    sn_x = high[0]
+    sn_top = high[1]
+    stack(sn, sn_x, high[1], "m2", "m3")
+    low, high = single(cn, "VCMO", sn, 0.9, 3.0)
+    to_track("VCMO", low)
+    to_track("en_b4", mos_gate(cn, "en_b4", 0.0), lower="m3")
+    hwire("m2", sn, min(high[0], sn_x) - 0.16, max(high[0], sn_x) + 0.16, high[1], 0.32)
+    stack(sn, sn_x, high[1], "m2", "m3")
+    pin("m3", sn, sn_x - 0.2, TRACKS["en1"] - 0.5, sn_x + 0.2, TRACKS["en1"] + 0.5)
+    SN_LANE[side] = (sn_x, sn_top)
+
+# wire the inverter tiles, inner tile first
+INVERTERS_USED = {
+    "p": [("amp_en", "en_b3"), ("en_b3", "en3"), ("amp_en", "en_b1"), ("en_b1", "en1"),
+          ("rst_int", "rst_b")],
+    "n": [("rst_b", "rst"), ("amp_en", "en_b2"), ("en_b2", "en2"), ("amp_en", "en_b4"),
+          ("en_b4", "en4")],
 }
 for sign, side in SIDES:
-    mirror = sign < 0
-    for i, (net_in, net_out) in enumerate(INVERTERS[side]):
-        x0 = sign * (81.5 + 3.5 * i)
-        n = Mos("inv_n", x0, NRAIL, mirror=mirror)
-        p = Mos("inv_p", x0, PRAIL, pmos=True, mirror=mirror)
+    for (n, p), (net_in, net_out) in zip(tiles[side], INVERTERS_USED[side]):
         low, (nx, ny) = single(n, "VSS", net_out, 0.75, 1.27)
-        tie("VSS", low, NRAIL - 0.8)
+        tie("VSS", low, VSS_Y)
         low, (px, py) = single(p, "VDD", net_out, 0.9, 1.9)
-        tie("VDD", low, PRAIL + 0.8)
+        tie("VDD", low, INV_Y)
         stack(net_out, nx, ny, "m2", "m3")
         stack(net_out, px, py, "m2", "m3")
         vwire("m3", net_out, nx, ny, py, 0.4)
         ga = mos_gate(n, net_in, 0.0)
         gb = mos_gate(p, net_in, 0.0)
         vwire("m3", net_in, ga[0], ga[1], gb[1], 0.4)
-        for net, x in ((net_in, ga[0]), (net_out, nx)):
+        for net, (x, y) in ((net_in, gb), (net_out, (px, py))):
             if net in TRACKS:
-                stack(net, x, TRACKS[net], "m3", "m4")
-                ATTACH[(net, net)].append(x)
-        if (side, i) in (("p", 0), ("n", 1)):
-            pin("m3", net_in, ga[0] - 0.2, 8.0, ga[0] + 0.2, 9.0)
+                to_track(net, (x, y), lower="m3")
+        if net_in == "rst_int":
+            vwire("m3", net_in, gb[0], gb[1], TRACKS["en1"] + 0.5, 0.4)
+            pin("m3", net_in, gb[0] - 0.2, TRACKS["en1"] - 0.5, gb[0] + 0.2, TRACKS["en1"] + 0.5)
+
+# CMFB loads: diodes over their cascode replicas, the park device between
+for side, net in (("p", "vcmfb"), ("n", "dump")):
+    dd, rp = diode[side], replica[side]
+    xd = "xd1" if side == "p" else "xd2"
+    lo, hi = dd.span()
+    dd.bus(xd, [1], hi - 0.8)
+    dd.bus("vddc", [0, 2], lo + 2.5)
+    stack("vddc", dd.x, TRACKS.setdefault("vddc", dd.Y(lo + 2.5) + 0.03), "m2", "m4")
+    ATTACH[("vddc", "vddc")].append(dd.x)
+    lo, hi = rp.span()
+    rp.bus(xd, even(rp), hi - 1.0)
+    riser(xd, dd.x, dd.Y(dd.span()[1] - 0.8), rp.Y(hi - 1.0))
+    point = rp.gate_stack("vbpc", 0.0, upto="m2")
+    rp.gate("vbpc")
+    vwire("m2", "vbpc", point[0], point[1], CH_VBPC, 0.3)
+    ATTACH[("vbpc", "vbpc")].append(point[0])
+    dd.gate(net)
+    if side == "p":
+        rp.bus(net, odd(rp), lo + 0.9, reach=[LANE_VCMFB, -0.85])
+        point = dd.gate_stack(net, dd.loc(LANE_VCMFB), upto="m2")
+        vwire("m2", net, point[0], point[1], CH_VCMFB, 0.3)
+        ATTACH[("vcmfb", "vcmfb")].append(point[0])
+    else:
+        point = dd.gate_stack(net, 0.9, upto="m3")
+        LANE_DUMP = point[0]
+        rp.bus(net, odd(rp), lo + 0.9, reach=[LANE_DUMP])
+        riser(net, LANE_DUMP, rp.Y(lo + 0.9), point[1], lower1="m3")
+    R2_BUS_Y = rp.Y(lo + 0.9)
+
+low, high = single(park, "vcmfb", "VDD", 1.35, 0.75)
+vwire("m2", "vcmfb", low[0], low[1] - 0.16, R2_BUS_Y, 0.32)
+tie("VDD", high, MID_Y)
+point = mos_gate(park, "en3", 0.0)
+to_track("en3", point, lower="m3")
+
+# stage-1 header and CMFB header feed vdd1 and vddc on met4
+lo, hi = s1_head.span()
+s1_head.bus("VDD", even(s1_head), hi - 1.0, h=0.8)
+straps(s1_head, "VDD", even(s1_head), hi - 1.0, TOP_Y, clear=[s1_head.x])
+s1_head.bus("vdd1", odd(s1_head), lo + 1.0)
+label("m2", "xs1/vdd1", s1_head.gx(1), s1_head.Y(lo + 1.0))
+stack("vdd1", s1_head.x, TRACKS["vdd1"], "m2", "m4")
+ATTACH[("vdd1", "vdd1")].append(s1_head.x)
+s1_head.gate("en_b1", side=1)
+to_track("en_b1", s1_head.gate_stack("en_b1", s1_head.loc(LANE_EN_B1)), lower="m3")
+
+lo, hi = cm_head.span()
+cm_head.bus("VDD", even(cm_head), hi - 1.0, h=0.8)
+straps(cm_head, "VDD", even(cm_head), hi - 1.0, TOP_Y, clear=[cm_head.x])
+cm_head.bus("vddc", odd(cm_head), lo + 2.2)
+stack("vddc", cm_head.x, TRACKS["vddc"], "m2", "m4")
+ATTACH[("vddc", "vddc")].append(cm_head.x)
+cm_head.gate("en_b3", side=1)
+point = cm_head.gate_stack("en_b3", cm_head.loc(LANE_EN_B3))
+to_track("en_b3", point, lower="m3")
+
+# the stage-1 tail and its switch under the pair
+lo, hi = s1_switch.span()
+d_ts = lo + 5.0
+s1_switch.bus("tail", odd(s1_switch), lo + 0.9)
+vwire("m2", "tail", s1_switch.x, s1_switch.Y(lo + 0.9), pair.Y(pair.span()[0] + 0.7), 0.4)
+s1_switch.bus("ts1", even(s1_switch), d_ts, reach=[s1_tail.gx(len(s1_tail.info["strips"]) - 2)])
+label("m2", "xs1/ts", s1_switch.gx(2), s1_switch.Y(d_ts))
+s1_switch.gate("en1")
+to_track("en1", s1_switch.gate_stack("en1", s1_switch.loc(LANE_EN1)), lower="m3")
+
+lo, hi = s1_tail.span()
+s1_tail.bus("ts1", odd(s1_tail), d_ts)
+s1_tail.bus("VSS", even(s1_tail), hi - 1.5, h=0.8)
+straps(s1_tail, "VSS", even(s1_tail), hi - 1.5, VSS_Y, clear=CENTRE_LANES + [LANE_DUMP])
+s1_tail.gate("vbn")
+point = s1_tail.gate_stack("vbn", s1_tail.loc(LANE_VBN))
+to_track("vbn", point, lower="m3")
+pin("m3", "vbn", LANE_VBN - 0.2, TRACKS["vbn"], LANE_VBN + 0.2, TRACKS["vbn"] + 1.2)
+vwire("m3", "vbn", LANE_VBN, TRACKS["vbn"], TRACKS["vbn"] + 1.2, 0.4)
+
+# CMFB error pair around its tail, tail switch beside them
+LOW_LINES = {net: low_bottom - 0.45 - 0.6 * i for i, net in enumerate(("vbn", "VCMO", "en3", "en_b3"))}
+SENSE_Y = LOW_LINES["VCMO"] - 0.2
+d_tail3, d_ts3, d_out = 2.0, 4.5, 7.0
+for dev in (cm_pair1, cm_pair2):
+    dev.bus("tail3", even(dev), d_tail3)
+cm_tail.bus("tail3", odd(cm_tail), d_tail3, reach=[cm_pair1.gx(4), cm_pair2.gx(0)])
+cm_tail.bus("ts3", even(cm_tail), d_ts3, reach=[cm_switch.gx(len(cm_switch.info["strips"]) - 2)])
+cm_switch.bus("ts3", odd(cm_switch), d_ts3)
+lo, hi = cm_switch.span()
+cm_switch.bus("VSS", even(cm_switch), hi - 1.5, h=0.8)
+straps(cm_switch, "VSS", even(cm_switch), hi - 1.5, VSS_Y, clear=CENTRE_LANES)
+cm_pair1.bus("vcmfb", odd(cm_pair1), d_out)
+cm_pair2.bus("dump", odd(cm_pair2), d_out)
 
 
-# place the capacitor row below the NMOS rail
+# a gate of the lower row reaches its line under the row through met3
+def low_gate(dev, net, x, line=None):
+    dev.gate(net)
+    point = dev.gate_stack(net, dev.loc(x))
+    y = LOW_LINES[line or net]
+    riser(net, x, point[1], y, lower0="m3", lower1="m2")
+    ATTACH[(net, "low_" + net)].append(x)
+    TRACKS["low_" + net] = y
+    LINE_LAYER["low_" + net] = "m2"
 
 
-class Part:
-    def __init__(self, name, x, y, mirror=False):
-        self.info = CELLS[name]
-        self.trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, x, y)
-        self.x, self.y, self.mirror = x, y, mirror
-        top.insert(db.DCellInstArray(self.info["cell"].cell_index(), self.trans))
+low_gate(cm_tail, "vbn", cm_tail.x)
+low_gate(cm_pair2, "VCMO", cm_pair2.x)
+low_gate(cm_switch, "en3", cm_switch.x)
+ATTACH[("vbn", "low_vbn")].append(LANE_VBN)
+riser("vbn", LANE_VBN, s1_tail.Y(s1_tail.gate_d()), LOW_LINES["vbn"], lower0="m3", lower1="m2")
 
-    def X(self, xl):
-        return self.x - xl if self.mirror else self.x + xl
+# carry vcmfb and dump up to the replicas on their own lanes
+for dev, net, lane, y in ((cm_pair1, "vcmfb", LANE_VCMFB, d_out - 0.9),
+                          (cm_pair2, "dump", LANE_DUMP, d_out + 0.9)):
+    yb = dev.Y(d_out)
+    stack(net, dev.x, yb, "m2", "m4")
+    y_line = dev.Y(y)
+    vwire("m4", net, dev.x, yb, y_line, 0.5)
+    hwire("m4", net, min(dev.x, lane) - 0.25, max(dev.x, lane) + 0.25, y_line, 0.5)
+    stack(net, lane, y_line, "m3", "m4")
+    vwire("m3", net, lane, y_line, R2_BUS_Y, 0.4)
+    stack(net, lane, R2_BUS_Y, "m2", "m3")
+vwire("m3", "vcmfb", LANE_VCMFB, R2_BUS_Y, CH_VCMFB, 0.4)
+stack("vcmfb", LANE_VCMFB, CH_VCMFB, "m2", "m3")
+ATTACH[("vcmfb", "vcmfb")].append(LANE_VCMFB)
+label("m3", "vcmfb", LANE_VCMFB, VSS_RAIL[1] + 3.0)
 
-    def plates(self, top_net, bottom_net):
-        plate = max(self.info["m4"], key=lambda b: b.area())
-        for b in self.info["m4"]:
-            tag("m4", top_net if b == plate else bottom_net, self.trans * b)
-        for b in self.info["m3"]:
-            tag("m3", bottom_net, self.trans * b)
-        return self.trans * plate
+# drop en3 and en_b3 from their tracks to the lower row
+riser("en3", LANE_EN3, TRACKS["en3"], LOW_LINES["en3"], lower0="m3", lower1="m2")
+ATTACH[("en3", "low_en3")].append(LANE_EN3)
+riser("en_b3", LANE_EN_B3, TRACKS["en_b3"], LOW_LINES["en_b3"], lower0="m3", lower1="m2")
+ATTACH[("en_b3", "low_en_b3")].append(LANE_EN_B3)
+TRACKS["low_en_b3"] = LOW_LINES["en_b3"]
+LINE_LAYER["low_en_b3"] = "m2"
 
+# drop VCMO beside the left Cc column
+riser("VCMO", -GAP_LANE, TRACKS["VCMO"], LOW_LINES["VCMO"], lower0="m3", lower1="m2")
+stack("VCMO", -GAP_LANE, TRACKS["VCMO"], "m3", "m4")
+ATTACH[("VCMO", "VCMO")].append(-GAP_LANE)
+ATTACH[("VCMO", "low_VCMO")].append(-GAP_LANE)
+vwire("m3", "VCMO", -GAP_LANE, TRACKS["VCMO"], TRACKS["VCMO"] + 3.0, 0.4)
+pin("m3", "VCMO", -GAP_LANE - 0.2, TRACKS["VCMO"] + 2.0, -GAP_LANE + 0.2, TRACKS["VCMO"] + 3.0)
 
-CAP_TOP = -9.0
-CORRIDOR = {"sense": -7.0, "snp": -5.2, "snn": -3.6}
+# hold the sense node at VCMO until amp_en
+low, high = single(cm_hold, "VCMO", "sense", 0.8, 1.4)
+riser("VCMO", low[0], low[1], LOW_LINES["VCMO"])
+ATTACH[("VCMO", "low_VCMO")].append(low[0])
+stack("sense", high[0], high[1], "m2", "m3")
+vwire("m3", "sense", high[0], high[1], SENSE_Y, 0.4)
+stack("sense", high[0], SENSE_Y, "m3", "m4")
+SENSE_XS = [high[0]]
+cm_hold.gate("en_b3")
+point = cm_hold.gate_stack("en_b3", 0.0)
+riser("en_b3", point[0], point[1], LOW_LINES["en_b3"], lower0="m3", lower1="m2")
+ATTACH[("en_b3", "low_en_b3")].append(point[0])
 
-for sign, side in SIDES:
-    mirror = sign < 0
-    cc = Part("cc", sign * 52.38, CAP_TOP - 10.15, mirror=mirror)
-    plate = cc.plates("x" + side, "dr" + side)
-    x = plate.center().x
-    stack("x" + side, x, plate.center().y, "m4", "m5", width=1.2)
-    vwire("m5", "x" + side, x, plate.center().y, TRACKS["x"], 1.6)
-    land("x" + side, x, "x")
-
-    # reach the bottom plate on met3 above the capacitor
-    x = cc.X(9.6)
-    vwire("m3", "dr" + side, x, CAP_TOP - 0.5, -4.0, 1.2)
-    stack("dr" + side, x, -4.0, "m3", "m5", width=1.2)
-    vwire("m5", "dr" + side, x, -4.0, TRACKS["dr"], 1.6)
-    land("dr" + side, x, "dr")
-
-    cs = Part("cs", sign * 33.43, CAP_TOP - 5.7, mirror=mirror)
-    plate = cs.plates("sn" + side, "sense")
-    x = plate.center().x
-    stack("sn" + side, x, plate.center().y, "m4", "m5", width=1.2)
-    vwire("m5", "sn" + side, x, plate.center().y, TRACKS["sn"], 1.6)
-    land("sn" + side, x, "sn")
-    stack("sn" + side, x, CORRIDOR["sn" + side], "m4", "m5", width=1.2)
-    ATTACH[("sn" + side, "corridor")].append(x)
-    bottom = cs.X(-5.5)
-    vwire("m3", "sense", bottom, CAP_TOP - 0.5, CORRIDOR["sense"], 0.6)
-    stack("sense", bottom, CORRIDOR["sense"], "m3", "m4")
-    ATTACH[("sense", "corridor")].append(bottom)
-
-csg = Part("csg", 8.0, CAP_TOP - 16.2)
-plate = csg.plates("sense", "VSS")
-vwire("m4", "sense", 8.0, plate.top - 0.5, CORRIDOR["sense"], 1.0)
-x = csg.X(14.0)
-vwire("m3", "VSS", x, CAP_TOP - 0.5, -1.0, 1.0)
-stack("VSS", x, -1.0, "m1", "m3", width=1.0)
-x = 10.3
-stack("sense", x, CORRIDOR["sense"], "m4", "m5", width=1.2)
-vwire("m5", "sense", x, CORRIDOR["sense"], TRACKS["sense"], 1.6)
-land("sense", x, "sense")
+# the error pair senses the sense node on its own gate
+cm_pair1.gate("sense")
+point = cm_pair1.gate_stack("sense", 0.0)
+vwire("m3", "sense", point[0], point[1], SENSE_Y, 0.4)
+stack("sense", point[0], SENSE_Y, "m3", "m4")
+label("m3", "xcm/sense", point[0], SENSE_Y + 0.6)
+SENSE_XS.append(point[0])
 
 # interleave the A and B segments of the sense resistors
-rs = Part("rs", -17.825, CAP_TOP - 15.105)
 ring = min(rs.info["m1"], key=lambda b: b.bottom)
 rs_pads = [b for b in rs.info["m1"] if b != ring]
 tops = sorted([b for b in rs_pads if b.center().y > 0], key=lambda b: b.left)
 bottoms = sorted([b for b in rs_pads if b.center().y < 0], key=lambda b: b.left)
-tag("m1", "VSS", rs.trans * ring)
-segments = len(tops)
-
-# tie the resistors' guard ring to the grounded plate of the lag capacitor
 ring = rs.trans * ring
-stack("VSS", ring.right - 0.3, ring.center().y, "m1", "m3")
-hwire("m3", "VSS", ring.right - 0.55, csg.X(-15.0), ring.center().y, 0.5)
+tag("m1", "VSS", ring)
+rect("m1", "VSS", ring.left + 1.0, ring.bottom, ring.right - 1.0, VSS_RAIL[0] + 0.1)
+segments = len(tops)
 
 
 def jumper(net, pads, i, j, outer):
@@ -634,57 +997,95 @@ def jumper(net, pads, i, j, outer):
     hwire("m2", net, a.center().x - 0.16, b.center().x + 0.16, y, 0.32)
 
 
-# turn each chain at the bottom, then the top, so both ends finish at the top
+# turn each chain at the far end, then the near end, so both ends finish together
 for start, net, prefix in ((0, "snp", "rsa"), (1, "snn", "rsb")):
     tag("m1", net, rs.trans * tops[start])
     k = start
-    at_bottom = True
+    at_far = True
     node = 0
     while k + 2 < segments:
         node += 1
-        pads = bottoms if at_bottom else tops
+        pads = bottoms if at_far else tops
         name = prefix + str(node)
         tag("m1", name, rs.trans * pads[k])
         tag("m1", name, rs.trans * pads[k + 2])
         jumper(name, pads, k, k + 2, start == 0)
         k += 2
-        at_bottom = not at_bottom
+        at_far = not at_far
     tag("m1", "sense", rs.trans * tops[k])
+ends = {net: rs.trans * tops[k] for k, net in ((0, "snp"), (1, "snn"))}
+sense_pads = [rs.trans * tops[k] for k in (segments - 2, segments - 1)]
 
-for k, net in ((0, "snp"), (1, "snn")):
-    p = rs.trans * tops[k]
-    x = p.center().x
-    vwire("m1", net, x, p.top - 0.3, CORRIDOR[net] + 0.16, 0.25)
-    stack(net, x, CORRIDOR[net], "m1", "m4")
-    ATTACH[(net, "corridor")].append(x)
-ends = [rs.trans * tops[k] for k in (segments - 2, segments - 1)]
-for p in ends:
-    vwire("m1", "sense", p.center().x, p.top - 0.3, CORRIDOR["sense"] + 0.16, 0.25)
-hwire("m1", "sense", ends[0].center().x - 0.125, ends[1].center().x + 0.125, CORRIDOR["sense"], 0.32)
-x = (ends[0].center().x + ends[1].center().x) / 2
-stack("sense", x, CORRIDOR["sense"], "m1", "m4")
-ATTACH[("sense", "corridor")].append(x)
+# join the two sense ends and rise to the sense line
+y = sense_pads[0].center().y
+hwire("m1", "sense", sense_pads[0].left, sense_pads[1].right, y, 0.6)
+x = (sense_pads[0].center().x + sense_pads[1].center().x) / 2
+stack("sense", x, y, "m1", "m3")
+vwire("m3", "sense", x, y, SENSE_Y, 0.4)
+stack("sense", x, SENSE_Y, "m3", "m4")
+SENSE_XS.append(x)
 
-# draw the supply rails
-X_EDGE = 97.5
-rect("m1", "VSS", -X_EDGE, NRAIL - 2.8, X_EDGE, NRAIL + 0.23)
-rect("m1", "VDD", -X_EDGE, PRAIL - 0.23, X_EDGE, PRAIL + 2.8)
-pin("m1", "VSS", -X_EDGE, NRAIL - 2.8, -X_EDGE + 4.0, NRAIL - 0.2)
-pin("m1", "VDD", -X_EDGE, PRAIL + 0.2, -X_EDGE + 4.0, PRAIL + 2.8)
+# sense capacitors: bottom plates on the sense line, top plates on each output
+for sign, side in SIDES:
+    plate = cs[side].plates("sn" + side, "sense")
+    strip = [cs[side].trans * b for b in cs[side].info["m4"] if cs[side].trans * b != plate][0]
+    vwire("m4", "sense", strip.center().x, strip.top - 0.5, SENSE_Y, strip.width())
+    SENSE_XS.append(strip.center().x)
+plate = csg.plates("sense", "VSS")
+SENSE_XS.append(plate.left + 1.0)
+hwire("m4", "sense", min(SENSE_XS) - 0.25, max(SENSE_XS) + 0.25, SENSE_Y, 0.5)
 
-# cover the whole PMOS row with one n-well
-wells = db.DBox()
-for b in PMOS_ROW:
-    wells += b
-draw("nwell", "VDD", wells)
+# tie the lag capacitor's grounded plate to the rail through its contact strip
+strip = [csg.trans * b for b in csg.info["m4"] if csg.trans * b != plate][0]
+x_tie = free_x(strip.center().x, VSS_Y)
+vwire("m4", "VSS", strip.center().x, strip.top - 1.0, VSS_Y, strip.width())
+hwire("m4", "VSS", min(x_tie, strip.left), max(x_tie, strip.right), VSS_Y, 0.6)
+stack("VSS", x_tie, VSS_Y, "m1", "m4", width=0.6)
 
-# draw the tracks
-for (net, level), xs in sorted(ATTACH.items()):
-    if level == "corridor":
-        hwire("m4", net, min(xs) - 0.25, max(xs) + 0.25, CORRIDOR[net], 0.5)
-        continue
-    width = WIDE.get(level, 0.4)
-    track(net, TRACKS[level], min(xs), max(xs), width)
+# snp: the left clamps, the resistor end and the left sense capacitor
+x_lane = ends["snp"].center().x
+sn_x, sn_top = SN_LANE["p"]
+y_end = ends["snp"].center().y
+riser("snp", sn_x, sn_top, y_end)
+hwire("m2", "snp", min(sn_x, x_lane) - 0.185, max(sn_x, x_lane) + 0.185, y_end, 0.37)
+stack("snp", x_lane, y_end, "m1", "m2")
+plate_p = cs["p"].plate
+y_snp = cs["p"].bbox.bottom - 0.8
+stack("snp", sn_x, y_snp, "m3", "m4")
+hwire("m4", "snp", sn_x - 0.25, plate_p.center().x + 0.25, y_snp, 0.5)
+vwire("m4", "snp", plate_p.center().x, y_snp, plate_p.center().y, 0.5)
+
+# snn: along the VSS rail, so that it passes over no sense metal, then down over the resistor
+sn_x, sn_top = SN_LANE["n"]
+end = ends["snn"]
+vwire("m3", "snn", sn_x, sn_top, VSS_Y, 0.4)
+stack("snn", sn_x, VSS_Y, "m3", "m5")
+stack("snn", end.center().x, end.center().y, "m1", "m5")
+vwire("m5", "snn", end.center().x, end.center().y, VSS_Y, 1.6)
+hwire("m5", "snn", end.center().x - 0.8, sn_x + 0.8, VSS_Y, 1.6)
+plate_n = cs["n"].plate
+vwire("m5", "snn", plate_n.center().x, plate_n.center().y, VSS_Y, 1.6)
+stack("snn", plate_n.center().x, plate_n.center().y, "m4", "m5", width=1.6)
+
+# amp_en pin on the innermost input
+n, p = tiles["p"][0]
+x = p.X(0.0)
+vwire("m3", "amp_en", x, TRACKS["amp_en"], TRACKS["amp_en"] + 1.8, 0.4)
+pin("m3", "amp_en", x - 0.2, TRACKS["amp_en"] + 0.8, x + 0.2, TRACKS["amp_en"] + 1.8)
+
+# vbpc pin in the channel
+stack("vbpc", 0.0, CH_VBPC, "m2", "m3")
+ATTACH[("vbpc", "vbpc")].append(0.0)
+pin("m3", "vbpc", -0.2, CH_VBPC - 0.5, 0.2, CH_VBPC + 0.5)
+
+# one n-well over the PMOS cells, bridging gaps too narrow for two wells
+wells = db.Region()
+for b in PMOS_BOXES:
+    wells.insert(b.to_itype(layout.dbu))
+NWELL = wells.sized(700).sized(-700)
+
+draw_tracks()
+
 
 # write the merged shapes and labels
 for (layer, net), boxes in sorted(shapes.items()):
@@ -694,6 +1095,7 @@ for (layer, net), boxes in sorted(shapes.items()):
         region.insert(b.to_itype(layout.dbu))
     region.merge()
     top.shapes(index).insert(region)
+top.shapes(layout.layer(*LAYERS["nwell"])).insert(NWELL)
 for pin_layer, pin_type, text_layer, text_type, net, b in labels:
     if pin_layer is not None:
         top.shapes(layout.layer(pin_layer, pin_type)).insert(b)
