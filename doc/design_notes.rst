@@ -213,8 +213,8 @@ is used.
 Dummies of the input pair
 -------------------------
 
-The drawn input pair is one 10-finger device in the order dummy, AA BB BB
-AA, dummy. With the dummy gates on VSS the LVS count had 8 lvt devices against
+The drawn input pair is one 18-finger device in the order dummy,
+AA BB BB AA AA BB BB AA, dummy. With the dummy gates on VSS the LVS count had 8 lvt devices against
 7, because a dummy is dropped only when its gate, source and drain are all on
 one net. Each dummy's gate now joins its outer tail strip.
 
@@ -227,18 +227,70 @@ schematic and from the drawn core.
 Parasitics of the drawn core
 ----------------------------
 
-The extraction adds about 2.1 pF of wiring, about 100 fF on each of o1, x and
-dr and 136 fF on the sense node. The 36 fF from each x to its dr lies in
-parallel with Cc and adds 4.5 % to it. Against the schematic without wire
-loads (loop and conv testbenches, ``--schematic``), the differential crossover
-at tt fell from 56.7 to 53.1 MHz, pm_diff from 71.9 to 71.1 deg (67.0 to
-66.5 deg at ff_hot) and pm_cm from 54.4 to 53.4 deg at ff_hot. The step at tt
-settled in 10.5 ns on the schematic, where its overshoot stayed just under
-the 1 mV band, and in 13.7 ns extracted, where the overshoot is 2.5 mV. No
-single net explains the change. With the couplings of o1, x, dr, the sense
-inputs or the summing nodes removed in turn from the extracted netlist, the
-step settles in 13.0 to 16.4 ns, and removing the x-to-dr coupling alone makes
-it 15.5 ns because that coupling adds margin. The layout is kept as drawn.
+The drawn core is 133.9 x 101.4 um. Each half is one column beside the axis,
+with the stage-1 load over its cascode and Cc beside them, and the stage-2 drive
+over its drain switch and sink. The input pair sits on the axis between the
+cascodes, so each o1 is one met3 riser from the pair to its cascode and one met2
+run to the drive's gate. Each x stays inside its column. Each dr is one met3
+riser from the drain switch through the drive, with a met4 strap to the contact
+strip of the Cc bottom plate, because other met3 must keep 1.2 um from the
+plate. The CMFB loads and the stage-1 and CMFB headers sit on the axis above
+the pair, and the CMFB pair, the stage-1 tail and the sense network below the
+VSS rail.
+
+Magic adds 1.72 pF of wiring (``gs_core.wiring_fF`` from
+``signoff run signoff/gs_core.toml``), and most of it lies inside the device
+cells. The table sums the couplings of the nets that set the settling in
+``build/extracted/gs_core.spice``, written by
+``signoff extract signoff/gs_core.toml gs_core``.
+
+=====  =======  ============================================================
+Net    Wiring   Largest part
+=====  =======  ============================================================
+o1p    94 fF    18 fF to xp between the cascode's source and drain strips
+xp     133 fF   89 fF to drp under the Cc top plate
+drp    140 fF   the same 89 fF, and 18 fF from the Cc bottom plate to VSS
+sense  143 fF   108 fF to VSS, most of it under the lag capacitor's top plate
+=====  =======  ============================================================
+
+Magic counts the met4 to met3 overlap under every MIM top plate that the kit's
+generator draws, so each x carries 89 fF to its dr wherever Cc is placed. That
+adds 4.5 % to Cc.
+
+The settling comes from ``signoff sim signoff/gumsettle.toml conv --corner tt
+--samples 0`` and the loop figures from ``signoff sim signoff/gumsettle.toml
+loop --corner tt,ff_hot --samples 0``, each run again with ``--schematic`` on
+the core's schematic without wire loads. The loop testbench probes
+``xs1.vdd1``, which the extracted netlist names ``xs1_vdd1``, so the extracted
+loop rows ran the run folder's deck with that probe renamed.
+
+============  ===========  ===========  ===============  ===============
+Figure        tt, sch.     tt, ext.     ff_hot, sch.     ff_hot, ext.
+============  ===========  ===========  ===============  ===============
+settle_ns     16.12        17.66
+dc_gain_db    70.22        70.22        69.71            69.69
+pm_dm_deg     75.05        74.84        69.51            69.68
+ugf_dm_mhz    62.52        58.51        57.80            53.91
+pm_cm_deg     60.35        59.82        54.53            54.19
+============  ===========  ===========  ===============  ===============
+
+To find what moves a figure, the couplings of one net at a time were removed
+from the run folder's ``cells.spice`` and the deck was run again with ngspice.
+The x to dr overlap moves the differential crossover most. Without it
+ugf_dm_mhz at tt is 60.3, and without any coupling it is 62.5.
+
+The first cut of this floorplan settled in 18.58 ns at tt, 15 % behind the
+schematic. Its snn ran on met5 over the lag capacitor, which gave the sense
+node 20.3 fF to snn against 12.1 fF to snp, and the rising step settled 1.6 ns
+later than the falling one. The sense node's imbalance moved the settling most.
+snn now runs over the VSS rail, the sense node has 12.9 and 12.1 fF to the two
+outputs, and the step settled in 17.93 ns. The cascode's source and drain
+strips now carry met1 over a quarter of their length and the CMFB replicas' over
+40 % (the last column of ``layout/devices.tcl``). That takes o1 to x from 31 to
+18 fF and x to vbpc from 13 to 10 fF, and the step settles in 17.66 ns, 9.5 %
+behind the schematic. Note that the bare local interconnect adds about 0.2 kOhm
+to each cascode finger's source and drain, about 2 mV at its 12 uA, which a
+capacitance-only extraction does not show.
 
 Two poles against the transistor step
 -------------------------------------

@@ -3,6 +3,8 @@
 # Each row gives the cell, the generator, the total W, L and fingers of a transistor,
 # w and l of a MIM, or the total l and segment count of a sense resistor, then the share of
 # each source and drain strip covered by met1, in percent.
+# The cascodes and their CMFB replicas take met1 over part of each strip only, which cuts
+# the coupling between their drains and sources.
 set devices {
   pair        nfet_01v8_lvt      144    0.6    8    100
   s1_tail     nfet_01v8          160    1      16   100

@@ -21,7 +21,7 @@ PIN = {"m1": (68, 16, 68, 5), "m2": (69, 16, 69, 5), "m3": (70, 16, 70, 5),
        "m4": (71, 16, 71, 5)}
 SPACE = {"li": 0.17, "m1": 0.14, "m2": 0.14, "m3": 0.3, "m4": 0.3, "m5": 1.6}
 
-# via size, spacing and the larger enclosure of the two metals
+# via size, spacing and enclosure
 VIA = {
     "via1": ("m1", "m2", 0.15, 0.17, 0.085),
     "via2": ("m2", "m3", 0.20, 0.20, 0.085),
@@ -71,7 +71,7 @@ def vwire(layer, net, x, y0, y1, width):
     rect(layer, net, x - width / 2, y0, x + width / 2, y1)
 
 
-# fill a rectangle with as many cuts as its enclosure allows
+# fill a rectangle with cuts
 def vias(name, net, b):
     lower, upper, size, space, enclose = VIA[name]
     inner = b.enlarged(-enclose, -enclose)
@@ -86,7 +86,7 @@ def vias(name, net, b):
             draw(name, net, db.DBox(x, y, x + size, y + size))
 
 
-# stack vias from one metal to another, each metal with its own pad
+# stack vias between two metals
 def stack(net, x, y, lower, upper, width=None, height=None):
     i, j = STACK.index(lower), STACK.index(upper)
     pads = {}
@@ -115,7 +115,7 @@ def pin(layer, net, x0, y0, x1, y1):
     labels.append((pin_layer, pin_type, text_layer, text_type, net, b))
 
 
-# read the device table that Magic drew the cells from
+# read the device table
 def read_table(path):
     text = open(path).read()
     body = re.search(r"set devices \{(.*?)\n\}", text, re.S)
@@ -134,7 +134,7 @@ def read_table(path):
     return rows
 
 
-# read a device cell and sort its metal into strips, gate pads and the ring
+# read and sort a device cell
 CELLS = {}
 
 
@@ -236,7 +236,7 @@ class Mos:
     def point(self, xl, d):
         return self.X(xl), self.Y(d)
 
-    # span of the met1 strips as distances from the rail line
+    # find the strip span
     def span(self):
         strip = self.info["strips"][0]
         return self.d(strip.bottom), self.d(strip.top)
@@ -251,7 +251,7 @@ class Mos:
     def loc(self, x):
         return self.x - x if self.mirror else x - self.x
 
-    # run met2 over the strips at distance d, with via1 on each, out to any points in reach
+    # run a met2 bus over strips
     def bus(self, net, ks, d, h=0.5, reach=()):
         self.strips(net, ks)
         xs = [self.sx(k) for k in ks]
@@ -289,7 +289,7 @@ class Mos:
         else:
             self.rect("m1", net, x0, self.d(t.bottom), x1, self.d(t.top))
 
-    # stack from the gate bar up to a metal
+    # stack up from the gate bar
     def gate_stack(self, net, xl, upto="m3", out=0.2):
         d = self.d(self.info["top_pads"][0].bottom) + out
         stack(net, self.X(xl), self.Y(d), "m1", upto)
@@ -307,7 +307,7 @@ class Part:
         top.insert(db.DCellInstArray(self.info["cell"].cell_index(), self.trans))
         self.bbox = self.trans * self.info["bbox"]
 
-    # the top plate is the larger met4 shape, the rest of met4 and all met3 the bottom plate
+    # tag the top and bottom plates
     def plates(self, top_net, bottom_net):
         plate = max(self.info["m4"], key=lambda b: b.area())
         for b in self.info["m4"]:
@@ -323,7 +323,7 @@ GAP = 0.5
 WELL_GAP = 1.5
 
 
-# centres of cells packed side by side from an edge, in one direction
+# pack cells from an edge
 def pack(names, edge, direction=1):
     centres = []
     previous = None
@@ -340,7 +340,7 @@ def packed_width(names):
     return abs(pack(names, 0.0)[-1]) + width(names[-1]) / 2 if names else 0.0
 
 
-# bring both strips of a one-finger device out sideways on met2
+# bring one finger out on met2
 def single(dev, low_net, high_net, d_low, d_high, out=0.85):
     for k, net, d, side in ((0, low_net, d_low, -1), (1, high_net, d_high, 1)):
         dev.strips(net, [k])
@@ -352,7 +352,7 @@ def single(dev, low_net, high_net, d_low, d_high, out=0.85):
     return dev.point(-out, d_low), dev.point(out, d_high)
 
 
-# join a point on met2 to a met1 rail through met3
+# tie a point to a rail
 RAIL_STACKS = defaultdict(list)
 
 
@@ -364,7 +364,7 @@ def tie(net, point, y_rail, width=0.4):
     RAIL_STACKS[round(y_rail, 3)].append(x)
 
 
-# the nearest free place on a rail, stepping away from x
+# find a free rail spot
 def free_x(x, y_rail, step=-0.5):
     taken = RAIL_STACKS[round(y_rail, 3)]
     while any(abs(x - other) <= 0.9 for other in taken):
@@ -372,7 +372,7 @@ def free_x(x, y_rail, step=-0.5):
     return x
 
 
-# strap a supply bus to its rail at every other strip, clear of lanes and earlier rail stacks
+# strap a bus to its rail
 def straps(dev, net, ks, d_bus, y_rail, clear=(), width=0.6):
     taken = RAIL_STACKS[round(y_rail, 3)]
     placed = []
@@ -386,7 +386,7 @@ def straps(dev, net, ks, d_bus, y_rail, clear=(), width=0.6):
         sys.exit("no room to strap %s of %s to its rail" % (net, dev.name))
 
 
-# a met3 riser between two points at one x, from their own metals
+# join two points on met3
 def riser(net, x, y0, y1, lower0="m2", lower1="m2", width=0.4):
     stack(net, x, y0, lower0, "m3")
     stack(net, x, y1, lower1, "m3")
@@ -400,7 +400,7 @@ def mos_gate(dev, net, xl, side=-1, upto="m3"):
     return dev.gate_stack(net, xl, upto)
 
 
-# met4 tracks: each net's track spans the points attached to it
+# collect and draw the tracks
 TRACKS = {}
 ATTACH = defaultdict(list)
 
@@ -444,7 +444,7 @@ for name, row in TABLE_ROWS.items():
     else:
         load(name)
 
-# rows, numbered from the top rail down
+# number the rows from the top
 RAIL = 2.0
 INNER_RAIL = 1.5
 RING = 0.23
@@ -464,7 +464,7 @@ def tallest(names):
     return max(height(name) for name in names)
 
 
-# rail lines where each row's rings sit, and the met1 rails around them
+# set the rail lines and rails
 # An inverter tile has its NMOS up on VSS and its PMOS hanging from its own rail, gates facing.
 INV_GATE_GAP = 0.6
 inv_n_top = height("inv_n")
@@ -483,7 +483,7 @@ r2_top = r2_rail + max(height("s1_casc"), height("cm_casc"))
 top_rail = r2_top + CHANNEL_HIGH + max(tallest(R1_SIDE), tallest(R1_CENTRE))
 TOP_RAIL = (top_rail - RING, top_rail - RING + RAIL)
 
-# columns: centre, inner (stage-1 load and cascode), outer (Cc and stage 2)
+# set the columns
 centre_width = packed_width(R1_CENTRE)
 centre_x = pack(R1_CENTRE, -centre_width / 2)
 XC = max(centre_width / 2, width("pair") / 2 + WELL_GAP + width("s1_eqp"))
@@ -496,7 +496,7 @@ print("rows: VSS %.2f, inverters %.2f, mid %.2f, cascodes %.2f to %.2f, top %.2f
     VSS_RAIL[1], INV_RAIL[0], MID_RAIL[0], r2_rail, r2_top, TOP_RAIL[1]))
 SIDES = ((-1, "p"), (1, "n"))
 
-# place the centre: CMFB diodes over their cascode replicas, headers between
+# place the centre
 diode = {}
 replica = {}
 for x, name, side in zip(centre_x, R1_CENTRE, ("p", None, None, "n")):
@@ -511,7 +511,7 @@ pair = Mos("pair", 0.0, up_rail)
 eqp = Mos("s1_eqp", -(width("pair") / 2 + WELL_GAP + width("s1_eqp") / 2), mid_rail, up=False)
 eqn = Mos("s1_eqn", width("pair") / 2 + GAP + width("s1_eqn") / 2, up_rail)
 
-# place each side's column, mirrored about the axis
+# place the mirrored columns
 load_dev, casc, hold_x, hold_o1, drive, head2, clamp_p, switch2, sink, clamp_n, cc = (
     {} for _ in range(11))
 for sign, side in SIDES:
@@ -533,7 +533,7 @@ for sign, side in SIDES:
     cc_y = MID_RAIL[1] + 0.8 + CELLS["cc"]["bbox"].height() / 2
     cc[side] = Part("cc", sign * (XO0 + width("cc") / 2), cc_y, mirror=mirror)
 
-# place the inverter tiles in the inner columns
+# place the inverter tiles
 tiles = {}
 for sign, side in SIDES:
     tiles[side] = []
@@ -543,7 +543,7 @@ for sign, side in SIDES:
         p = Mos("inv_p", x, inv_rail, up=False, mirror=sign < 0)
         tiles[side].append((n, p))
 
-# place the lower row: sense resistors, CMFB and stage-1 tail, then the capacitors
+# place the lower row
 low_x = pack(LOW_ROW, -XO1)
 low = []
 for x, name in zip(low_x, LOW_ROW):
@@ -571,7 +571,7 @@ INV_Y = sum(INV_RAIL) / 2
 RISER = XC + WELL_GAP / 2
 GAP_LANE = (XI1 + XO0) / 2
 
-# met3 lanes through the centre, over the pair and beside it
+# set the centre lanes
 LANE_EN3 = park.x
 LANE_EN_B3 = cm_head.bbox.right - 1.0
 LANE_EN_B1 = LANE_EN_B3 + 6.6
@@ -587,14 +587,15 @@ for net, (y0, y1) in (("VSS", VSS_RAIL), ("VDD", MID_RAIL), ("VDD", TOP_RAIL)):
 pin("m1", "VSS", -X_EDGE, VSS_RAIL[0], -X_EDGE + 3.0, VSS_RAIL[1])
 pin("m1", "VDD", -X_EDGE, TOP_RAIL[0], -X_EDGE + 3.0, TOP_RAIL[1])
 
-# join the VDD rails outside each Cc, clear of its bottom plate
+# Join the VDD rails outside each Cc, because other met3 must keep 1.2 um from its
+# bottom plate.
 for sign in (-1, 1):
     x = sign * (XO1 + 1.6)
     vwire("m3", "VDD", x, MID_Y, TOP_Y, 0.8)
     stack("VDD", x, MID_Y, "m1", "m3", width=0.8)
     stack("VDD", x, TOP_Y, "m1", "m3", width=0.8)
 
-# feed each inverter rail from the mid rail
+# feed the inverter rails
 for sign in (-1, 1):
     rect("m1", "VDD", sign * (XI0 - 0.3), INV_RAIL[0], sign * (XI1 + 0.2), INV_RAIL[1])
     x = sign * (XI1 - 0.3)
@@ -602,14 +603,14 @@ for sign in (-1, 1):
     stack("VDD", x, INV_Y, "m1", "m3", width=0.6)
     stack("VDD", x, MID_Y, "m1", "m3", width=0.6)
 
-# set the met4 tracks between the stage-2 rows and the inverters
+# set the met4 tracks
 for i, level in enumerate(("en1", "en_b1", "en_b3", "en3", "rst_b", "amp_en", "en2", "vbn",
                            "VCMO", "en_b2", "en_b4", "en4")):
     TRACKS[level] = INV_RAIL[1] + 0.6 + 0.9 * i
 # rst shares the en1 level on the other side of the axis
 TRACKS["rst"] = TRACKS["en1"]
 
-# draw the input pair's buses: tail low, then o1n, then o1p
+# draw the pair's buses
 half = TABLE_ROWS["pair"]["nf"]
 units = ("ABBA" * half)[:half]
 if len(pair.info["strips"]) != 2 * half + 3:
@@ -662,7 +663,7 @@ eqp.bus("o1n", [0, 2], 4.5, reach=[eq_o1n_x])
 riser("o1n", eq_o1n_x, eqp.Y(4.5), o1_y["o1n"])
 to_track("rst_b", mos_gate(eqp, "rst_b", 0.3), lower="m3")
 
-# hold each stage-1 output at VDD beside its riser
+# hold o1 at VDD
 for sign, side in SIDES:
     h = hold_o1[side]
     low, high = single(h, "o1" + side, "VDD", 2.2, 0.9, out=0.85)
@@ -671,7 +672,7 @@ for sign, side in SIDES:
     tie("VDD", high, MID_Y)
     to_track("en4", mos_gate(h, "en4", 0.0), lower="m3")
 
-# cascodes: o1 on one riser a side from the pair, x to the load and the Cc top plate
+# wire the cascodes and loads
 CH_VBPC = r2_top + 0.6
 CH_VCMFB = r2_top + 1.9
 X_STUB = XI1 - 0.5
@@ -705,13 +706,13 @@ for sign, side in SIDES:
     stack("vdd1", l.gx(2), TRACKS.setdefault("vdd1", l.Y(lo + 1.0) - 0.15), "m2", "m4")
     ATTACH[("vdd1", "vdd1")].append(l.gx(2))
 
-    # hold x at VDD from the load's outer side
+    # hold x at VDD
     low, high = single(h, xs, "VDD", 2.2, 0.9)
     riser(xs, low[0], low[1], l.Y(d_lx))
     tie("VDD", high, TOP_Y)
     to_track("en4", mos_gate(h, "en4", 0.0), lower="m3")
 
-    # reach the Cc top plate on met4 across the gap
+    # reach the Cc top plate
     plate = cap.plates(top_net, "dr" + side)
     stack(top_net, sign * X_STUB, c.Y(d_top), "m2", "m4")
     edge = plate.left if sign > 0 else plate.right
@@ -722,7 +723,7 @@ LINE_LAYER.update(vbpc="m2", vcmfb="m2")
 
 SN_LANE = {}
 
-# stage 2: drive and header share vddp, the drain switch and sink share ds
+# wire stage 2
 for sign, side in SIDES:
     o1, dr = "o1" + side, "dr" + side
     vdd, ds, sn = "vdd" + side, "ds" + side, "sn" + side
@@ -739,7 +740,7 @@ for sign, side in SIDES:
     straps(hd, "VDD", even(hd), lo2 + 0.9, MID_Y)
     to_track("en_b2", mos_gate(hd, "en_b2", -1.5, side=1), lower="m3")
 
-    # o1 runs on met2 from the riser to the drive's gate bar
+    # run o1 to the drive's gate
     dv.gate(o1)
     point = dv.gate_stack(o1, dv.loc(sign * (XO0 + 1.3)), upto="m2")
     hwire("m2", o1, min(sign * RISER, point[0]) - 0.2, max(sign * RISER, point[0]) + 0.2,
@@ -771,7 +772,7 @@ for sign, side in SIDES:
     vwire("m4", dr, x_strip, MID_Y, strip.bottom + 1.0, strip.width())
     pin("m3", dr, x_dr - 0.3, sw.Y(d_sw) + 1.0, x_dr + 0.3, sw.Y(d_sw) + 2.0)
 
-    # clamp the output to VCMO from both wake clamps
+    # clamp the output to VCMO
     cp, cn = clamp_p[side], clamp_n[side]
     low, high = single(cp, "VCMO", sn, 2.0, 6.0)
     to_track("VCMO", low)
@@ -787,7 +788,7 @@ for sign, side in SIDES:
     pin("m3", sn, sn_x - 0.2, TRACKS["en1"] - 0.5, sn_x + 0.2, TRACKS["en1"] + 0.5)
     SN_LANE[side] = (sn_x, sn_top)
 
-# wire the inverter tiles, inner tile first
+# wire the inverter tiles
 INVERTERS_USED = {
     "p": [("amp_en", "en_b3"), ("en_b3", "en3"), ("amp_en", "en_b1"), ("en_b1", "en1"),
           ("rst_int", "rst_b")],
@@ -813,7 +814,7 @@ for sign, side in SIDES:
             vwire("m3", net_in, gb[0], gb[1], TRACKS["en1"] + 0.5, 0.4)
             pin("m3", net_in, gb[0] - 0.2, TRACKS["en1"] - 0.5, gb[0] + 0.2, TRACKS["en1"] + 0.5)
 
-# CMFB loads: diodes over their cascode replicas, the park device between
+# wire the CMFB loads
 for side, net in (("p", "vcmfb"), ("n", "dump")):
     dd, rp = diode[side], replica[side]
     xd = "xd1" if side == "p" else "xd2"
@@ -848,7 +849,7 @@ tie("VDD", high, MID_Y)
 point = mos_gate(park, "en3", 0.0)
 to_track("en3", point, lower="m3")
 
-# stage-1 header and CMFB header feed vdd1 and vddc on met4
+# feed vdd1 and vddc
 lo, hi = s1_head.span()
 s1_head.bus("VDD", even(s1_head), hi - 1.0, h=0.8)
 straps(s1_head, "VDD", even(s1_head), hi - 1.0, TOP_Y, clear=[s1_head.x])
@@ -869,7 +870,7 @@ cm_head.gate("en_b3", side=1)
 point = cm_head.gate_stack("en_b3", cm_head.loc(LANE_EN_B3))
 to_track("en_b3", point, lower="m3")
 
-# the stage-1 tail and its switch under the pair
+# wire the stage-1 tail
 lo, hi = s1_switch.span()
 d_ts = lo + 5.0
 s1_switch.bus("tail", odd(s1_switch), lo + 0.9)
@@ -889,7 +890,7 @@ to_track("vbn", point, lower="m3")
 pin("m3", "vbn", LANE_VBN - 0.2, TRACKS["vbn"], LANE_VBN + 0.2, TRACKS["vbn"] + 1.2)
 vwire("m3", "vbn", LANE_VBN, TRACKS["vbn"], TRACKS["vbn"] + 1.2, 0.4)
 
-# CMFB error pair around its tail, tail switch beside them
+# wire the CMFB pair and tail
 LOW_LINES = {net: low_bottom - 0.45 - 0.6 * i for i, net in enumerate(("vbn", "VCMO", "en3", "en_b3"))}
 SENSE_Y = LOW_LINES["VCMO"] - 0.2
 d_tail3, d_ts3, d_out = 2.0, 4.5, 7.0
@@ -905,7 +906,7 @@ cm_pair1.bus("vcmfb", odd(cm_pair1), d_out)
 cm_pair2.bus("dump", odd(cm_pair2), d_out)
 
 
-# a gate of the lower row reaches its line under the row through met3
+# join a lower-row gate to its line
 def low_gate(dev, net, x, line=None):
     dev.gate(net)
     point = dev.gate_stack(net, dev.loc(x))
@@ -922,7 +923,7 @@ low_gate(cm_switch, "en3", cm_switch.x)
 ATTACH[("vbn", "low_vbn")].append(LANE_VBN)
 riser("vbn", LANE_VBN, s1_tail.Y(s1_tail.gate_d()), LOW_LINES["vbn"], lower0="m3", lower1="m2")
 
-# carry vcmfb and dump up to the replicas on their own lanes
+# carry vcmfb and dump up
 for dev, net, lane, y in ((cm_pair1, "vcmfb", LANE_VCMFB, d_out - 0.9),
                           (cm_pair2, "dump", LANE_DUMP, d_out + 0.9)):
     yb = dev.Y(d_out)
@@ -938,7 +939,7 @@ stack("vcmfb", LANE_VCMFB, CH_VCMFB, "m2", "m3")
 ATTACH[("vcmfb", "vcmfb")].append(LANE_VCMFB)
 label("m3", "vcmfb", LANE_VCMFB, VSS_RAIL[1] + 3.0)
 
-# drop en3 and en_b3 from their tracks to the lower row
+# drop en3 and en_b3
 riser("en3", LANE_EN3, TRACKS["en3"], LOW_LINES["en3"], lower0="m3", lower1="m2")
 ATTACH[("en3", "low_en3")].append(LANE_EN3)
 riser("en_b3", LANE_EN_B3, TRACKS["en_b3"], LOW_LINES["en_b3"], lower0="m3", lower1="m2")
@@ -946,7 +947,7 @@ ATTACH[("en_b3", "low_en_b3")].append(LANE_EN_B3)
 TRACKS["low_en_b3"] = LOW_LINES["en_b3"]
 LINE_LAYER["low_en_b3"] = "m2"
 
-# drop VCMO beside the left Cc column
+# drop VCMO beside the left column
 riser("VCMO", -GAP_LANE, TRACKS["VCMO"], LOW_LINES["VCMO"], lower0="m3", lower1="m2")
 stack("VCMO", -GAP_LANE, TRACKS["VCMO"], "m3", "m4")
 ATTACH[("VCMO", "VCMO")].append(-GAP_LANE)
@@ -954,7 +955,7 @@ ATTACH[("VCMO", "low_VCMO")].append(-GAP_LANE)
 vwire("m3", "VCMO", -GAP_LANE, TRACKS["VCMO"], TRACKS["VCMO"] + 3.0, 0.4)
 pin("m3", "VCMO", -GAP_LANE - 0.2, TRACKS["VCMO"] + 2.0, -GAP_LANE + 0.2, TRACKS["VCMO"] + 3.0)
 
-# hold the sense node at VCMO until amp_en
+# hold the sense node
 low, high = single(cm_hold, "VCMO", "sense", 0.8, 1.4)
 riser("VCMO", low[0], low[1], LOW_LINES["VCMO"])
 ATTACH[("VCMO", "low_VCMO")].append(low[0])
@@ -967,7 +968,7 @@ point = cm_hold.gate_stack("en_b3", 0.0)
 riser("en_b3", point[0], point[1], LOW_LINES["en_b3"], lower0="m3", lower1="m2")
 ATTACH[("en_b3", "low_en_b3")].append(point[0])
 
-# the error pair senses the sense node on its own gate
+# sense on the error pair's gate
 cm_pair1.gate("sense")
 point = cm_pair1.gate_stack("sense", 0.0)
 vwire("m3", "sense", point[0], point[1], SENSE_Y, 0.4)
@@ -975,7 +976,7 @@ stack("sense", point[0], SENSE_Y, "m3", "m4")
 label("m3", "xcm/sense", point[0], SENSE_Y + 0.6)
 SENSE_XS.append(point[0])
 
-# interleave the A and B segments of the sense resistors
+# interleave the sense resistors
 ring = min(rs.info["m1"], key=lambda b: b.bottom)
 rs_pads = [b for b in rs.info["m1"] if b != ring]
 tops = sorted([b for b in rs_pads if b.center().y > 0], key=lambda b: b.left)
@@ -1016,7 +1017,7 @@ for start, net, prefix in ((0, "snp", "rsa"), (1, "snn", "rsb")):
 ends = {net: rs.trans * tops[k] for k, net in ((0, "snp"), (1, "snn"))}
 sense_pads = [rs.trans * tops[k] for k in (segments - 2, segments - 1)]
 
-# join the two sense ends and rise to the sense line
+# join the sense ends
 y = sense_pads[0].center().y
 hwire("m1", "sense", sense_pads[0].left, sense_pads[1].right, y, 0.6)
 x = (sense_pads[0].center().x + sense_pads[1].center().x) / 2
@@ -1025,7 +1026,7 @@ vwire("m3", "sense", x, y, SENSE_Y, 0.4)
 stack("sense", x, SENSE_Y, "m3", "m4")
 SENSE_XS.append(x)
 
-# sense capacitors: bottom plates on the sense line, top plates on each output
+# wire the sense capacitors
 for sign, side in SIDES:
     plate = cs[side].plates("sn" + side, "sense")
     strip = [cs[side].trans * b for b in cs[side].info["m4"] if cs[side].trans * b != plate][0]
@@ -1035,14 +1036,14 @@ plate = csg.plates("sense", "VSS")
 SENSE_XS.append(plate.left + 1.0)
 hwire("m4", "sense", min(SENSE_XS) - 0.25, max(SENSE_XS) + 0.25, SENSE_Y, 0.5)
 
-# tie the lag capacitor's grounded plate to the rail through its contact strip
+# tie the lag capacitor to VSS
 strip = [csg.trans * b for b in csg.info["m4"] if csg.trans * b != plate][0]
 x_tie = free_x(strip.center().x, VSS_Y)
 vwire("m4", "VSS", strip.center().x, strip.top - 1.0, VSS_Y, strip.width())
 hwire("m4", "VSS", min(x_tie, strip.left), max(x_tie, strip.right), VSS_Y, 0.6)
 stack("VSS", x_tie, VSS_Y, "m1", "m4", width=0.6)
 
-# snp: the left clamps, the resistor end and the left sense capacitor
+# wire snp
 x_lane = ends["snp"].center().x
 sn_x, sn_top = SN_LANE["p"]
 y_end = ends["snp"].center().y
@@ -1055,7 +1056,8 @@ stack("snp", sn_x, y_snp, "m3", "m4")
 hwire("m4", "snp", sn_x - 0.25, plate_p.center().x + 0.25, y_snp, 0.5)
 vwire("m4", "snp", plate_p.center().x, y_snp, plate_p.center().y, 0.5)
 
-# snn: along the VSS rail, so that it passes over no sense metal, then down over the resistor
+# Run snn along the VSS rail, because over the lag capacitor it gave the sense node
+# more coupling to snn than to snp.
 sn_x, sn_top = SN_LANE["n"]
 end = ends["snn"]
 vwire("m3", "snn", sn_x, sn_top, VSS_Y, 0.4)
@@ -1067,18 +1069,18 @@ plate_n = cs["n"].plate
 vwire("m5", "snn", plate_n.center().x, plate_n.center().y, VSS_Y, 1.6)
 stack("snn", plate_n.center().x, plate_n.center().y, "m4", "m5", width=1.6)
 
-# amp_en pin on the innermost input
+# pin amp_en
 n, p = tiles["p"][0]
 x = p.X(0.0)
 vwire("m3", "amp_en", x, TRACKS["amp_en"], TRACKS["amp_en"] + 1.8, 0.4)
 pin("m3", "amp_en", x - 0.2, TRACKS["amp_en"] + 0.8, x + 0.2, TRACKS["amp_en"] + 1.8)
 
-# vbpc pin in the channel
+# pin vbpc
 stack("vbpc", 0.0, CH_VBPC, "m2", "m3")
 ATTACH[("vbpc", "vbpc")].append(0.0)
 pin("m3", "vbpc", -0.2, CH_VBPC - 0.5, 0.2, CH_VBPC + 0.5)
 
-# one n-well over the PMOS cells, bridging gaps too narrow for two wells
+# Merge the PMOS wells, closing gaps narrower than the well spacing.
 wells = db.Region()
 for b in PMOS_BOXES:
     wells.insert(b.to_itype(layout.dbu))
