@@ -29,7 +29,7 @@ def require(path):
     values["output_cm"] = (outp + outn) / 2
     values["output_dm"] = outp - outn
     tail = opcheck.lookup(values, "v(xdut.xcore.tail)")
-    supply = opcheck.lookup(values, "v(xdut.xcore.xs1.vdd1)")
+    supply = opcheck.lookup(values, "v(xdut.xcore.vdd1)")
     load_vdsat = opcheck.lookup(values, "load_vdsat")
     cascode_vdsat = opcheck.lookup(values, "cascode_vdsat")
     for side in "pn":

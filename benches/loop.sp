@@ -42,7 +42,7 @@ option numdgt=7
 op
 
 * bias the replicas like the p-side load and cascode
-let vdd1 = v(xdut.xcore.xs1.vdd1)
+let vdd1 = v(xdut.xcore.vdd1)
 let vgl = v(xdut.xcore.vcmfb)
 let vx = v(xdut.xcore.xp)
 let vgc = v(xdut.vbpc)
@@ -59,7 +59,7 @@ alter vrc_b dc = vsup
 op
 let load_vdsat = abs(@m.xrl.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let cascode_vdsat = abs(@m.xrc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-print v(xdut.gp) v(xdut.gn) v(outp) v(outn) v(xdut.xcore.o1p) v(xdut.xcore.o1n) v(xdut.xcore.tail) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xs1.vdd1) load_vdsat cascode_vdsat > op.txt
+print v(xdut.gp) v(xdut.gn) v(outp) v(outn) v(xdut.xcore.o1p) v(xdut.xcore.o1n) v(xdut.xcore.tail) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.vdd1) load_vdsat cascode_vdsat > op.txt
 
 * differential, voltage injection
 alter @vdrp[acmag] = 0.5

@@ -264,9 +264,7 @@ adds 4.5 % to Cc.
 The settling comes from ``signoff sim signoff/gumsettle.toml conv --corner tt
 --samples 0`` and the loop figures from ``signoff sim signoff/gumsettle.toml
 loop --corner tt,ff_hot --samples 0``, each run again with ``--schematic`` on
-the core's schematic without wire loads. The loop testbench probes
-``xs1.vdd1``, which the extracted netlist names ``xs1_vdd1``, so the extracted
-loop rows ran the run folder's deck with that probe renamed.
+the core's schematic without wire loads.
 
 ============  ===========  ===========  ===============  ===============
 Figure        tt, sch.     tt, ext.     ff_hot, sch.     ff_hot, ext.

@@ -1,6 +1,6 @@
 * gs_stage1 first stage
 
-.subckt gs_stage1 VDD VSS gp gn o1p o1n xp xn drp drn vbn vbpc vcmfb amp_en rst_int tail
+.subckt gs_stage1 VDD VSS gp gn o1p o1n xp xn drp drn vbn vbpc vcmfb amp_en rst_int tail vdd1
 
 * buffer controls
 xinva en_b amp_en VDD VSS gs_inv

@@ -490,7 +490,7 @@ def test_holdpoint_inside(signoff_env, shifts):
     ({"v(xdut.xcore.tail)": 0.4}, {"pair_vds_p", "pair_vds_n"}),
     ({"v(xdut.xcore.xp)": -0.2, "v(xdut.xcore.xn)": -0.2}, {"cascode_margin_p", "cascode_margin_n"}),
     ({"v(xdut.xcore.xp)": 0.17}, {"load_margin_p"}),
-    ({"v(xdut.xcore.xs1.vdd1)": -0.2}, {"load_margin_p", "load_margin_n"}),
+    ({"v(xdut.xcore.vdd1)": -0.2}, {"load_margin_p", "load_margin_n"}),
     ({"load_vdsat": 0.17}, {"load_margin_p", "load_margin_n"}),
     ({"cascode_vdsat": 0.18}, {"cascode_margin_p", "cascode_margin_n"}),
 ])
