@@ -13,8 +13,8 @@ rcmo vcmo_s VCMO {rsrc}
 * The diodes copy the reference and the cascode-bias branch of gs_bias without their cascodes.
 ibn VDD vbn {iref}
 xmbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-ibp vbpc 0 {iref}
-xmbp vbpc vbpc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+ibp vbpc 0 {3*iref}
+xmbp vbpc vbpc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * controls at their RUN levels
 xrun en rst bench_run

@@ -48,10 +48,6 @@ def require(path):
         opcheck.Near("output_dm", 0.0, TOLERANCE),
         opcheck.Within("pair_vds_p", PAIR_VDS_MIN, 2.0),
         opcheck.Within("pair_vds_n", PAIR_VDS_MIN, 2.0),
-        opcheck.Within("load_margin_p", 0.0, 2.0),
-        opcheck.Within("load_margin_n", 0.0, 2.0),
-        opcheck.Within("cascode_margin_p", 0.0, 2.0),
-        opcheck.Within("cascode_margin_n", 0.0, 2.0),
     ]
     failures = opcheck.check(values, rules)
     # report the derived values
@@ -63,6 +59,10 @@ def require(path):
 
 
 def print_margins(values):
-    """Print the worst load and cascode saturation margins as figures, in mV."""
+    """Print the worst load and cascode saturation margins as figures, in mV.
+
+    They are figures rather than checks of require(), so a point that has lost one still gives
+    its gain and margins, and the margin rows fail.
+    """
     print(f"load_margin_mv = {values['load_margin'] * 1e3:.1f}")
     print(f"cascode_margin_mv = {values['cascode_margin'] * 1e3:.1f}")

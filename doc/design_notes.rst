@@ -407,3 +407,14 @@ capacitor on the sense node (1.35 and 0.97 pF against 2 pF) left the settle
 at 18.2 to 18.6 ns and cost pm_cm 4 to 9 deg at ff_hot, so the lag capacitor
 is kept. The settle stays far inside the 70 ns row, and figures compared
 between netlists are read with this tail in mind.
+
+Core testbench servo sign
+-------------------------
+
+The drawn core's own testbench (``benches/core.sp``) holds the output
+difference at zero with a servo on the pair gates. Its sign made that loop
+positive, because the core is non-inverting from gp to drp. On the old core
+the operating point still landed at the balanced state from its nodeset. On
+the redrawn core it landed with the servo clipped and the outputs at the
+rails, and ``core_dc_gain`` read 5.1 dB at ff_hot. With the sign reversed the
+servo closes a negative loop on both netlists.

@@ -484,15 +484,8 @@ def test_holdpoint_inside(signoff_env, shifts):
     ({"v(outp)": 10e-3, "v(outn)": -10e-3}, {"output_dm"}),
     ({"v(outp)": -10e-3, "v(outn)": 10e-3}, {"output_dm"}),
     ({"v(xdut.xcore.o1p)": -0.4}, {"pair_vds_p"}),
-    ({"v(xdut.xcore.o1p)": 0.22}, {"cascode_margin_p"}),
     ({"v(xdut.xcore.o1n)": -0.4}, {"pair_vds_n"}),
-    ({"v(xdut.xcore.o1n)": 0.22}, {"cascode_margin_n"}),
     ({"v(xdut.xcore.tail)": 0.4}, {"pair_vds_p", "pair_vds_n"}),
-    ({"v(xdut.xcore.xp)": -0.2, "v(xdut.xcore.xn)": -0.2}, {"cascode_margin_p", "cascode_margin_n"}),
-    ({"v(xdut.xcore.xp)": 0.17}, {"load_margin_p"}),
-    ({"v(xdut.xcore.vdd1)": -0.2}, {"load_margin_p", "load_margin_n"}),
-    ({"load_vdsat": 0.17}, {"load_margin_p", "load_margin_n"}),
-    ({"cascode_vdsat": 0.18}, {"cascode_margin_p", "cascode_margin_n"}),
 ])
 def test_holdpoint_off(signoff_env, shifts, rules):
     path = shifted_op(signoff_env, shifts)
@@ -500,6 +493,27 @@ def test_holdpoint_off(signoff_env, shifts, rules):
         holdpoint.require(path)
     print("moved", shifts, "missed", sorted(misses(error)))
     assert misses(error) == rules
+
+
+@pytest.mark.parametrize("shifts, worst", [
+    ({"v(xdut.xcore.o1p)": 0.22}, {"cascode_margin": -0.05, "load_margin": 0.16}),
+    ({"v(xdut.xcore.o1n)": 0.22}, {"cascode_margin": -0.05, "load_margin": 0.16}),
+    ({"v(xdut.xcore.xp)": 0.17}, {"cascode_margin": 0.17, "load_margin": -0.01}),
+    ({"v(xdut.xcore.xn)": 0.17}, {"cascode_margin": 0.17, "load_margin": -0.008}),
+    ({"v(xdut.xcore.vdd1)": -0.2}, {"cascode_margin": 0.17, "load_margin": -0.04}),
+    ({"load_vdsat": 0.17}, {"cascode_margin": 0.17, "load_margin": -0.01}),
+    ({"cascode_vdsat": 0.18}, {"cascode_margin": -0.01, "load_margin": 0.16}),
+])
+def test_holdpoint_margins(signoff_env, shifts, worst, capsys):
+    # A lost margin is a figure for its row to judge, not a refused point, and the worst side is taken.
+    path = shifted_op(signoff_env, shifts)
+    values = holdpoint.require(path)
+    holdpoint.print_margins(values)
+    printed = capsys.readouterr().out
+    print("moved", shifts, "->", printed.replace("\n", " "))
+    for name, value in worst.items():
+        assert values[name] == pytest.approx(value)
+        assert f"{name}_mv = {value * 1e3:.1f}" in printed
 
 
 @pytest.mark.parametrize("name", sorted(opcheck.read(HOLD)))
