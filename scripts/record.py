@@ -86,6 +86,13 @@ LABELS = {
     "latch": ("Output common mode after release from the low state", "extracted core"),
     "first_step": ("First step after READY", "extracted core"),
     "first_step_mismatch": ("First step with mismatch at ss_cold, worst of 10 samples", "extracted core"),
+    "cm_sample_mismatch": ("Output common mode at the SAR samples with mismatch at ss_cold, worst of 10 samples",
+                           "extracted core"),
+    "reset": ("Output error after a two-clock reset phase with the input moved at its start", "extracted core"),
+    "reset_mismatch": ("The same with mismatch at ss_cold, worst of 10 samples", "extracted core"),
+    "reset_wake": ("Output error after an input move two clocks before READY", "extracted core"),
+    "load_margin": ("Stage-1 load VSD above its saturation voltage", "extracted core"),
+    "cascode_margin": ("Stage-1 cascode VSD above its saturation voltage", "extracted core"),
 }
 
 
