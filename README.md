@@ -3,11 +3,13 @@
 gumsettle is a hard macro for an inference accelerator in SKY130 on 1.8 V devices. It is a
 gain-of-two switched-capacitor stage around a fully differential two-stage OTA, and it drives the
 2 pF per-side sampling capacitors of a 10-bit SAR. A 1 V differential step settles to 1 mV on
-the SAR capacitors in 13.7 to 20.9 ns over the corners, and the macro sleeps between inference
-bursts on 1.23 uA at the fast hot corner (both with the drawn core extracted, see Results). It
-runs from 1.62 to 1.98 V and from -20 to 105 C. `doc/datasheet.rst` is its datasheet.
+the SAR capacitors in 13.0 to 21.2 ns over the corners, a two-clock reset phase returns the
+output to zero within 0.4 mV, and the macro sleeps between inference bursts on 1.85 uA at the
+fast hot corner (all with the drawn core extracted, see Results). It runs from 1.62 to 1.98 V
+and from -20 to 105 C. `doc/datasheet.rst` is its datasheet.
 
-The first stage is an nfet_01v8_lvt pair with pfet_01v8_lvt loads under lvt cascodes. Each
+The first stage is an nfet_01v8_lvt pair of about 3 mS with pfet_01v8_lvt loads in strong
+inversion under lvt cascodes, which keeps the input noise under 11 nV/rtHz. Each
 compensation capacitor runs from a stage-2 drain to the source of its own half's cascode, so the
 cascode acts as a common-gate current buffer and there is no right-half-plane zero and no nulling
 resistor. The common-mode feedback senses the outputs through res_high_po resistors and steers
@@ -33,7 +35,7 @@ that netlist. The bias, the capacitor network and the sequencer are simulated fr
 schematics with junction areas and estimated wire loads in every row. Every figure was made by
 one run of `signoff run signoff/gumsettle.toml`, named in `results/run.txt` and copied into
 `results/` by `make record`. The same run gives the datasheet, `doc/datasheet.rst`, which
-lists every corner. The rows are the specification's, and the last three are the project's
+lists every corner. The rows are the specification's, and the last nine are the project's
 own. The schematic column was made by
 `signoff sim signoff/gumsettle.toml BENCH --corner CORNER --samples 0 --schematic`, on the
 core's schematic, which carries no wire loads since the core is drawn. The worst corner is
@@ -42,44 +44,50 @@ included.
 
 | Row | Limit | Worst | Corner | Core | Schematic core | Bench |
 |---|---|---|---|---|---|---|
-| Gain, whole circuit woken and reset (`function_tt`) | 1.98 to 2.02 | 1.9969 | tt | extracted | | conv |
-| Gain at every corner (`function`) | 1.98 to 2.02 | 1.9963 | ff_hot | extracted | | conv |
-| Gain with mismatch, 10 samples (`function_mismatch`) | 1.98 to 2.02 | 1.9960 | tt | extracted | | conv |
-| Settling of the 1 V step to 1 mV (`settle`) | 70 ns | 20.9 ns | ff_hot | extracted | 19.4 ns | conv |
-| Settling at tt, stretch (`settle_stretch`) | 50 ns | 13.7 ns | tt | extracted | 10.5 ns | conv |
-| Power-down release to a settled step (`wake`) | 300 ns | 226.0 ns | ss_cold_rclow | extracted | | conv |
-| Start-up from zero charge (`startup`) | 300 ns | 226.1 ns | ss_cold_rclow | extracted | | startup |
-| DC differential gain (`dc_gain`) | 66 dB | 69.75 dB | ff_hot | extracted | 69.77 dB | loop |
-| Differential phase margin (`pm_diff`) | 55 deg | 66.5 deg | ff_hot | extracted | 67.0 deg | loop |
-| Common-mode phase margin (`pm_cm`) | 45 deg | 53.4 deg | ff_hot | extracted | 54.4 deg | loop |
-| Offset sigma, 30 samples (`offset_sigma`) | 3 mV | 1.96 mV | tt | extracted | | offset |
-| Noise at 1 MHz, stretch (`noise_stretch`) | 12 nV/rtHz | 19.6 nV/rtHz, missed | ss_hot | extracted | | noise |
-| Power-down current, CLK running (`pd_current`) | 5 uA | 1.23 uA | ff_hot | extracted | | sleep |
-| Power (`power`) | 4 mW | 2.13 mW | tt | extracted | | conv |
-| Model settling against the transistors (`model_agreement`) | 15 % | 19.0 %, missed | ss_cold | model and extracted | | model |
+| Gain, whole circuit woken and reset (`function_tt`) | 1.98 to 2.02 | 1.9932 | tt | extracted | | conv |
+| Gain at every corner (`function`) | 1.98 to 2.02 | 1.9912 | ff_hot | extracted | | conv |
+| Gain with mismatch, 10 samples (`function_mismatch`) | 1.98 to 2.02 | 1.9925 | tt | extracted | | conv |
+| Settling of the 1 V step to 1 mV (`settle`) | 70 ns | 21.2 ns | ss_cold | extracted | 19.7 ns | conv |
+| Settling at tt, stretch (`settle_stretch`) | 50 ns | 17.7 ns | tt | extracted | 16.1 ns | conv |
+| Power-down release to a settled step (`wake`) | 300 ns | 226.4 ns | ss_hot | extracted | | conv |
+| Start-up from zero charge (`startup`) | 300 ns | 226.4 ns | ss_hot | extracted | | startup |
+| DC differential gain (`dc_gain`) | 66 dB | 69.69 dB | ff_hot | extracted | 69.65 dB (ss_hot) | loop |
+| Differential phase margin (`pm_diff`) | 55 deg | 69.7 deg | ff_hot | extracted | 69.5 deg | loop |
+| Common-mode phase margin (`pm_cm`) | 45 deg | 54.2 deg | ff_hot | extracted | 54.5 deg | loop |
+| Offset sigma, 30 samples (`offset_sigma`) | 3 mV | 1.02 mV | tt | extracted | | offset |
+| Noise at 1 MHz, stretch (`noise_stretch`) | 12 nV/rtHz | 10.9 nV/rtHz | ff_hot | extracted | | noise |
+| Power-down current, CLK running (`pd_current`) | 5 uA | 1.85 uA | ff_hot | extracted | | sleep |
+| Power (`power`) | 4 mW | 2.84 mW | tt | extracted | | conv |
+| Model settling against the transistors (`model_agreement`) | 15 % | 35.7 %, missed | tt | model and extracted | | model |
 | Sequencer testbench failures (`logic_bench`) | 0 | 0 | no corner | RTL and netlist | | logic |
 | Unknown outputs after reset (`logic_reset`) | 0 | 0 | no corner | RTL and netlist | | logic |
 | Setup slack, slow corner, 5 % derate (`flow_setup`) | 0 ns | 2.384 ns | ss -40 C 1.60 V | routed | | flow |
 | Hold slack, fast corner, 5 % derate (`flow_hold`) | 0 ns | 0.164 ns | ff -40 C 1.95 V | routed | | flow |
 | Routing violations (`flow_route`) | 0 | 0 | | routed | | flow |
-| Output common mode 1 us after release from the low state (`latch`) | -10 to 10 mV | -2.57 mV | ff_hot | extracted | | latch |
-| First step after READY, from its own edge (`first_step`) | 70 ns | 16.0 ns | ss_cold_rclow | extracted | | conv |
-| The same with mismatch, 10 samples at ss_cold (`first_step_mismatch`) | 70 ns | 15.6 ns | ss_cold | extracted | | conv |
+| Output common mode 1 us after release from the low state (`latch`) | -10 to 10 mV | 3.25 mV | ss_hot | extracted | | latch |
+| First step after READY, from its own edge (`first_step`) | 70 ns | 16.4 ns | ss_hot | extracted | | conv |
+| The same with mismatch, 10 samples at ss_cold (`first_step_mismatch`) | 70 ns | 16.7 ns | ss_cold | extracted | | conv |
+| Output common mode at the SAR samples, 10 samples at ss_cold (`cm_sample_mismatch`) | -10 to 10 mV | 6.35 mV | ss_cold | extracted | | conv |
+| Error after a two-clock reset phase (`reset`) | -1 to 1 mV | -0.40 mV | ss_cold | extracted | | reset |
+| The same with mismatch, 10 samples at ss_cold (`reset_mismatch`) | -1 to 1 mV | -0.52 mV | ss_cold | extracted | | reset |
+| Error after an input move two clocks before READY (`reset_wake`) | -1 to 1 mV | 0.18 mV | ss_cold | extracted | | reset |
+| Stage-1 load VSD above saturation (`load_margin`) | at least 0 mV | 74.5 mV | ff_hot | extracted | | loop |
+| Stage-1 cascode VSD above saturation (`cascode_margin`) | at least 0 mV | 82.9 mV | ff_hot | extracted | | loop |
 
-The run ends SIGNOFF OPEN. Its one open row is `model_agreement`, which the model meets at
-four corners (0.2 to 14.8 %) and misses at ss_cold. At the slow corners the loop gain carries
-the current buffer's zero above its crossover, which a two-pole model cannot follow
-(`doc/design_notes.rst`, "Two poles against the transistor step", gives the three forms
-tried). The noise row is a stretch row and is missed at every corner. Both stay listed in
-`signoff/pending`, which CI prints.
+The run ends SIGNOFF OPEN. Its one open row is `model_agreement`. The two-pole model meets it
+at ss_cold, ss_hot and ff_hot (3.4, 3.8 and 14.7 %) and misses it at tt (35.7 %) and at
+ss_cold_rclow (22.9 %), because the full transistor step carries a common-mode tail that a
+differential model leaves out (`doc/design_notes.rst`, "Common-mode tail in the full step").
+The row stays listed in `signoff/pending`, which CI prints. The noise stretch row is met at
+every corner.
 
 The drawn core alone passes `signoff run signoff/gs_core.toml`: zero DRC errors in the KLayout
-deck and in Magic, an LVS match, and 68.99 dB of open-loop gain at ff_hot against 66 dB on its
-own bench (`core_dc_gain`, worst of tt, ss_cold and ff_hot). It is 195.0 x 112.9 um
+deck and in Magic, an LVS match, and 68.69 dB of open-loop gain against 66 dB on its own bench
+(`core_dc_gain`, worst of tt, ss_cold and ff_hot). It is 133.9 x 101.4 um
 (`doc/img/gs_core_layout.png`). The noise figure is an estimate from `.noise`, because ngspice
 has no periodic noise analysis. `doc/crossings.rst` gives the shortest benches at the
 crossings of the specification's ranges. Four planted faults are caught: two in circuits
-(`cascode_bias_wide`, which moves the model's A0 and fails `dc_gain`, and `miller_cc`, which
+(`cascode_bias_wide`, which moves the model's A0 and fails `pm_cm`, and `miller_cc`, which
 fails `pm_diff`), one in the layout (`pair_finger_swap`, caught by LVS in
 `signoff/gs_core.toml`) and one in the logic (`seq_ready_early`, which fails `logic_bench`).
 
@@ -133,10 +141,17 @@ outputs and cascode sources are held at VDD, the outputs are clamped to VCMO and
 at the pin. After PD falls, bias_en rises on the second gated clock edge, amp_en on the twelfth
 and READY on the twentieth, about 195 ns later. Every mirror gate is on vbn from BIAS on, so
 the ten BIAS clocks let vbn charge before the stage-2 sinks and the CMFB tail are switched in,
-and the eight SETTLE clocks let the output common mode come within about 20 mV of VCMO. Reset (rst_int) is RST or not READY, through gates
-only, so the summing nodes are tied to VCMI, the stage-1 outputs are shorted and OUTP is shorted
-to OUTN until both READY is high and RST is low. The input may move one clock after RST falls.
-OUTP - OUTN is then twice the change of INP - INN since reset.
+and the eight SETTLE clocks let the output common mode come within 75 mV of VCMO. Reset
+(rst_int) is RST or not READY, through gates only, so the summing nodes are tied to VCMI, the
+stage-1 outputs are shorted and OUTP is shorted to OUTN until both READY is high and RST is
+low. OUTP - OUTN is then twice the change of INP - INN since reset.
+
+A reset phase between conversions needs RST high for two clocks (20 ns). The input may move
+by up to 0.5 V differential as RST rises, and must then be still for the 20 ns before RST
+falls. The same holds in the wake: the input must be still from two clocks before READY. With
+that timing the output reads zero within 0.40 mV at every corner (0.52 mV with mismatch at
+ss_cold), in the reset testbench of the run above. The input may move again one clock after
+RST falls.
 
 ## Layout of the repository
 
