@@ -10,17 +10,20 @@ vcmo_s vcmo_s 0 {vcmo}
 rcmo vcmo_s VCMO {rsrc}
 
 * bias from bench diodes at the reference current
-* The diodes copy the reference and the cascode-bias branch of gs_bias without their cascodes.
+* The diodes copy the reference, the cascode-bias branch and the sink-bias line of gs_bias
+* without their cascodes.
 ibn VDD vbn {iref}
 xmbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 ibp vbpc 0 {3*iref}
 xmbp vbpc vbpc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+ibs VDD vbs {3*iref}
+xmbs vbs vbs 0 0 sky130_fd_pr__nfet_01v8 w=26 l=1 nf=2 ad=3.77 as=7.54 pd=26.58 ps=53.16
 
 * controls at their RUN levels
 xrun en rst bench_run
 
 * core in its amplifying phase, sense joined to DR as in the macro, SAR load
-xdut VDD 0 gp gn drp drn drp drn VCMO vbn vbpc en rst gs_core
+xdut VDD 0 gp gn drp drn drp drn VCMO vbn vbs vbpc en rst gs_core
 xsarp drp sarp VDD 0 bench_sar
 xsarn drn sarn VDD 0 bench_sar
 

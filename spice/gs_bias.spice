@@ -1,6 +1,6 @@
 * gs_bias bias network
 
-.subckt gs_bias VDD VSS IBIAS bias_en vbn vbpc
+.subckt gs_bias VDD VSS IBIAS bias_en vbn vbpc vbs
 
 * buffer enable
 xinva en_b bias_en VDD VSS gs_inv
@@ -16,7 +16,7 @@ xmref nref vbn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=1
 
 * header for the PMOS branches, 2 uA/um like the stage-1 header
 * The cascode-bias diode must see the same header drop as the stage-1 loads, or their VSD moves.
-xmh vddb en_b VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=0.15 nf=5 ad=8.7 as=8.7 pd=61.7 ps=61.7
+xmh vddb en_b VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.3 ps=102.9
 
 * cascode bias, 60 uA, the diode at the stage-2 density
 * The diode's VSG tracks the stage-2 VSG, which sets the room above o1, so the loads get
@@ -35,8 +35,15 @@ xmp3 vbq vbq vddb VDD sky130_fd_pr__pfet_01v8_lvt w=27 l=1 nf=1 ad=7.83 as=7.83 
 xmp4 vcn vbq vddb VDD sky130_fd_pr__pfet_01v8_lvt w=27 l=1 nf=1 ad=7.83 as=7.83 pd=54.6 ps=54.6
 xmcn vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=1 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
+* sink bias, 60 uA into a diode at the sink density
+* A line of its own because the class-AB sinks take charge from it as o1 falls at amp_en,
+* and the 60 uA returns that well inside the SETTLE state without touching vbn.
+xmp5 vbs vbq vddb VDD sky130_fd_pr__pfet_01v8_lvt w=81 l=1 nf=9 ad=13.05 as=13.05 pd=92.9 ps=92.9
+xmbs vbs vbs VSS VSS sky130_fd_pr__nfet_01v8 w=26 l=1 nf=2 ad=3.77 as=7.54 pd=26.58 ps=53.16
+
 * power-down pulls to the off rails, minimum size
 xpdn1 vbn en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdn3 vbs en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdn2 vcn en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdp2 vbpc en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdp3 vbq en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -44,4 +51,5 @@ xpdp3 vbq en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 * wire loads
 cw_vbn vbn VSS 50f
 cw_vbpc vbpc VSS 40f
+cw_vbs vbs VSS 40f
 .ends gs_bias

@@ -40,9 +40,10 @@ xmsn xn vcmfb vdd1 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 p
 xmcp o1p vbpc xp VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=0.5 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22
 xmcn o1n vbpc xn VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=0.5 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22
 
-* compensation into the cascode sources, 2 pF for 69 deg of margin at ff_hot
-xccp xp drp sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xccn xn drn sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* compensation into the cascode sources, 1.3 pF for 68 deg of margin at ff_hot
+* The class-AB sinks raise the second pole, so 2 pF gave 81 to 88 deg and a slow linear tail.
+xccp xp drp sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+xccn xn drn sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
 
 * equaliser, sized with S3 for a reset-state gain A_r of 0.25 at ss_cold
 xeqn o1p rst o1n VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58

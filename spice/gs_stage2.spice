@@ -1,10 +1,12 @@
 * gs_stage2 output stage
 
-.subckt gs_stage2 VDD VSS o1p o1n drp drn vbn amp_en
+.subckt gs_stage2 VDD VSS o1p o1n drp drn vbs amp_en rst_int
 
-* buffer enable
+* buffer controls
 xinva en_b amp_en VDD VSS gs_inv
 xinvb en en_b VDD VSS gs_inv
+xinvr rst_b rst_int VDD VSS gs_inv
+xinvs rst rst_b VDD VSS gs_inv
 
 * headers, one a side, 4 uA/um for a 14 mV drop at tt
 xmhp vddp en_b VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=103 ps=123
@@ -16,11 +18,29 @@ xmhn vddn en_b VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.
 xm5p drp o1p vddp VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=1.5 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 xm5n drn o1n vddn VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=1.5 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 
-* sinks, 20x the bias diode
-* The gates stay on vbn and the sinks are switched in their drains. A source switch let each
-* source float up in BIAS, and its fall at amp_en pulled vbn down 130 mV through Cgs.
-xm6p dsp vbn VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=165 ps=185
-xm6n dsn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=165 ps=185
+* class-AB sinks, 6.2x the sink-bias diode for 400 uA at rest
+* Each gate follows its own half's o1 through C_b, so the falling side pulls harder and both
+* sides slew at the rate that Cc sets.
+xm6p dsp gsp VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=165 ps=185
+xm6n dsn gsn VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=165 ps=185
+
+* gate coupling C_b, 0.45 pF for k near 0.35 against the 0.85 pF sink gate, o1 on the bottom plate
+* 0.6 pF gave a larger common-mode swing in the step at tt and ss_cold, and 0.3 pF let the sink's
+* drain capacitance move the gates by 11 mV in a full step, which then drifted out through R_b.
+xcbp gsp o1p sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xcbn gsn o1n sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+
+* gate return R_b, 300 kOhm for about 390 ns with C_b and the gate
+* Twice the first value, so the drift of the gates after a full step falls mostly after the step
+* window. At 150 kOhm it cost 3 ns of settling at ff_hot.
+xrbp gsp vbs VSS sky130_fd_pr__res_high_po_0p35 l=300
+xrbn gsn vbs VSS sky130_fd_pr__res_high_po_0p35 l=300
+
+* R_b bypass while rst_int is high, lvt for drive at the 0.7 V line when cold
+* It starts every wake with the gates at the line and clears the charge that a long hold at
+* full scale leaves on C_b in each reset phase.
+xbpp gsp rst vbs VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbpn gsn rst vbs VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * drain switches, 40 um for a 10 mV drop at 400 uA
 xmsp drp en dsp VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=43 ps=43
