@@ -42,15 +42,16 @@ xsarn OUTN sarn VDD 0 bench_sar
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(sarp) v(sarn) v(inp_s) v(inn_s) v(pd_s) v(ready) i(vdd) i(vcmo_s) v(xdut.xamp.vbn) v(xdut.amp_en)
+save v(sarp) v(sarn) v(outp) v(outn) v(inp_s) v(inn_s) v(pd_s) v(ready) i(vdd) i(vcmo_s) v(xdut.xamp.vbn) v(xdut.xamp.vbs) v(xdut.amp_en)
 
 * transient from power-down
 tran 0.05n $&tstop
 let vout = v(sarp) - v(sarn)
 let vin = v(inp_s) - v(inn_s)
 let vcm = (v(sarp) + v(sarn)) / 2
+let vcmpin = (v(outp) + v(outn)) / 2
 let idd = -i(vdd)
 let ivcmo = i(vcmo_s)
-wrdata conv.dat vout vin vcm v(pd_s) v(ready) idd ivcmo v(xdut.xamp.vbn) v(xdut.amp_en)
+wrdata conv.dat vout vin vcm vcmpin v(pd_s) v(ready) idd ivcmo v(xdut.xamp.vbn) v(xdut.xamp.vbs) v(xdut.amp_en)
 .endc
 .end

@@ -14,11 +14,14 @@ from benches.holdpoint import parameter  # noqa: E402
 
 FIRST_STEP_TOLERANCE = 0.1
 
-# vbn is read this long before the amp_en edge and watched this long after it
+# each bias line is read this long before the amp_en edge and watched this long after it
 VBN_BEFORE = 1e-9
 VBN_WINDOW = 30e-9
 VBN = "v(xdut.xamp.vbn)"
+VBS = "v(xdut.xamp.vbs)"
 AMP_EN = "v(xdut.amp_en)"
+# the sink-bias line counts as recovered once it stays this close to its level before the edge
+VBS_BAND = 2e-3
 # the SAR samples at the end of each step window
 SAMPLE = 10e-9
 
@@ -48,14 +51,28 @@ def one_rise(t, signal, vdd, release, name):
     return float(t[rises[0] + 1])
 
 
-def vbn_kick(t, vbn, amp_en, vdd, release):
-    """Droop and rise of vbn in the window after the one amp_en edge, in mV."""
-    edge = one_rise(t, amp_en, vdd, release, "amp_en")
+def line_kick(t, line, edge):
+    """Droop and rise of a bias line in the window after the amp_en edge, in mV."""
     if t[-1] < edge + VBN_WINDOW:
-        raise SystemExit("the run ends inside the vbn window after amp_en")
-    before = float(np.interp(edge - VBN_BEFORE, t, vbn))
+        raise SystemExit("the run ends inside the bias-line window after amp_en")
+    before = float(np.interp(edge - VBN_BEFORE, t, line))
     window = (t >= edge) & (t <= edge + VBN_WINDOW)
-    return (before - float(np.min(vbn[window]))) * 1e3, (float(np.max(vbn[window])) - before) * 1e3
+    return (before - float(np.min(line[window]))) * 1e3, (float(np.max(line[window])) - before) * 1e3
+
+
+def line_recovery(t, line, edge, ready):
+    """Time from the amp_en edge until a bias line stays within VBS_BAND of its level before it, in ns.
+
+    The window ends VBN_BEFORE ahead of READY, because the reset switches that open there kick the line again.
+    """
+    before = float(np.interp(edge - VBN_BEFORE, t, line))
+    after = np.flatnonzero((t >= edge) & (t <= ready - VBN_BEFORE))
+    outside = np.flatnonzero(np.abs(line[after] - before) > VBS_BAND)
+    if len(outside) == 0:
+        return 0.0
+    if outside[-1] == len(after) - 1:
+        raise SystemExit(f"the sink-bias line is still {VBS_BAND * 1e3:g} mV off its level at READY")
+    return float(t[after[outside[-1] + 1]] - edge) * 1e9
 
 
 def common_mode(t, vcm, ready, vdd, release, windows, vcmo):
@@ -65,8 +82,13 @@ def common_mode(t, vcm, ready, vdd, release, windows, vcmo):
     return at_ready * 1e3, max(samples, key=abs) * 1e3
 
 
+def cm_excursion(t, vcm, windows, vcmo):
+    """Largest distance of a common mode from VCMO inside the given windows, in mV."""
+    return max(float(np.max(np.abs(vcm[(t >= start) & (t <= end)] - vcmo))) for start, end in windows) * 1e3
+
+
 def figures(data, vdd, count, vcmo):
-    missing = [name for name in (VBN, AMP_EN, "vcm") if name not in data]
+    missing = [name for name in (VBN, VBS, AMP_EN, "vcm", "vcmpin") if name not in data]
     if missing:
         raise SystemExit(f"the run has no {', '.join(missing)}")
     t = data["time"]
@@ -111,7 +133,14 @@ def figures(data, vdd, count, vcmo):
     running = (t >= steps[0]) & (t <= last_end)
     power = vdd * np.trapezoid(data["idd"][running], t[running]) / (t[running][-1] - t[running][0])
 
-    droop, rise = vbn_kick(t, data[VBN], data[AMP_EN], vdd, release)
+    # bias lines at the amp_en edge
+    edge = one_rise(t, data[AMP_EN], vdd, release, "amp_en")
+    droop, rise = line_kick(t, data[VBN], edge)
+    sink_droop, sink_rise = line_kick(t, data[VBS], edge)
+    ready = one_rise(t, data["v(ready)"], vdd, release, "READY")
+    sink_recovery = line_recovery(t, data[VBS], edge, ready)
+
+    # output common mode at READY, at the samples and through the full steps
     cm_ready, cm_sample = common_mode(t, data["vcm"], data["v(ready)"], vdd, release, windows, vcmo)
     values = {
         "gain": float(worst_gain),
@@ -119,8 +148,13 @@ def figures(data, vdd, count, vcmo):
         "first_settle_ns": report.steps[0].settling_time * 1e9,
         "vbn_droop_mv": droop,
         "vbn_rise_mv": rise,
+        "vbs_droop_mv": sink_droop,
+        "vbs_rise_mv": sink_rise,
+        "vbs_recovery_ns": sink_recovery,
         "cm_ready_mv": cm_ready,
         "cm_sample_mv": cm_sample,
+        "cm_step_mv": cm_excursion(t, data["vcm"], windows[1:], vcmo),
+        "cm_step_pin_mv": cm_excursion(t, data["vcmpin"], windows[1:], vcmo),
         "settle_ns": full.settling_time * 1e9,
         "wake_ns": wake * 1e9,
         "power_mw": power * 1e3,

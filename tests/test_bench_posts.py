@@ -33,6 +33,14 @@ T_AMP_EN = T_PD + 55e-9
 VBN_LEVEL = 0.74
 VBN_DIP = 0.040
 VBN_BUMP = 0.015
+VBS_LEVEL = 0.72
+VBS_DIP = 0.300
+VBS_TAU = 4e-9
+VBS_RECOVERY = VBS_TAU * np.log(VBS_DIP / 2e-3)
+# common-mode bumps in the full-step windows, and one in the half-step window that must not count
+CM_STEP_PEAKS = (0.025, -0.0125)
+CM_PIN_PEAKS = (-0.0025, 0.005)
+CM_HALF_PEAK = 0.050
 
 
 def write_wrdata(path, scale, vectors):
@@ -123,6 +131,24 @@ def vbn_wave(t, dip=VBN_DIP, bump=VBN_BUMP):
             + bump * np.exp(-((t - T_AMP_EN - 10e-9) / 1e-9) ** 2))
 
 
+def vbs_wave(t, dip=VBS_DIP, tau=VBS_TAU, edge=T_AMP_EN):
+    """Sink-bias line that drops by dip at the amp_en edge and returns with time constant tau."""
+    after = t >= edge
+    line = np.full_like(t, VBS_LEVEL)
+    line[after] -= dip * np.exp(-(t[after] - edge) / tau)
+    return line
+
+
+def bump(t, start, peak, delay=3e-9, width=1e-9):
+    """A common-mode excursion of the given signed peak a short time after a step edge."""
+    return peak * np.exp(-((t - start - delay) / width) ** 2)
+
+
+def step_bumps(t, starts, peaks):
+    """Common-mode bumps after both full steps, and a larger one after the half step."""
+    return (bump(t, starts[0], CM_HALF_PEAK) + bump(t, starts[1], peaks[0]) + bump(t, starts[2], peaks[1]))
+
+
 def cm_wave(t, starts, at_ready=0.030, levels=(0.004, -0.006, 0.002)):
     """Output common mode: one level up to the first step, then one level in each window."""
     return VCMO + pwl(t, step_points(starts, levels, initial=at_ready))
@@ -140,13 +166,15 @@ def conv_run(taus, targets=None):
     vectors = {
         "vout": vout,
         "vin": pwl(t, step_points(starts, LEVELS)),
-        "vcm": cm_wave(t, starts),
-        "v(pd_s)": pwl(t, [(0.0, VDD), (T_PD, VDD), (T_PD + T_EDGE, 0.0)]),
+        "vcm": cm_wave(t, starts) + step_bumps(t, starts, CM_STEP_PEAKS),
+        "vcmpin": VCMO + step_bumps(t, starts, CM_PIN_PEAKS),
         "v(ready)": pwl(t, [(0.0, 0.0), (T_PD + 95e-9, 0.0), (T_PD + 95e-9 + T_EDGE, VDD)]),
         "idd": np.where(t < T_PD, 2e-6, IDD),
         "ivcmo": IVCMO_PEAK * np.exp(-((t - starts[0] - 2e-9) / 1e-9) ** 2)
         - 20e-6 * np.exp(-((t - starts[1] - 2e-9) / 1e-9) ** 2),
+        "v(pd_s)": pwl(t, [(0.0, VDD), (T_PD, VDD), (T_PD + T_EDGE, 0.0)]),
         "v(xdut.xamp.vbn)": vbn_wave(t),
+        "v(xdut.xamp.vbs)": vbs_wave(t, edge=T_AMP_EN + T_EDGE),
         "v(xdut.amp_en)": pwl(t, [(0.0, 0.0), (T_AMP_EN, 0.0), (T_AMP_EN + T_EDGE, VDD)]),
     }
     expected = {
@@ -154,8 +182,13 @@ def conv_run(taus, targets=None):
         "first_settle_ns": times[0] * 1e9,
         "vbn_droop_mv": VBN_DIP * 1e3,
         "vbn_rise_mv": VBN_BUMP * 1e3,
+        "vbs_droop_mv": VBS_DIP * 1e3,
+        "vbs_rise_mv": 0.0,
+        "vbs_recovery_ns": (VBS_RECOVERY + T_EDGE / 2) * 1e9,
         "cm_ready_mv": 30.0,
         "cm_sample_mv": -6.0,
+        "cm_step_mv": 19.0,
+        "cm_step_pin_mv": 5.0,
         "settle_ns": max(times[1:]) * 1e9,
         "wake_ns": (starts[0] - T_PD + times[0]) * 1e9,
         "power_mw": VDD * IDD * 1e3,
@@ -184,6 +217,10 @@ def test_conv_figures(tmp_path, taus):
     assert values["vcmo_peak_ua"] == pytest.approx(35.0, rel=1e-6)
     for name in ("settle_ns", "wake_ns", "settle_rise_ns", "settle_fall_ns", "first_settle_ns"):
         assert values[name] == pytest.approx(expected[name], abs=0.02), name
+
+    # the recovery is read on the 50 ps grid of the run
+    for name in ("vbs_droop_mv", "vbs_recovery_ns", "cm_step_mv", "cm_step_pin_mv"):
+        assert values[name] == pytest.approx(expected[name], abs=0.06), name
     assert expected["settle_ns"] == pytest.approx(max(taus[1:]) * np.log(1.0 / BAND) * 1e9)
     assert expected["wake_ns"] - 110 > expected["settle_ns"]
 
@@ -238,7 +275,58 @@ def test_conv_vbn_kick_outside_window(tmp_path):
     assert values["vbn_droop_mv"] == pytest.approx(0.0, abs=0.1)
 
 
-@pytest.mark.parametrize("column", ["v(xdut.xamp.vbn)", "v(xdut.amp_en)", "vcm"])
+@pytest.mark.parametrize("peaks, worst", [(CM_STEP_PEAKS, 19.0), (CM_STEP_PEAKS[::-1], 27.0)],
+                         ids=["rise_larger", "fall_larger"])
+def test_conv_cm_step(tmp_path, peaks, worst):
+    # Window levels of -6 and +2 mV carry the bumps, and the half step's 50 mV bump must not count.
+    t, vectors, _ = conv_run(TAUS)
+    starts = [T_STEP + index * T_GAP for index in range(3)]
+    vectors["vcm"] = cm_wave(t, starts) + step_bumps(t, starts, peaks)
+    path = write_wrdata(tmp_path / "conv.dat", ("time", t), vectors)
+    values = conv_post.figures(wrdata.read(path), VDD, 3, VCMO)
+    print(f"bumps {peaks}: cm excursion {values['cm_step_mv']:.3f} mV, at the pins {values['cm_step_pin_mv']:.3f} mV")
+    assert values["cm_step_mv"] == pytest.approx(worst, abs=0.01)
+    assert values["cm_step_pin_mv"] == pytest.approx(5.0, abs=0.01)
+
+
+@pytest.mark.parametrize("dip, tau", [(VBS_DIP, VBS_TAU), (VBS_DIP / 3, 2 * VBS_TAU)], ids=["deep_fast", "shallow_slow"])
+def test_conv_vbs_recovery(tmp_path, dip, tau):
+    # An exponential return leaves the 2 mV band at tau ln(dip / 2 mV) after the edge.
+    t, vectors, _ = conv_run(TAUS)
+    # The line drops once amp_en has risen, and the edge is read where amp_en crosses VDD/2.
+    vectors["v(xdut.xamp.vbs)"] = vbs_wave(t, dip=dip, tau=tau, edge=T_AMP_EN + T_EDGE)
+    path = write_wrdata(tmp_path / "conv.dat", ("time", t), vectors)
+    values = conv_post.figures(wrdata.read(path), VDD, 3, VCMO)
+    print(f"sink-bias line: droop {values['vbs_droop_mv']:.1f} mV, back in {values['vbs_recovery_ns']:.2f} ns")
+    assert values["vbs_droop_mv"] == pytest.approx(dip * 1e3, rel=1e-3)
+    assert values["vbs_recovery_ns"] == pytest.approx((tau * np.log(dip / 2e-3) + T_EDGE / 2) * 1e9, abs=0.06)
+
+
+@pytest.mark.parametrize("dip, bump", [(VBN_DIP, VBN_BUMP), (VBN_BUMP, VBN_DIP)], ids=["dip_larger", "bump_larger"])
+def test_conv_vbs_kick(tmp_path, dip, bump):
+    # The line last leaves the band on its bump 10 ns after amp_en starts to rise, sqrt(ln(bump / 2 mV)) ns after
+    # the bump's peak, and the edge is read where amp_en crosses VDD/2, half an edge later.
+    t, vectors, _ = conv_run(TAUS)
+    vectors["v(xdut.xamp.vbs)"] = vbn_wave(t, dip=dip, bump=bump)
+    path = write_wrdata(tmp_path / "conv.dat", ("time", t), vectors)
+    values = conv_post.figures(wrdata.read(path), VDD, 3, VCMO)
+    print(f"sink-bias line: droop {values['vbs_droop_mv']:.2f} mV, rise {values['vbs_rise_mv']:.2f} mV, "
+          f"back in {values['vbs_recovery_ns']:.2f} ns")
+    assert values["vbs_droop_mv"] == pytest.approx(dip * 1e3, abs=0.1)
+    assert values["vbs_rise_mv"] == pytest.approx(bump * 1e3, abs=0.1)
+    assert values["vbs_recovery_ns"] == pytest.approx(10 + np.sqrt(np.log(bump / 2e-3)) - T_EDGE / 2 * 1e9, abs=0.06)
+
+
+def test_conv_vbs_not_recovered(tmp_path):
+    t, vectors, _ = conv_run(TAUS)
+    vectors["v(xdut.xamp.vbs)"] = vbs_wave(t, tau=1e-6)
+    path = write_wrdata(tmp_path / "conv.dat", ("time", t), vectors)
+    with pytest.raises(SystemExit, match="still 2 mV off its level at READY") as error:
+        conv_post.figures(wrdata.read(path), VDD, 3, VCMO)
+    print("refused:", error.value)
+
+
+@pytest.mark.parametrize("column", ["v(xdut.xamp.vbn)", "v(xdut.xamp.vbs)", "v(xdut.amp_en)", "vcm", "vcmpin"])
 def test_conv_vbn_missing(tmp_path, column):
     t, vectors, _ = conv_run(TAUS)
     del vectors[column]
@@ -304,9 +392,11 @@ def test_conv_script(tmp_path):
     print(result.stdout)
     assert result.returncode == 0, result.stderr
     values = printed(result.stdout)
-    assert set(values) == {"gain", "first_step_v", "first_settle_ns", "vbn_droop_mv", "vbn_rise_mv", "cm_ready_mv",
-                           "cm_sample_mv", "settle_ns", "wake_ns", "power_mw", "vcmo_peak_ua", "settle_rise_ns",
+    assert set(values) == {"gain", "first_step_v", "first_settle_ns", "vbn_droop_mv", "vbn_rise_mv", "vbs_droop_mv",
+                           "vbs_rise_mv", "vbs_recovery_ns", "cm_ready_mv", "cm_sample_mv", "cm_step_mv",
+                           "cm_step_pin_mv", "settle_ns", "wake_ns", "power_mw", "vcmo_peak_ua", "settle_rise_ns",
                            "settle_fall_ns"}
+    assert values["cm_step_mv"] == pytest.approx(expected["cm_step_mv"], abs=0.01)
     assert values["gain"] == pytest.approx(2.0, abs=1e-3)
     assert values["wake_ns"] == pytest.approx(expected["wake_ns"], abs=0.02)
 
@@ -326,11 +416,13 @@ def startup_run(folder, taus=(7e-9, 8e-9)):
         "vout": vout + wander * (t < starts[0]),
         "vin": pwl(t, step_points(starts, LEVELS[:2])),
         "vcm": np.full_like(t, VCMO),
+        "vcmpin": np.full_like(t, VCMO),
         "v(pd_s)": pwl(t, [(0.0, 0.0), (t_ramp, VDD), (t_pd, VDD), (t_pd + T_EDGE, 0.0)]),
         "v(ready)": pwl(t, [(0.0, 0.0), (t_pd + 95e-9, 0.0), (t_pd + 95e-9 + T_EDGE, VDD)]),
         "idd": np.where(t < t_pd, 5e-6, IDD),
         "ivcmo": np.full_like(t, 1e-6),
         "v(xdut.xamp.vbn)": np.full_like(t, VBN_LEVEL),
+        "v(xdut.xamp.vbs)": np.full_like(t, VBS_LEVEL),
         "v(xdut.amp_en)": pwl(t, [(0.0, 0.0), (t_pd + 55e-9, 0.0), (t_pd + 55e-9 + T_EDGE, VDD)]),
     }
     write_wrdata(folder / "startup.dat", ("time", t), vectors)
@@ -404,7 +496,7 @@ def test_conv_half_written_row(tmp_path):
     result = run_post("conv_post.py", tmp_path)
     print(f"half-written last row: exit {result.returncode}")
     assert result.returncode != 0
-    assert "row has 3 columns, expected 10" in result.stderr
+    assert "row has 3 columns, expected 12" in result.stderr
     assert "gain =" not in result.stdout
 
 
