@@ -38,9 +38,10 @@ xrbn gsn vbs VSS sky130_fd_pr__res_high_po_0p35 l=300
 
 * R_b bypass while rst_int is high, lvt for drive at the 0.7 V line when cold
 * It starts every wake with the gates at the line and clears the charge that a long hold at
-* full scale leaves on C_b in each reset phase.
-xbpp gsp rst vbs VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbpn gsn rst vbs VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* full scale leaves on C_b in each reset phase. At 2 um the gates still followed o1 in a
+* two-clock reset phase, which left 1.6 mV after a -0.5 V move at ss_cold.
+xbpp gsp rst vbs VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xbpn gsn rst vbs VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 
 * drain switches, 40 um for a 10 mV drop at 400 uA
 xmsp drp en dsp VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=43 ps=43
