@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Model bench against one transistor step
 
+import dataclasses
 import os
 import sys
 from pathlib import Path
@@ -24,6 +25,8 @@ BENCHES = ROOT / "benches"
 GAIN = 2.0
 # the transistor gain must be near G for the comparison to mean anything
 GAIN_TOLERANCE = 0.05
+# the form whose error is the model_agreement row and whose parameters are saved
+FORM = "twopole"
 
 
 def environment(name):
@@ -91,8 +94,16 @@ def main():
     (path,) = spice.run(MODEL / "step.sp", folder, header, netlist, ["step.dat"])
     steps, levels = transistor_steps(wrdata.read(path))
 
-    # fit the model and run the same steps
-    parameters = amplifier.Parameters(
+    # the pair's large-signal curve
+    print(f"model {corner}: pair curve", file=sys.stderr)
+    folder = run / "curve"
+    (path,) = spice.run(MODEL / "curve.sp", folder, header, netlist, ["curve.dat"])
+    data = wrdata.read(path)
+    curve, pair_gm, pair_current = fit.pair_curve(data["vgate"], data["ipair"])
+
+    # fit every form and run the same steps on each
+    zero_loop = fit.loop(freq, T, voltage["vdr"], voltage["vgate"], zero=True)
+    twopole = amplifier.Parameters(
         gain=GAIN,
         beta=measured_loop.beta,
         a0=measured_loop.a0,
@@ -102,25 +113,44 @@ def main():
         offset=hold["output_dm"] / measured_loop.a0,
         noise=noise,
     )
-    amplifier.save(parameters, run / "parameters.json", corner, {
+    zero = dataclasses.replace(twopole, f_p1=zero_loop.f_p1, f_p2=zero_loop.f_p2, f_z=zero_loop.f_z)
+    if zero_loop.f_z is None:
+        print(f"model {corner}: the fit band holds no zero, so the zero form has two poles here", file=sys.stderr)
+    forms = {
+        "twopole": twopole,
+        "curve": dataclasses.replace(twopole, curve=curve),
+        "zero": zero,
+        "curve_zero": dataclasses.replace(zero, curve=curve),
+    }
+    transistor_times = [result.settling_time for result in steps]
+    times = {}
+    for name, parameters in forms.items():
+        predicted = []
+        for result, before, after in zip(steps, levels, levels[1:]):
+            time = amplifier.settling_time(parameters, GAIN * before, GAIN * after, edge=tedge)
+            predicted.append(time)
+            print(
+                f"model {corner}: {name}, step {before:+.3f} to {after:+.3f} V, model {time * 1e9:.3f} ns, "
+                f"transistors {result.settling_time * 1e9:.3f} ns", file=sys.stderr,
+            )
+        times[name] = amplifier.agreement(predicted, transistor_times)
+
+    # save the parameters of every form, the row's as parameters.json
+    source = {
         "loop": "benches/loop.sp at the hold point", "noise": "benches/noise.sp at 1 MHz",
         "slew": "model/slew.sp, the slower of both ways", "gain": "Cin / Cf by unit count",
-    })
-    predicted = []
-    for result, before, after in zip(steps, levels, levels[1:]):
-        time = amplifier.settling_time(parameters, GAIN * before, GAIN * after, edge=tedge)
-        predicted.append(time)
-        print(
-            f"model {corner}: step {before:+.3f} to {after:+.3f} V, model {time * 1e9:.3f} ns, "
-            f"transistors {result.settling_time * 1e9:.3f} ns", file=sys.stderr,
-        )
-    model_time = max(predicted)
-    transistor_time = max(result.settling_time for result in steps)
+        "curve": "model/curve.sp, the pair's odd current against its gate difference",
+    }
+    for name, parameters in forms.items():
+        amplifier.save(parameters, run / f"parameters_{name}.json", corner, source)
+    parameters = forms[FORM]
+    amplifier.save(parameters, run / "parameters.json", corner, source)
+    model_time, transistor_time, error = times[FORM]
     f_u, margin = amplifier.crossover(parameters)
 
     # report
     values = {
-        "settle_error_pct": 100 * abs(model_time - transistor_time) / transistor_time,
+        "settle_error_pct": error,
         "model_settle_ns": model_time * 1e9,
         "transistor_settle_ns": transistor_time * 1e9,
         "a0_db": 20 * np.log10(parameters.a0),
@@ -133,7 +163,17 @@ def main():
         "noise_nv": parameters.noise * 1e9,
         "output_noise_uv": amplifier.output_noise(parameters) * 1e6,
         "gain_error_ppm": amplifier.static_error(parameters) * 1e6,
+        "zero_in_band": float(zero.f_z is not None),
+        "fp1_zero_khz": zero.f_p1 / 1e3,
+        "fp2_zero_mhz": zero.f_p2 / 1e6,
+        "pair_gm_ms": pair_gm * 1e3,
+        "pair_current_ua": pair_current * 1e6,
     }
+    if zero.f_z is not None:
+        values["fz_mhz"] = zero.f_z / 1e6
+    for name, (form_time, _, form_error) in times.items():
+        values[f"settle_error_{name}_pct"] = form_error
+        values[f"model_settle_{name}_ns"] = form_time * 1e9
     for name, value in values.items():
         print(f"{name} = {value:.4f}")
     return 0
