@@ -26,7 +26,9 @@ GAIN = 2.0
 # the transistor gain must be near G for the comparison to mean anything
 GAIN_TOLERANCE = 0.05
 # the form whose error is the model_agreement row and whose parameters are saved
-FORM = "twopole"
+# The pair's curve with the buffer's zero gave the smallest error at the worst corner of the
+# four forms on the extracted core. Where the fit band holds no zero it is the curve alone.
+FORM = "curve_zero"
 
 
 def environment(name):
@@ -140,6 +142,8 @@ def main():
         "loop": "benches/loop.sp at the hold point", "noise": "benches/noise.sp at 1 MHz",
         "slew": "model/slew.sp, the slower of both ways", "gain": "Cin / Cf by unit count",
         "curve": "model/curve.sp, the pair's odd current against its gate difference",
+        "zero": "benches/loop.sp, fitted with both poles over the same band"
+        + ("" if zero_loop.f_z is not None else ", which holds none"),
     }
     for name, parameters in forms.items():
         amplifier.save(parameters, run / f"parameters_{name}.json", corner, source)

@@ -7,7 +7,7 @@
 * The gates are pulled apart about VCMI well past the pair's linear range. Both stage-1
 * outputs and the load gate are held at their balanced levels, so each hold source carries
 * the difference between its load and its half of the pair, the current that Cc would take.
-.param vsweep=0.5 vstep=2m
+.param vsweep=0.5 vstep=5m
 .csparam vsweep={vsweep}
 .csparam vstep={vstep}
 
@@ -50,8 +50,9 @@ rholdc holdc xcore.vcmfb 1e15
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-* A 1 TOhm shunt on every node lets each point converge without gmin stepping at ss_cold
-* and ff_hot, which took the sweep from 20 s to over 100 s. It moves the current by 0.2 ppm.
+* A 1 TOhm shunt on every node lets each point converge without gmin stepping at ss_cold,
+* which took the sweep from 20 s to over 100 s, and moves the current by 0.2 ppm. ff_hot
+* still steps gmin at every point, which the 5 mV step keeps to about 30 s.
 option rshunt=1e12
 
 * balanced point

@@ -21,7 +21,7 @@ SECOND_POLE_STARTS = (1.0, 1.5, 2.5)
 # the zero is looked for between these multiples of f_u
 ZERO_RANGE = (0.1, 100.0)
 # the gate differences, V, within which the pair's small-signal slope is read
-CURVE_SLOPE_WINDOW = 10e-3
+CURVE_SLOPE_WINDOW = 15e-3
 
 
 @dataclass(frozen=True)
@@ -186,7 +186,7 @@ def pair_curve(v_gate, current):
     odd = (np.interp(drive, v_gate, current) - np.interp(-drive, v_gate, current)) / 2
 
     # read gm1 about zero as the linear term of an odd cubic
-    near = (drive > 0) & (drive <= CURVE_SLOPE_WINDOW)
+    near = (drive > 0) & (drive <= CURVE_SLOPE_WINDOW * (1 + 1e-6))
     if np.count_nonzero(near) < 3:
         raise ModelError(f"only {np.count_nonzero(near)} points of the pair sweep lie within {CURVE_SLOPE_WINDOW:g} V of zero")
     terms = np.column_stack([drive[near], drive[near] ** 3])

@@ -40,8 +40,9 @@ def tanh_curve():
 
 
 # pair curve extractor
-def test_pair_curve_of_a_tanh():
-    curve, gm, end = fit.pair_curve(*tanh_sweep())
+@pytest.mark.parametrize("step", [2e-3, 5e-3])
+def test_pair_curve_of_a_tanh(step):
+    curve, gm, end = fit.pair_curve(*tanh_sweep(step=step))
     print(f"tanh pair: gm {gm * 1e3:.4f} mS, end {end * 1e6:.2f} uA")
     assert gm == pytest.approx(PAIR_CURRENT / PAIR_RANGE, rel=5e-3)
     assert end == pytest.approx(PAIR_CURRENT, rel=1e-4)
@@ -289,7 +290,9 @@ def test_sweep_names_the_form_of_its_parameters(tmp_path):
     amplifier.save(parameters, tmp_path / "run" / "tt" / "parameters.json", "tt", {"loop": "test"})
     sweep.main([str(tmp_path / "run"), "--out", str(tmp_path / "sweep.csv")])
     lines = (tmp_path / "sweep.csv").read_text().splitlines()
-    assert "curve form, 0 steps failed" in lines[1]
+    assert lines[2].split(",")[:2] == ["corner", "form"]
+    assert all(line.startswith("tt,curve,") for line in lines[3:])
+    assert len(lines) == 3 + 2 * len(sweep.STEPS)
 
 
 def test_parameter_file_with_the_wrong_form_fails(tmp_path):
