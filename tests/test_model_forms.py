@@ -44,10 +44,10 @@ def tanh_curve():
 def test_pair_curve_of_a_tanh(step):
     curve, gm, end = fit.pair_curve(*tanh_sweep(step=step))
     print(f"tanh pair: gm {gm * 1e3:.4f} mS, end {end * 1e6:.2f} uA")
-    assert gm == pytest.approx(PAIR_CURRENT / PAIR_RANGE, rel=5e-3)
+    assert gm == pytest.approx(PAIR_CURRENT / PAIR_RANGE, rel=1e-3)
     assert end == pytest.approx(PAIR_CURRENT, rel=1e-4)
-    assert curve.value(1.0) == pytest.approx(math.tanh(1.0), rel=5e-3)
-    assert curve.value(-1.0) == pytest.approx(-math.tanh(1.0), rel=5e-3)
+    assert curve.value(1.0) == pytest.approx(math.tanh(1.0), rel=1e-3)
+    assert curve.value(-1.0) == pytest.approx(-math.tanh(1.0), rel=1e-3)
     assert curve.value(50.0) == 1.0
 
 
@@ -55,7 +55,7 @@ def test_pair_curve_removes_an_even_part():
     v, current = tanh_sweep()
     curve, _, end = fit.pair_curve(v, current + 20e-6 + 30e-6 * v ** 2)
     assert end == pytest.approx(PAIR_CURRENT, rel=1e-4)
-    assert curve.value(1.0) == pytest.approx(math.tanh(1.0), rel=5e-3)
+    assert curve.value(1.0) == pytest.approx(math.tanh(1.0), rel=1e-3)
 
 
 def test_pair_curve_refuses_a_truncated_sweep():
@@ -137,7 +137,7 @@ def test_tanh_curve_gives_the_tanh_slew_time():
     measured = amplifier.settling_time(parameters, -0.5, 0.5, duration=100e-9)
     hard = amplifier.settling_time(dataclasses.replace(parameters, curve=None), -0.5, 0.5, duration=100e-9)
     print(f"tanh curve: {measured * 1e9:.3f} ns against {expected * 1e9:.3f} ns, hard limit {hard * 1e9:.3f} ns")
-    assert measured == pytest.approx(expected, rel=0.01)
+    assert measured == pytest.approx(expected, rel=2e-3)
     assert abs(hard / expected - 1) > 0.02
 
 
