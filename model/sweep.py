@@ -13,7 +13,7 @@ from model import amplifier  # noqa: E402
 # differential output steps, centred on zero, in volts
 STEPS = [0.002, 0.005, 0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0]
 DURATION = 200e-9
-COLUMNS = ["corner", "step_v", "direction", "settle_ns", "status"]
+COLUMNS = ["corner", "form", "step_v", "direction", "settle_ns", "status"]
 
 
 def sweep(parameters, corner, edge=0.0):
@@ -21,7 +21,7 @@ def sweep(parameters, corner, edge=0.0):
     rows = []
     for span in STEPS:
         for direction, sign in (("rise", 1), ("fall", -1)):
-            row = {"corner": corner, "step_v": f"{span:g}", "direction": direction}
+            row = {"corner": corner, "form": parameters.form, "step_v": f"{span:g}", "direction": direction}
             try:
                 time = amplifier.settling_time(parameters, -sign * span / 2, sign * span / 2, DURATION, edge)
                 row.update(settle_ns=f"{time * 1e9:.3f}", status="settled")
@@ -49,8 +49,9 @@ def main(argv=None):
     rows = []
     for path in parameter_files(arguments.folder):
         corner = path.parent.name
-        print(f"sweep: {corner} from {path}", file=sys.stderr)
-        rows += sweep(amplifier.load(path), corner, arguments.edge)
+        parameters = amplifier.load(path)
+        print(f"sweep: {corner} from {path}, {parameters.form} form", file=sys.stderr)
+        rows += sweep(parameters, corner, arguments.edge)
 
     # write the table with the command that made it
     failures = sum(row["status"] != "settled" for row in rows)
