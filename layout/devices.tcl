@@ -1,7 +1,7 @@
 # gs_core device cells
 
 # Each row gives the cell, the generator, the total W, L and fingers of a transistor,
-# w and l of a MIM, or the total l and segment count of a sense resistor, then the share of
+# w and l of a MIM, or the total l and segment count of a resistor, then the share of
 # each source and drain strip covered by met1, in percent.
 # The cascodes and their CMFB replicas take met1 over part of each strip only, which cuts
 # the coupling between their drains and sources.
@@ -18,6 +18,7 @@ set devices {
   s2_drive    pfet_01v8_lvt      120    1.5    12   100
   s2_sink     nfet_01v8          160    1      16   100
   s2_switch   nfet_01v8          40     0.15   4    100
+  s2_bypass   nfet_01v8_lvt      8      0.15   2    100
   cm_tail     nfet_01v8          80     1      8    100
   cm_switch   nfet_01v8          100    0.15   10   100
   cm_pair     nfet_01v8_lvt      40     1      4    100
@@ -31,10 +32,12 @@ set devices {
   wk_clamp_p  pfet_01v8_lvt      8      0.35   1    100
   inv_n       nfet_01v8          0.84   0.15   1    100
   inv_p       pfet_01v8          1.68   0.15   1    100
-  cc          cap_mim_m3_1       31.6   31.6   -    -
+  cc          cap_mim_m3_1       25.5   25.5   -    -
+  cb          cap_mim_m3_1       15     15     -    -
   cs          cap_mim_m3_1       11     11     -    -
   csg         cap_mim_m3_1       32     32     -    -
-  rs          res_high_po_0p35   -      196    8    -
+  rs          res_high_po_0p35   -      196    12   -
+  rb          res_high_po_0p35   -      300    20   -
 }
 
 set out [file normalize build/layout/devices]
@@ -51,9 +54,15 @@ foreach {name generator width length fingers cover} $devices {
       dict set params l $length
     }
     res_* {
-      # Each sense resistor is drawn as equal segments, two resistors interleaved in one array.
+      # Each resistor is drawn as equal segments, and the two sense resistors share one
+      # array, interleaved.
+      if {$name eq "rs"} {
+        set count [expr {2 * $fingers}]
+      } else {
+        set count $fingers
+      }
       dict set params l [expr {$length / double($fingers)}]
-      dict set params nx [expr {2 * $fingers}]
+      dict set params nx $count
       dict set params viagb 100
     }
     default {

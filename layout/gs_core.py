@@ -450,14 +450,14 @@ INNER_RAIL = 1.5
 RING = 0.23
 CHANNEL_LOW = 3.2
 CHANNEL_HIGH = 2.6
-INVERTERS = 5
+INVERTERS = 6
 
 R1_SIDE = ["s1_load", "wk_hold"]
 R3_SIDE = ["wk_hold"]
 R3_OUTER = ["s2_drive", "s2_head", "wk_clamp_p"]
-R4_OUTER = ["s2_switch", "s2_sink", "wk_clamp_n"]
+R4_OUTER = ["s2_switch", "s2_sink", "s2_bypass", "wk_clamp_n"]
 R1_CENTRE = ["cm_diode", "cm_head", "s1_head", "cm_diode"]
-LOW_ROW = ["rs", "cm_hold", "cm_pair", "cm_tail", "cm_pair", "cm_switch", "s1_switch", "s1_tail"]
+LOW_ROW = ["cm_hold", "cm_pair", "cm_tail", "cm_pair", "cm_switch", "s1_switch", "s1_tail"]
 
 
 def tallest(names):
@@ -495,6 +495,7 @@ print("columns: centre %.2f, inner %.2f to %.2f, outer %.2f to %.2f" % (XC, XI0,
 print("rows: VSS %.2f, inverters %.2f, mid %.2f, cascodes %.2f to %.2f, top %.2f" % (
     VSS_RAIL[1], INV_RAIL[0], MID_RAIL[0], r2_rail, r2_top, TOP_RAIL[1]))
 SIDES = ((-1, "p"), (1, "n"))
+BOTTOM_RINGS = []
 
 # place the centre
 diode = {}
@@ -512,8 +513,8 @@ eqp = Mos("s1_eqp", -(width("pair") / 2 + WELL_GAP + width("s1_eqp") / 2), mid_r
 eqn = Mos("s1_eqn", width("pair") / 2 + GAP + width("s1_eqn") / 2, up_rail)
 
 # place the mirrored columns
-load_dev, casc, hold_x, hold_o1, drive, head2, clamp_p, switch2, sink, clamp_n, cc = (
-    {} for _ in range(11))
+load_dev, casc, hold_x, hold_o1, drive, head2, clamp_p, switch2, sink, bypass, clamp_n, cc = (
+    {} for _ in range(12))
 for sign, side in SIDES:
     mirror = sign < 0
     xs = pack(R1_SIDE, XI0)
@@ -529,7 +530,8 @@ for sign, side in SIDES:
     xs = pack(R4_OUTER, XO0)
     switch2[side] = Mos("s2_switch", sign * xs[0], up_rail, mirror=mirror)
     sink[side] = Mos("s2_sink", sign * xs[1], up_rail, mirror=mirror)
-    clamp_n[side] = Mos("wk_clamp_n", sign * xs[2], up_rail, mirror=mirror)
+    bypass[side] = Mos("s2_bypass", sign * xs[2], up_rail, mirror=mirror)
+    clamp_n[side] = Mos("wk_clamp_n", sign * xs[3], up_rail, mirror=mirror)
     cc_y = MID_RAIL[1] + 0.8 + CELLS["cc"]["bbox"].height() / 2
     cc[side] = Part("cc", sign * (XO0 + width("cc") / 2), cc_y, mirror=mirror)
 
@@ -543,25 +545,45 @@ for sign, side in SIDES:
         p = Mos("inv_p", x, inv_rail, up=False, mirror=sign < 0)
         tiles[side].append((n, p))
 
-# place the lower row
-low_x = pack(LOW_ROW, -XO1)
-low = []
-for x, name in zip(low_x, LOW_ROW):
-    if name == "rs":
-        top_edge = VSS_RAIL[0] - 1.5
-        low.append(Part("rs", x, top_edge - CELLS["rs"]["bbox"].height() / 2, flip=True))
-    else:
-        low.append(Mos(name, x, down_rail, up=False))
-rs, cm_hold, cm_pair1, cm_tail, cm_pair2, cm_switch, s1_switch, s1_tail = low
+# place C_b and R_b under each sink, mirrored
+# Each C_b keeps a lane on its inner side, where vbs comes down to its R_b.
+LANE = 1.9
+low_width = packed_width(LOW_ROW) + 1.0 + width("csg")
+X_EDGE = max(XO1 + 2.3, low_width / 2 + width("cb") + LANE)
+cb, rb = {}, {}
+for sign, side in SIDES:
+    cb_top = VSS_RAIL[0] - 0.6
+    cb[side] = Part("cb", sign * (X_EDGE - width("cb") / 2),
+                    cb_top - CELLS["cb"]["bbox"].height() / 2, mirror=sign > 0)
+    rb_top = cb[side].bbox.bottom - 0.8
+    rb[side] = Part("rb", sign * (X_EDGE - width("rb") / 2),
+                    rb_top - CELLS["rb"]["bbox"].height() / 2, mirror=sign > 0)
+X_LANE = {side: sign * (X_EDGE - width("cb") - LANE / 2) for sign, side in SIDES}
+CB_STRIP = {}
+for sign, side in SIDES:
+    plate = cb[side].plates("gs" + side, "o1" + side)
+    CB_STRIP[side] = [cb[side].trans * b for b in cb[side].info["m4"]
+                      if cb[side].trans * b != plate][0]
+
+# place the lower row and the lag capacitor between them
+low_x = pack(LOW_ROW, X_LANE["p"] + LANE / 2)
+low = [Mos(name, x, down_rail, up=False) for x, name in zip(low_x, LOW_ROW)]
+cm_hold, cm_pair1, cm_tail, cm_pair2, cm_switch, s1_switch, s1_tail = low
 csg_x = s1_tail.bbox.right + 1.0 + width("csg") / 2
 csg = Part("csg", csg_x, VSS_RAIL[0] - 1.0 - CELLS["csg"]["bbox"].height() / 2)
-low_bottom = down_rail - tallest(LOW_ROW[1:])
+low_bottom = down_rail - tallest(LOW_ROW)
+
+# put the sense resistors and capacitors under the row
+rs_top = low_bottom - 3.0
+rs = Part("rs", cm_hold.bbox.right + 2.0 + width("rs") / 2,
+          rs_top - CELLS["rs"]["bbox"].height() / 2)
 cs = {}
-cs_y = low_bottom - 4.0 - CELLS["cs"]["bbox"].height() / 2
-cs_x = csg.bbox.left - 1.6 - width("cs") / 2
-for sign, side in SIDES:
-    cs[side] = Part("cs", sign * abs(cs_x), cs_y, mirror=sign < 0)
-print("lower row from %.2f to %.2f, csg to %.2f" % (low[0].bbox.left, s1_tail.bbox.right, csg.bbox.right))
+x = rs.bbox.right + 1.5
+for side in ("p", "n"):
+    cs[side] = Part("cs", x + width("cs") / 2, rs_top - 1.0 - CELLS["cs"]["bbox"].height() / 2)
+    x += width("cs") + 1.5
+print("lower row from %.2f to %.2f, csg to %.2f, C_b from %.2f" % (
+    low[0].bbox.left, s1_tail.bbox.right, csg.bbox.right, cb["n"].bbox.left))
 
 
 VSS_Y = sum(VSS_RAIL) / 2
@@ -581,7 +603,6 @@ LANE_VCMFB = -(XC - 0.97)
 CENTRE_LANES = [LANE_EN3, LANE_EN_B3, LANE_EN_B1, LANE_VBN, LANE_EN1, LANE_VCMFB]
 
 # draw the supply rails across the core
-X_EDGE = XO1 + 2.3
 for net, (y0, y1) in (("VSS", VSS_RAIL), ("VDD", MID_RAIL), ("VDD", TOP_RAIL)):
     rect("m1", net, -X_EDGE, y0, X_EDGE, y1)
 pin("m1", "VSS", -X_EDGE, VSS_RAIL[0], -X_EDGE + 3.0, VSS_RAIL[1])
@@ -595,20 +616,23 @@ for sign in (-1, 1):
     stack("VDD", x, MID_Y, "m1", "m3", width=0.8)
     stack("VDD", x, TOP_Y, "m1", "m3", width=0.8)
 
-# feed the inverter rails
-for sign in (-1, 1):
+# Feed each inverter rail up the outer tile's VDD tie, which clears every tile output.
+for sign, side in SIDES:
     rect("m1", "VDD", sign * (XI0 - 0.3), INV_RAIL[0], sign * (XI1 + 0.2), INV_RAIL[1])
-    x = sign * (XI1 - 0.3)
+    x = tiles[side][-1][1].X(-0.85)
     vwire("m3", "VDD", x, INV_Y, MID_Y, 0.6)
     stack("VDD", x, INV_Y, "m1", "m3", width=0.6)
     stack("VDD", x, MID_Y, "m1", "m3", width=0.6)
 
 # set the met4 tracks
 for i, level in enumerate(("en1", "en_b1", "en_b3", "en3", "rst_b", "amp_en", "en2", "vbn",
-                           "VCMO", "en_b2", "en_b4", "en4")):
+                           "en_b4", "en_b2", "VCMO", "en4", "rst2", "vbs")):
     TRACKS[level] = INV_RAIL[1] + 0.6 + 0.9 * i
-# rst shares the en1 level on the other side of the axis
+
+# share levels with tracks that stay on the other side of the axis
 TRACKS["rst"] = TRACKS["en1"]
+TRACKS["rst_b2"] = TRACKS["en_b3"]
+TRACKS["rst_int"] = TRACKS["en3"]
 
 # draw the pair's buses
 half = TABLE_ROWS["pair"]["nf"]
@@ -756,8 +780,8 @@ for sign, side in SIDES:
     lo, hi = sk.span()
     sk.bus(ds, odd(sk), d_ds, h=1.0)
     sk.bus("VSS", even(sk), hi - 1.5, h=0.8)
-    straps(sk, "VSS", even(sk), hi - 1.5, VSS_Y)
-    to_track("vbn", mos_gate(sk, "vbn", 0.0), lower="m3")
+    straps(sk, "VSS", even(sk), hi - 1.5, VSS_Y,
+           clear=[CB_STRIP[side].center().x, X_LANE[side]])
 
     # one dr riser joins the switch and the drive, then met4 reaches the Cc bottom plate
     # at its contact strip, because other met3 must keep 1.2 um from the plate.
@@ -788,12 +812,74 @@ for sign, side in SIDES:
     pin("m3", sn, sn_x - 0.2, TRACKS["en1"] - 0.5, sn_x + 0.2, TRACKS["en1"] + 0.5)
     SN_LANE[side] = (sn_x, sn_top)
 
+# couple each sink gate to its half's o1 through C_b
+for sign, side in SIDES:
+    o1, gs = "o1" + side, "gs" + side
+    dv, sk, bp, cap, res = drive[side], sink[side], bypass[side], cb[side], rb[side]
+    y_turn = cap.bbox.top + 1.6
+
+    # drop o1 from the drive's gate onto the bottom-plate strip
+    x = CB_STRIP[side].center().x
+    point = dv.gate_stack(o1, dv.loc(x), upto="m3")
+    vwire("m3", o1, x, y_turn, point[1], 0.4)
+    stack(o1, x, y_turn, "m3", "m4")
+    vwire("m4", o1, x, CB_STRIP[side].top - 0.5, y_turn, 0.4)
+
+    # join the sink gate, the bypass drain and the top plate
+    sk.gate(gs)
+    x_gate, y_gate = sk.gate_stack(gs, sk.info["top_pads"][-1].center().x, upto="m4")
+    x_gs = bp.X(-1.5)
+    bp.bus(gs, [1], 4.0, reach=[x_gs])
+    stack(gs, x_gs, bp.Y(4.0), "m2", "m4")
+    hwire("m4", gs, min(x_gate, x_gs) - 0.25, max(x_gate, x_gs) + 0.25, y_gate, 0.5)
+    vwire("m4", gs, x_gs, cap.plate.top - 0.5, y_gate, 0.5)
+
+    # bypass sources on vbs, gate on rst2
+    bp.bus("vbs", [0, 2], 1.5)
+    to_track("vbs", bp.point(bp.sx(2), 1.5))
+    to_track("rst2", mos_gate(bp, "rst2", -0.8), lower="m3")
+
+    # chain the R_b segments, gs at the outer end and vbs at the inner end
+    ring = min(res.info["m1"], key=lambda b: b.bottom)
+    pads = [b for b in res.info["m1"] if b != ring]
+    tops = sorted([b for b in pads if b.center().y > 0], key=lambda b: b.left)
+    bottoms = sorted([b for b in pads if b.center().y < 0], key=lambda b: b.left)
+    BOTTOM_RINGS.append(res.trans * ring)
+    for k in range(len(tops) - 1):
+        row = bottoms if k % 2 == 0 else tops
+        name = "rb%s%d" % (side, k + 1)
+        a, b = res.trans * row[k], res.trans * row[k + 1]
+        tag("m1", name, a)
+        tag("m1", name, b)
+        y = a.bottom + 0.25 if row is bottoms else a.top - 0.25
+        rect("m1", name, min(a.left, b.left), y - 0.25, max(a.right, b.right), y + 0.25)
+
+    # reach the gs end from the top plate
+    end = res.trans * tops[0]
+    tag("m1", gs, end)
+    y = end.top - 0.4
+    stack(gs, end.center().x, y, "m1", "m4")
+    vwire("m4", gs, end.center().x, y, cap.plate.bottom + 0.5, 0.5)
+
+    # bring vbs down the lane to the vbs end
+    end = res.trans * tops[-1]
+    tag("m1", "vbs", end)
+    y = end.top - 0.4
+    x = X_LANE[side]
+    stack("vbs", end.center().x, y, "m1", "m4")
+    hwire("m4", "vbs", min(x, end.center().x) - 0.25, max(x, end.center().x) + 0.25, y, 0.5)
+    vwire("m4", "vbs", x, y, y_turn, 0.4)
+    stack("vbs", x, y_turn, "m3", "m4")
+    to_track("vbs", (x, y_turn), lower="m3")
+    if side == "p":
+        pin("m3", "vbs", x - 0.2, TRACKS["vbs"] - 1.5, x + 0.2, TRACKS["vbs"] - 0.5)
+
 # wire the inverter tiles
 INVERTERS_USED = {
-    "p": [("amp_en", "en_b3"), ("en_b3", "en3"), ("amp_en", "en_b1"), ("en_b1", "en1"),
-          ("rst_int", "rst_b")],
-    "n": [("rst_b", "rst"), ("amp_en", "en_b2"), ("en_b2", "en2"), ("amp_en", "en_b4"),
-          ("en_b4", "en4")],
+    "p": [("amp_en", "en_b1"), ("en_b1", "en1"), ("amp_en", "en_b2"), ("rst_int", "rst_b"),
+          ("rst_int", "rst_b2"), ("rst_b2", "rst2")],
+    "n": [("rst_b", "rst"), ("amp_en", "en_b3"), ("en_b3", "en3"), ("en_b2", "en2"),
+          ("amp_en", "en_b4"), ("en_b4", "en4")],
 }
 for sign, side in SIDES:
     for (n, p), (net_in, net_out) in zip(tiles[side], INVERTERS_USED[side]):
@@ -810,8 +896,7 @@ for sign, side in SIDES:
         for net, (x, y) in ((net_in, gb), (net_out, (px, py))):
             if net in TRACKS:
                 to_track(net, (x, y), lower="m3")
-        if net_in == "rst_int":
-            vwire("m3", net_in, gb[0], gb[1], TRACKS["en1"] + 0.5, 0.4)
+        if net_in == "rst_int" and net_out == "rst_b":
             pin("m3", net_in, gb[0] - 0.2, TRACKS["en1"] - 0.5, gb[0] + 0.2, TRACKS["en1"] + 0.5)
 
 # wire the CMFB loads
@@ -981,9 +1066,7 @@ ring = min(rs.info["m1"], key=lambda b: b.bottom)
 rs_pads = [b for b in rs.info["m1"] if b != ring]
 tops = sorted([b for b in rs_pads if b.center().y > 0], key=lambda b: b.left)
 bottoms = sorted([b for b in rs_pads if b.center().y < 0], key=lambda b: b.left)
-ring = rs.trans * ring
-tag("m1", "VSS", ring)
-rect("m1", "VSS", ring.left + 1.0, ring.bottom, ring.right - 1.0, VSS_RAIL[0] + 0.1)
+BOTTOM_RINGS.append(rs.trans * ring)
 segments = len(tops)
 
 
@@ -1043,31 +1126,39 @@ vwire("m4", "VSS", strip.center().x, strip.top - 1.0, VSS_Y, strip.width())
 hwire("m4", "VSS", min(x_tie, strip.left), max(x_tie, strip.right), VSS_Y, 0.6)
 stack("VSS", x_tie, VSS_Y, "m1", "m4", width=0.6)
 
-# wire snp
-x_lane = ends["snp"].center().x
-sn_x, sn_top = SN_LANE["p"]
-y_end = ends["snp"].center().y
-riser("snp", sn_x, sn_top, y_end)
-hwire("m2", "snp", min(sn_x, x_lane) - 0.185, max(sn_x, x_lane) + 0.185, y_end, 0.37)
-stack("snp", x_lane, y_end, "m1", "m2")
-plate_p = cs["p"].plate
-y_snp = cs["p"].bbox.bottom - 0.8
-stack("snp", sn_x, y_snp, "m3", "m4")
-hwire("m4", "snp", sn_x - 0.25, plate_p.center().x + 0.25, y_snp, 0.5)
-vwire("m4", "snp", plate_p.center().x, y_snp, plate_p.center().y, 0.5)
+# Run snp and snn in along the VSS rail on met5, because over the lag capacitor a run
+# gave the sense node more coupling to one output than to the other.
+x_snp = ends["snp"].center().x - 1.6
+y_cs = cs["p"].bbox.bottom
+for side, net, x, depth, y_line in (("p", "snp", x_snp, 0.4, y_cs - 1.2),
+                                    ("n", "snn", x_snp + 3.3, 1.2, y_cs - 3.0)):
+    sn_x, sn_top = SN_LANE[side]
+    end = ends[net]
+    y_end = end.top - depth
+    vwire("m3", net, sn_x, sn_top, VSS_Y, 0.4)
+    stack(net, sn_x, VSS_Y, "m3", "m5")
+    hwire("m5", net, min(sn_x, x) - 0.8, max(sn_x, x) + 0.8, VSS_Y, 1.6)
+    vwire("m5", net, x, y_line, VSS_Y, 1.6)
 
-# Run snn along the VSS rail, because over the lag capacitor it gave the sense node
-# more coupling to snn than to snp.
-sn_x, sn_top = SN_LANE["n"]
-end = ends["snn"]
-vwire("m3", "snn", sn_x, sn_top, VSS_Y, 0.4)
-stack("snn", sn_x, VSS_Y, "m3", "m5")
-stack("snn", end.center().x, end.center().y, "m1", "m5")
-vwire("m5", "snn", end.center().x, end.center().y, VSS_Y, 1.6)
-hwire("m5", "snn", end.center().x - 0.8, sn_x + 0.8, VSS_Y, 1.6)
-plate_n = cs["n"].plate
-vwire("m5", "snn", plate_n.center().x, plate_n.center().y, VSS_Y, 1.6)
-stack("snn", plate_n.center().x, plate_n.center().y, "m4", "m5", width=1.6)
+    # reach the chain's start
+    stack(net, end.center().x, y_end, "m1", "m3")
+    hwire("m3", net, min(x, end.center().x) - 0.25, max(x, end.center().x) + 0.25, y_end, 0.5)
+    stack(net, x, y_end, "m3", "m5")
+
+    # reach the capacitor's top plate from below
+    plate = cs[side].plate
+    stack(net, x, y_line, "m4", "m5")
+    hwire("m4", net, x - 0.25, plate.center().x + 0.25, y_line, 0.5)
+    vwire("m4", net, plate.center().x, y_line, plate.center().y, 0.5)
+
+# run a VSS rail under the resistors for their rings, fed from the lag capacitor's strip
+y_rail = min(b.bottom for b in BOTTOM_RINGS)
+rect("m1", "VSS", -X_EDGE, y_rail, X_EDGE, y_rail + 0.5)
+for ring in BOTTOM_RINGS:
+    tag("m1", "VSS", ring)
+    rect("m1", "VSS", ring.left, y_rail, ring.right, ring.top)
+vwire("m4", "VSS", strip.center().x, y_rail + 0.25, strip.bottom + 1.0, strip.width())
+stack("VSS", strip.center().x, y_rail + 0.25, "m1", "m4")
 
 # pin amp_en
 n, p = tiles["p"][0]
