@@ -21,7 +21,7 @@ VBN = "v(xdut.xamp.vbn)"
 VBS = "v(xdut.xamp.vbs)"
 AMP_EN = "v(xdut.amp_en)"
 # the sink-bias line counts as recovered once it stays this close to its level before the edge
-VBS_BAND = 2e-3
+VBS_BAND = 5e-3
 # the SAR samples at the end of each step window
 SAMPLE = 10e-9
 

@@ -24,15 +24,17 @@ xm5n drn o1n vddn VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=1.5 nf=12 ad=17.4 as=2
 xm6p dsp gsp VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=165 ps=185
 xm6n dsn gsn VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=165 ps=185
 
-* gate coupling C_b, 0.45 pF for k near 0.35 against the 0.85 pF sink gate, o1 on the bottom plate
-* 0.6 pF gave a larger common-mode swing in the step at tt and ss_cold, and 0.3 pF let the sink's
-* drain capacitance move the gates by 11 mV in a full step, which then drifted out through R_b.
-xcbp gsp o1p sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xcbn gsn o1n sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* gate coupling C_b, 0.7 pF for k near 0.45 against the 0.85 pF sink gate, o1 on the bottom plate
+* The output swing reaches each gate through the sink's drain overlap and stays there for the
+* length of a step, which lowers the stage's output resistance. With 0.45 pF the gain read
+* 1.980 at ff_hot on the drawn core. A larger C_b dilutes that coupling, at the cost of a larger
+* common-mode swing in the step at the slow corners.
+xcbp gsp o1p sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7
+xcbn gsn o1n sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7
 
-* gate return R_b, 300 kOhm for about 390 ns with C_b and the gate
-* Twice the first value, so the drift of the gates after a full step falls mostly after the step
-* window. At 150 kOhm it cost 3 ns of settling at ff_hot.
+* gate return R_b, 300 kOhm for about 480 ns with C_b and the gate
+* Its noise reaches the output above that corner, so a larger R_b is quieter. At 150 kOhm the
+* noise at 1 MHz was 12.4 nV/rtHz at ff_hot against 10.7 with fixed sinks.
 xrbp gsp vbs VSS sky130_fd_pr__res_high_po_0p35 l=300
 xrbn gsn vbs VSS sky130_fd_pr__res_high_po_0p35 l=300
 

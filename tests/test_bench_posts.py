@@ -36,7 +36,7 @@ VBN_BUMP = 0.015
 VBS_LEVEL = 0.72
 VBS_DIP = 0.300
 VBS_TAU = 4e-9
-VBS_RECOVERY = VBS_TAU * np.log(VBS_DIP / 2e-3)
+VBS_RECOVERY = VBS_TAU * np.log(VBS_DIP / 5e-3)
 # common-mode bumps in the full-step windows, and one in the half-step window that must not count
 CM_STEP_PEAKS = (0.025, -0.0125)
 CM_PIN_PEAKS = (-0.0025, 0.005)
@@ -291,7 +291,7 @@ def test_conv_cm_step(tmp_path, peaks, worst):
 
 @pytest.mark.parametrize("dip, tau", [(VBS_DIP, VBS_TAU), (VBS_DIP / 3, 2 * VBS_TAU)], ids=["deep_fast", "shallow_slow"])
 def test_conv_vbs_recovery(tmp_path, dip, tau):
-    # An exponential return leaves the 2 mV band at tau ln(dip / 2 mV) after the edge.
+    # An exponential return enters the 5 mV band at tau ln(dip / 5 mV) after the edge.
     t, vectors, _ = conv_run(TAUS)
     # The line drops once amp_en has risen, and the edge is read where amp_en crosses VDD/2.
     vectors["v(xdut.xamp.vbs)"] = vbs_wave(t, dip=dip, tau=tau, edge=T_AMP_EN + T_EDGE)
@@ -299,12 +299,12 @@ def test_conv_vbs_recovery(tmp_path, dip, tau):
     values = conv_post.figures(wrdata.read(path), VDD, 3, VCMO)
     print(f"sink-bias line: droop {values['vbs_droop_mv']:.1f} mV, back in {values['vbs_recovery_ns']:.2f} ns")
     assert values["vbs_droop_mv"] == pytest.approx(dip * 1e3, rel=1e-3)
-    assert values["vbs_recovery_ns"] == pytest.approx((tau * np.log(dip / 2e-3) + T_EDGE / 2) * 1e9, abs=0.06)
+    assert values["vbs_recovery_ns"] == pytest.approx((tau * np.log(dip / 5e-3) + T_EDGE / 2) * 1e9, abs=0.06)
 
 
 @pytest.mark.parametrize("dip, bump", [(VBN_DIP, VBN_BUMP), (VBN_BUMP, VBN_DIP)], ids=["dip_larger", "bump_larger"])
 def test_conv_vbs_kick(tmp_path, dip, bump):
-    # The line last leaves the band on its bump 10 ns after amp_en starts to rise, sqrt(ln(bump / 2 mV)) ns after
+    # The line last leaves the band on its bump 10 ns after amp_en starts to rise, sqrt(ln(bump / 5 mV)) ns after
     # the bump's peak, and the edge is read where amp_en crosses VDD/2, half an edge later.
     t, vectors, _ = conv_run(TAUS)
     vectors["v(xdut.xamp.vbs)"] = vbn_wave(t, dip=dip, bump=bump)
@@ -314,14 +314,14 @@ def test_conv_vbs_kick(tmp_path, dip, bump):
           f"back in {values['vbs_recovery_ns']:.2f} ns")
     assert values["vbs_droop_mv"] == pytest.approx(dip * 1e3, abs=0.1)
     assert values["vbs_rise_mv"] == pytest.approx(bump * 1e3, abs=0.1)
-    assert values["vbs_recovery_ns"] == pytest.approx(10 + np.sqrt(np.log(bump / 2e-3)) - T_EDGE / 2 * 1e9, abs=0.06)
+    assert values["vbs_recovery_ns"] == pytest.approx(10 + np.sqrt(np.log(bump / 5e-3)) - T_EDGE / 2 * 1e9, abs=0.06)
 
 
 def test_conv_vbs_not_recovered(tmp_path):
     t, vectors, _ = conv_run(TAUS)
     vectors["v(xdut.xamp.vbs)"] = vbs_wave(t, tau=1e-6)
     path = write_wrdata(tmp_path / "conv.dat", ("time", t), vectors)
-    with pytest.raises(SystemExit, match="still 2 mV off its level at READY") as error:
+    with pytest.raises(SystemExit, match="still 5 mV off its level at READY") as error:
         conv_post.figures(wrdata.read(path), VDD, 3, VCMO)
     print("refused:", error.value)
 
