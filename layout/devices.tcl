@@ -2,9 +2,11 @@
 
 # Each row gives the cell, the generator, the total W, L and fingers of a transistor,
 # w and l of a MIM, or the total l and segment count of a resistor, then the share of
-# each source and drain strip covered by met1, in percent.
+# each source and drain strip covered by met1, in percent. A share written as two values,
+# such as 100/25, applies to the even and the odd strips counted from the cell's edge.
 # The cascodes and their CMFB replicas take met1 over part of each strip only, which cuts
-# the coupling between their drains and sources.
+# the coupling between their drains and sources. The stage-2 sinks do so on their drain
+# strips, which cuts the coupling from the output to their AC-coupled gates.
 set devices {
   pair        nfet_01v8_lvt      144    0.6    8    100
   s1_tail     nfet_01v8          160    1      16   100
@@ -16,7 +18,7 @@ set devices {
   s1_casc     pfet_01v8_lvt      320    0.5    16   25
   s2_head     pfet_01v8          100    0.15   10   100
   s2_drive    pfet_01v8_lvt      120    1.5    12   100
-  s2_sink     nfet_01v8          160    1      16   100
+  s2_sink     nfet_01v8          160    1      16   100/25
   s2_switch   nfet_01v8          40     0.15   4    100
   s2_bypass   nfet_01v8_lvt      8      0.15   2    100
   cm_tail     nfet_01v8          80     1      8    100
@@ -77,8 +79,15 @@ foreach {name generator width length fingers cover} $devices {
       dict set params nf $count
       dict set params topc 1
       dict set params botc 0
-      dict set params viasrc $cover
-      dict set params viadrn $cover
+      # The generator calls the even strips drains and the odd strips sources.
+      if {[string first / $cover] >= 0} {
+        lassign [split $cover /] even odd
+      } else {
+        set even $cover
+        set odd $cover
+      }
+      dict set params viadrn $even
+      dict set params viasrc $odd
       # Metal on the guard ring's bottom side becomes the row's supply rail.
       dict set params viagb 100
     }

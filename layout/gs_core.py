@@ -774,7 +774,9 @@ for sign, side in SIDES:
     lo, hi = sw.span()
     d_sw = hi - 1.5
     sw.bus(dr, odd(sw), d_sw)
-    d_ds = lo + 1.5
+    # The sink's drain strips carry met1 over their middle quarter only, so the drains
+    # are joined there.
+    d_ds = (lo + hi) / 2
     sw.bus(ds, even(sw), d_ds, h=1.0, reach=[sk.gx(len(sk.info["strips"]) - 2)])
     to_track("en2", mos_gate(sw, "en2", -1.3), lower="m3")
     lo, hi = sk.span()
