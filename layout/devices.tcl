@@ -7,6 +7,7 @@
 # The cascodes and their CMFB replicas take met1 over part of each strip only, which cuts
 # the coupling between their drains and sources. The stage-2 sinks do so on their drain
 # strips, which cuts the coupling from the output to their AC-coupled gates.
+# R_b has as many segments as fit under its C_b, which keeps that corner short.
 set devices {
   pair        nfet_01v8_lvt      144    0.6    8    100
   s1_tail     nfet_01v8          160    1      16   100
@@ -35,11 +36,11 @@ set devices {
   inv_n       nfet_01v8          0.84   0.15   1    100
   inv_p       pfet_01v8          1.68   0.15   1    100
   cc          cap_mim_m3_1       25.5   25.5   -    -
-  cb          cap_mim_m3_1       15     15     -    -
+  cb          cap_mim_m3_1       18.7   18.7   -    -
   cs          cap_mim_m3_1       11     11     -    -
   csg         cap_mim_m3_1       32     32     -    -
   rs          res_high_po_0p35   -      196    12   -
-  rb          res_high_po_0p35   -      300    20   -
+  rb          res_high_po_0p35   -      300    24   -
 }
 
 set out [file normalize build/layout/devices]

@@ -457,7 +457,7 @@ R3_SIDE = ["wk_hold"]
 R3_OUTER = ["s2_drive", "s2_head", "wk_clamp_p"]
 R4_OUTER = ["s2_switch", "s2_sink", "s2_bypass", "wk_clamp_n"]
 R1_CENTRE = ["cm_diode", "cm_head", "s1_head", "cm_diode"]
-LOW_ROW = ["cm_hold", "cm_pair", "cm_tail", "cm_pair", "cm_switch", "s1_switch", "s1_tail"]
+LOW_ROW = ["cm_pair", "cm_tail", "cm_pair", "cm_switch", "s1_switch", "s1_tail"]
 
 
 def tallest(names):
@@ -547,7 +547,7 @@ for sign, side in SIDES:
 
 # place C_b and R_b under each sink, mirrored
 # Each C_b keeps a lane on its inner side, where vbs comes down to its R_b.
-LANE = 1.9
+LANE = 1.2
 low_width = packed_width(LOW_ROW) + 1.0 + width("csg")
 X_EDGE = max(XO1 + 2.3, low_width / 2 + width("cb") + LANE)
 cb, rb = {}, {}
@@ -555,7 +555,7 @@ for sign, side in SIDES:
     cb_top = VSS_RAIL[0] - 0.6
     cb[side] = Part("cb", sign * (X_EDGE - width("cb") / 2),
                     cb_top - CELLS["cb"]["bbox"].height() / 2, mirror=sign > 0)
-    rb_top = cb[side].bbox.bottom - 0.8
+    rb_top = cb[side].bbox.bottom - 0.3
     rb[side] = Part("rb", sign * (X_EDGE - width("rb") / 2),
                     rb_top - CELLS["rb"]["bbox"].height() / 2, mirror=sign > 0)
 X_LANE = {side: sign * (X_EDGE - width("cb") - LANE / 2) for sign, side in SIDES}
@@ -568,20 +568,24 @@ for sign, side in SIDES:
 # place the lower row and the lag capacitor between them
 low_x = pack(LOW_ROW, X_LANE["p"] + LANE / 2)
 low = [Mos(name, x, down_rail, up=False) for x, name in zip(low_x, LOW_ROW)]
-cm_hold, cm_pair1, cm_tail, cm_pair2, cm_switch, s1_switch, s1_tail = low
+cm_pair1, cm_tail, cm_pair2, cm_switch, s1_switch, s1_tail = low
 csg_x = s1_tail.bbox.right + 1.0 + width("csg") / 2
 csg = Part("csg", csg_x, VSS_RAIL[0] - 1.0 - CELLS["csg"]["bbox"].height() / 2)
 low_bottom = down_rail - tallest(LOW_ROW)
 
 # put the sense resistors and capacitors under the row
 rs_top = low_bottom - 3.0
-rs = Part("rs", cm_hold.bbox.right + 2.0 + width("rs") / 2,
+rs = Part("rs", cm_pair1.bbox.left + 1.5 + width("rs") / 2,
           rs_top - CELLS["rs"]["bbox"].height() / 2)
 cs = {}
 x = rs.bbox.right + 1.5
 for side in ("p", "n"):
     cs[side] = Part("cs", x + width("cs") / 2, rs_top - 1.0 - CELLS["cs"]["bbox"].height() / 2)
     x += width("cs") + 1.5
+
+# Hang the sense hold switch under the stage-1 tail, beside the lag capacitor, because
+# at the end of the row it set the core's width.
+cm_hold = Mos("cm_hold", csg.bbox.left - 5.0, rs_top, up=False)
 print("lower row from %.2f to %.2f, csg to %.2f, C_b from %.2f" % (
     low[0].bbox.left, s1_tail.bbox.right, csg.bbox.right, cb["n"].bbox.left))
 
@@ -1054,6 +1058,12 @@ cm_hold.gate("en_b3")
 point = cm_hold.gate_stack("en_b3", 0.0)
 riser("en_b3", point[0], point[1], LOW_LINES["en_b3"], lower0="m3", lower1="m2")
 ATTACH[("en_b3", "low_en_b3")].append(point[0])
+
+# tie its ring to the stage-1 tail's VSS bus
+ring = cm_hold.local(cm_hold.info["ring"])
+x = min((s1_tail.gx(k) for k in even(s1_tail)), key=lambda v: abs(v - cm_hold.x - 2.2))
+rect("m1", "VSS", min(ring.left, x - 0.16), ring.bottom, max(ring.right, x + 0.16), ring.top)
+riser("VSS", x, ring.center().y, s1_tail.Y(s1_tail.span()[1] - 1.5), lower0="m1")
 
 # sense on the error pair's gate
 cm_pair1.gate("sense")
