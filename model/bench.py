@@ -26,9 +26,9 @@ GAIN = 2.0
 # the transistor gain must be near G for the comparison to mean anything
 GAIN_TOLERANCE = 0.05
 # the form whose error is the model_agreement row and whose parameters are saved
-# The pair's curve with the buffer's zero gave the smallest error at the worst corner of the
-# four forms on the extracted core. Where the fit band holds no zero it is the curve alone.
-FORM = "curve_zero"
+# The pair's curve gave the smallest error at the worst corner of the four forms on the
+# extracted core with the class-AB sinks (33.0 % at ss_cold, against 34.7 % with the zero).
+FORM = "curve"
 
 
 def environment(name):
