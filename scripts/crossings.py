@@ -18,7 +18,8 @@ FIGURES = {
     "loop": ["output_cm_mv", "load_margin_mv", "cascode_margin_mv", "dc_gain_db", "pm_dm_deg", "pm_cm_deg"],
     "latch": ["cm_error_mv", "recover_ns"],
     "sleep": ["ipd_ua"],
-    "conv": ["gain", "settle_ns", "first_settle_ns", "wake_ns", "vbn_droop_mv", "cm_ready_mv", "power_mw"],
+    "conv": ["gain", "settle_ns", "first_settle_ns", "wake_ns", "vbn_droop_mv", "vbs_droop_mv", "cm_ready_mv",
+             "cm_step_mv", "cm_step_pin_mv", "power_mw"],
     "reset": ["reset_error_mv", "wake_error_mv", "sum_edge_mv", "a_r"],
 }
 
