@@ -418,3 +418,102 @@ the operating point still landed at the balanced state from its nodeset. On
 the redrawn core it landed with the servo clipped and the outputs at the
 rails, and ``core_dc_gain`` read 5.1 dB at ff_hot. With the sign reversed the
 servo closes a negative loop on both netlists.
+
+Class-AB sinks and the compensation
+-----------------------------------
+
+The common-mode tail of the full step came from stage 2 (note above). The
+falling side slewed on its fixed 400 uA sink, which carries both the load and
+Cc, while the rising side followed the rate that Cc sets. On the extracted core
+at tt the output common mode on the SAR capacitors rose 44 mV and fell to
+-22.6 mV in the full step (conv, commit 9121ddd), and the step settled in
+17.7 ns. Each sink is now class AB. Its gate follows its own half's o1 through
+C_b and returns to a sink-bias line (vbs) of its own through R_b, and a switch
+across R_b holds the gate on the line whenever rst_int is high.
+
+The first cut followed the plan, with C_b at 0.6 pF, R_b at 150 kOhm and Cc
+still 2 pF. The step at tt then settled in 18.0 ns on the schematic core,
+slower than the 16.1 ns of the fixed sinks, because the sinks' share of the
+stage-2 transconductance raised the second pole. The differential margin rose
+to 85.8 deg (loop at tt) and the linear part of the step ran with a time
+constant near 2.5 ns. The common mode on the SAR capacitors swung +15.9 and
+-39.9 mV. Cc is now 1.3 pF, which gives 71.6 deg at tt and 67.9 deg at
+ff_hot on the schematic core with the final C_b, and a step of about 10 ns at
+tt.
+
+.. image:: img/step_tail.png
+
+The plot compares the rising full step at tt on the extracted core before and
+after the change. It is drawn by ``scripts/plot_step_tail.py`` from the
+``conv.dat`` of ``signoff sim signoff/gumsettle.toml conv --corner tt
+--samples 0`` on commit 9121ddd and from the recorded run named in
+``results/run.txt``.
+
+Sink drain overlap on an AC-coupled gate
+----------------------------------------
+
+With C_b at 0.45 pF and R_b at 300 kOhm the drawn core gave a gain of 1.9799 at
+ff_hot, under the 1.98 of the ``function`` row, against 1.9912 with the fixed
+sinks. Each output swings by 0.5 V in a full step, and the sink's
+drain-to-gate capacitance moves its gate, which has no DC path faster than R_b.
+The gate then holds that move for the length of a step, so the sink acts as a
+conductance of about gm6 Cgd / (C_b + Cgg) on the output. By an estimate from
+the device sizes that is about twice the output conductance of stage 2, which
+lowers the loop gain inside a step. R_b at 600 kOhm and 1.2 MOhm left the gain at 1.984 on the schematic, so
+the relaxation through R_b is not what sets it. A larger C_b dilutes the
+coupling. At 0.7 pF the drawn core gives 1.9846 at ff_hot, and the sink's drain
+strips carry met1 over their middle quarter only, which cut the wiring from
+gate to drain from 10.1 to 7.6 fF. A cascode in the sink's drain (160/1 um on
+vcn) gave 1.998 at tt, but pm_diff fell to 59.1 deg and pm_cm to 46.3 deg at
+ff_hot, so it is not used.
+
+Noise of R_b
+------------
+
+R_b's thermal noise reaches the sink gate above the corner of R_b against the
+gate's capacitance. With C_b at 0.45 pF the noise testbench gave 12.4 nV/rtHz at
+1 MHz at ff_hot with R_b at 150 kOhm, 11.7 at 300 kOhm and 11.2 at 600 kOhm,
+against 10.7 with the fixed sinks (schematic core). Without C_b the gate noise
+reached 15.4 nV/rtHz. R_b is 300 kOhm, and with C_b at 0.7 pF the schematic
+gives 11.3 nV/rtHz at ff_hot.
+
+R_b bypass too weak for a reset phase
+-------------------------------------
+
+With a 2/0.15 um bypass the reset testbench left 1.56 mV after a two-clock
+reset phase with a -0.5 V move at ss_cold, and -0.82 mV after the move in the
+wake. The bypass was too weak to hold the gates while o1 moved in the reset
+phase, so the output difference that Cf stored followed them. At 8/0.15 um the
+errors are -0.14 and +0.08 mV on the schematic core.
+
+Common mode on the SAR capacitors
+---------------------------------
+
+The ``cm_step`` row holds the output common mode on the SAR capacitors to
+10 mV from VCMO through the full step. The SAR's switch sets a floor under it
+that the amplifier cannot remove. Its NMOS conducts best near 0.55 V and its
+PMOS near 1.05 V, with unequal resistance, so the two sampling capacitors lag
+their outputs by different amounts while the outputs slew. The differential
+output of the tt step, applied as two exactly opposite outputs about 0.8 V to
+the bench's switch and csar in a separate ngspice deck, gave +12.5 and -8.2 mV
+of common mode on the capacitors at tt, +20.6 and -17.8 mV at ss_hot, +32.1
+and -32.2 mV at ss_cold and +3.6 and -2.2 mV at ff_hot. A 0.5 V ramp in 5 ns
+gave +11.8 and -15.2 mV at tt, and in 10 ns +7.9 and -9.5 mV. Only a step
+slewed about three times slower than the ``settle`` row allows at ss_cold
+would fit under 10 mV there.
+
+Three attempts were recorded on the schematic core, each at tt, ss_cold and
+ff_hot with ``conv`` on a copy of the tree (the common mode on the SAR
+capacitors first, then at the pins):
+
+1. C_b from 0.3 to 1.0 pF with Cc at 1.3 and 1.6 pF: 22.9 to 33.5 mV at tt,
+   33.1 to 39.1 mV at ss_cold and 13.2 to 27.1 mV at ff_hot (9.4 to 37.5 mV at
+   the pins). A larger C_b moves the swing from positive to negative.
+2. Four 0.1 pF capacitors from both outputs to both sink gates, which feed the
+   output common mode back to the sinks and cancel for a difference: 21.8,
+   35.1 and 19.3 mV (8.7, 13.4 and 17.8 mV at the pins).
+3. A cascode in each sink's drain on an ideal 1.2 V bench source: 27.5 mV at
+   tt and 29.4 mV at ff_hot (16.0 and 29.2 mV at the pins).
+
+The row stays open with the figures of the recorded run. The pins figure
+(``cm_step_pin_mv``) is printed beside it.

@@ -13,6 +13,9 @@ arithmetic and single-device operating points. Rows 23 to 27 came from reading
 the drawn core, the model, the sequencer and the datasheet as netlists,
 waveforms and documents, and rows 28 to 32 from a second reading of the plan
 that followed them, with arithmetic and three single-device operating points.
+Rows 33 and 34 came from reading the full step of the redrawn core and a
+clean-clone CI run, and rows 35 to 39 from a reading of the class-AB plan
+against the circuit as built, with arithmetic on the measured device figures.
 
 .. list-table::
    :header-rows: 1
@@ -286,3 +289,79 @@ that followed them, with arithmetic and three single-device operating points.
        macro, and its check comes with it.
      - Not covered yet. The macro configuration's LVS and a build check on
        the cell list come with the drawn macro.
+   * - 33
+     - The full 1 V step on the extracted core carried a common-mode tail. The
+       falling side slewed on its fixed 400 uA sink while the rising side
+       followed Cc, the output common mode rose 44 mV and undershot to
+       -22 mV at tt, and a -1.5 mV differential plateau made the step settle
+       in 17.7 ns against 11.4 ns from the model.
+     - serious
+     - Each sink is class AB: its gate follows its own half's o1 through a
+       0.7 pF C_b and returns to a sink-bias line through a 300 kOhm R_b,
+       bypassed while rst_int is high. Cc is 1.3 pF, because the class-AB
+       stage raised the second pole. The common mode on the SAR capacitors
+       stays above 10 mV, because the SAR's switch alone puts 12.5 mV at tt
+       and 32 mV at ss_cold on a step with no output common mode (design
+       notes).
+     - ``cm_step`` row, open, with ``cm_step_pin_mv`` printed beside it;
+       ``settle`` and ``model_agreement`` rows; the step plot in the design
+       notes.
+   * - 34
+     - CI had little room left. An idle clean clone took 29.6 minutes on
+       8 cores on one machine, 1700 s of them in the spec check, and the
+       standby testbench and the macro will add theirs.
+     - moderate
+     - The reset testbench's reference reset is 120 ns instead of 400 ns, the
+       conversion, reset and start-up testbenches let the time step grow
+       between edges, and the start-up testbench releases PD sooner after the
+       ramp. Each figure that a row judges moved by less than 2 % at the
+       corners tried.
+     - The summed run time of the spec check, measured on a clean clone.
+   * - 35
+     - The amp_en edge drains the sink-bias line. The o1 plate of each C_b
+       sits at VDD in SLEEP and BIAS and falls by about 1 V at amp_en while
+       the bypass ties the gate to its line. vbn through an RC would take
+       that charge from the 20 uA reference and from both tails.
+     - serious
+     - The sinks have a line of their own, a 26/1 um diode fed with 60 uA
+       from its own PMOS branch in gs_bias. vbn does not reach stage 2.
+     - The conversion testbench prints ``vbs_droop_mv`` and
+       ``vbs_recovery_ns`` beside ``vbn_droop_mv``; ``first_step`` and
+       ``first_step_mismatch`` rows; the conversion testbench at ss_cold
+       with the 16 uA reference in the crossing runs.
+   * - 36
+     - A reset phase inherits the previous output through C_b. After a long
+       hold at full scale R_b relaxes each gate, and when EQ joins the o1
+       nodes C_b moves the gates apart and puts several mV on the output
+       that Cf stores.
+     - serious
+     - The R_b bypass is closed whenever rst_int is high, in every state
+       before RUN and in every reset phase. It is 8/0.15 um, because 2 um
+       left 1.6 mV after a reset phase at ss_cold.
+     - ``reset`` row, whose testbench holds the output at +0.5 V for 1 us
+       before one of its reset phases.
+   * - 37
+     - Lowering the sinks to 250 uA would raise o1 past the cascode margin
+       at ff_hot, or need a smaller stage-2 PMOS and cost pm_cm.
+     - moderate
+     - The sinks stay at 400 uA at rest.
+     - ``cascode_margin``, ``dc_gain`` and ``pm_cm`` rows at ff_hot.
+   * - 38
+     - A faster or degenerated CM loop has already failed here, on pm_cm or
+       on the static CM error.
+     - moderate
+     - The lag stays and the CMFB is unchanged. The excursion is taken in
+       stage 2.
+     - ``pm_cm``, ``latch`` and ``cm_sample_mismatch`` rows.
+   * - 39
+     - Removing the tail does not close the model row at ss_cold_rclow,
+       where the model was the slower one.
+     - moderate
+     - The model has two more forms, the pair's measured large-signal curve
+       in place of the rate limit and the current buffer's zero fitted with
+       both poles, and the two together. The bench prints each form's error,
+       and the row is judged on the curve. With the class-AB sinks the slow
+       corners settle later than every form predicts, because their step
+       still carries a common-mode swing that a differential model leaves
+       out.
+     - ``model_agreement`` row at every corner, open.
