@@ -38,9 +38,18 @@ RST_INT_DELAY = 3e-9
 # extracted core at ss_cold)
 EDGE_LEAD = 0.3e-9
 
-# the three reset-phase moves, in V differential, and how far a run's may be from them
+# the moves of the three reset phases after a short hold, in V differential, and how far a run's
+# may be from them
 MOVES = {"error_025_mv": 0.25, "error_050_mv": 0.5, "error_050n_mv": -0.5}
 MOVE_TOLERANCE = 0.01
+
+# one reset phase follows a hold of at least HOLD with the output at full scale, put there by an
+# input change of HOLD_STEP either way, and its own move is HOLD_MOVE either way
+HOLD = 1e-6
+HOLD_STEP = 0.25
+HOLD_MOVE = 0.5
+HOLD_NAME = "error_hold_mv"
+PHASES = len(MOVES) + 1
 
 # the move before each reset phase must move the output by twice the input within this
 GAIN_TOLERANCE = 0.1
@@ -109,15 +118,17 @@ def figures(data, vdd):
     release = pd_release(t, data["v(pd_s)"])
     ready = one_rise(t, data["v(ready)"], vdd, release, "READY")
 
-    # RST: released before READY, then the long reset and three reset phases
+    # RST: released before READY, then the long reset and four reset phases
     rst = edges(t, data["v(rst_s)"])
-    if len(rst) != 9:
-        raise SystemExit(f"expected 9 RST edges (the release and four reset phases), found {len(rst)}")
-    if [sign for _, sign in rst] != [-1.0] + [1.0, -1.0] * 4:
+    count = 1 + 2 * (PHASES + 1)
+    if len(rst) != count:
+        raise SystemExit(f"expected {count} RST edges (the release, the long reset and {PHASES} reset phases), "
+                         f"found {len(rst)}")
+    if [sign for _, sign in rst] != [-1.0] + [1.0, -1.0] * (PHASES + 1):
         raise SystemExit("RST edges out of order: expected a release, then rising and falling edges in turn")
     if rst[0][0] > ready:
         raise SystemExit("RST falls after READY, so rst_int does not fall at READY")
-    phases = [(rst[index][0], rst[index + 1][0]) for index in range(1, 9, 2)]
+    phases = [(rst[index][0], rst[index + 1][0]) for index in range(1, count, 2)]
     (long_rise, long_fall), short = phases[0], phases[1:]
     if long_fall - long_rise < LONG_MIN:
         raise SystemExit(f"the long reset lasts {(long_fall - long_rise) * 1e9:.1f} ns, "
@@ -135,9 +146,9 @@ def figures(data, vdd):
 
     # input moves: one in the wake, then one before and one at each reset phase
     moves = [start for start, _ in edges(t, vin)]
-    if len(moves) != 7:
-        raise SystemExit(f"expected 7 input moves (one in the wake, then one before and one at each of three "
-                         f"reset phases), found {len(moves)}")
+    if len(moves) != 1 + 2 * PHASES:
+        raise SystemExit(f"expected {1 + 2 * PHASES} input moves (one in the wake, then one before and one at "
+                         f"each of {PHASES} reset phases), found {len(moves)}")
     wake = moves[0]
     if not release < wake < ready:
         raise SystemExit("the first input move is not inside the wake")
@@ -153,6 +164,13 @@ def figures(data, vdd):
                          f"{LONG_TAIL * 1e9:g} ns of the long reset (limit {LONG_DRIFT * 1e3:g} mV)")
     sum_ref, _ = settling.final_value(t, data["vsum"], cleared[1] - EDGE_LEAD, WINDOW)
     out_ref, _ = settling.final_value(t, data["vo"], cleared[1] - EDGE_LEAD, WINDOW)
+
+    # find the one reset phase after a full-scale hold
+    holds = [rise - moves[1 + 2 * index] for index, (rise, _) in enumerate(short)]
+    held = [index for index, hold in enumerate(holds) if hold >= HOLD - EDGE_TOLERANCE]
+    if len(held) != 1:
+        raise SystemExit(f"expected one reset phase after a hold of at least {HOLD * 1e9:g} ns, found {len(held)} "
+                         f"(holds of {', '.join(f'{hold * 1e9:.0f}' for hold in holds)} ns)")
 
     # each reset phase: the move before it, its own move, and the read after it
     errors = {}
@@ -172,12 +190,21 @@ def figures(data, vdd):
                              f"{settled - previous_level:+.4f} V for an input change of {step:+.4f} V, "
                              f"not twice that within {GAIN_TOLERANCE:.0%}")
         change = float(np.interp(fall, t, vin)) - float(np.interp(rise, t, vin))
-        names = [name for name, size in MOVES.items() if abs(change - size) <= MOVE_TOLERANCE]
-        if len(names) != 1 or names[0] in errors:
-            raise SystemExit(f"reset phase {index + 1} moves the input by {change:+.4f} V; the three phases must "
-                             f"move it by {', '.join(f'{size:+g}' for size in MOVES.values())} V, once each")
+        if index in held:
+            if abs(abs(step) - HOLD_STEP) > MOVE_TOLERANCE or abs(abs(change) - HOLD_MOVE) > MOVE_TOLERANCE:
+                raise SystemExit(f"reset phase {index + 1} follows an input change of {step:+.4f} V and moves the "
+                                 f"input by {change:+.4f} V; the phase after the hold must follow a change of "
+                                 f"+-{HOLD_STEP:g} V and move it by +-{HOLD_MOVE:g} V")
+            name = HOLD_NAME
+        else:
+            names = [name for name, size in MOVES.items() if abs(change - size) <= MOVE_TOLERANCE]
+            if len(names) != 1 or names[0] in errors:
+                raise SystemExit(f"reset phase {index + 1} moves the input by {change:+.4f} V; the phases after a "
+                                 f"short hold must move it by {', '.join(f'{size:+g}' for size in MOVES.values())} "
+                                 f"V, once each")
+            name = names[0]
         level = read(t, vout, fall + READ, f"reset phase {index + 1}")
-        errors[names[0]] = (level - reference) * 1e3
+        errors[name] = (level - reference) * 1e3
         previous, previous_level = fall + READ, level
 
     # summing-node difference at every rst_int fall but the long reset's, which is the reference
@@ -188,7 +215,7 @@ def figures(data, vdd):
           file=sys.stderr)
 
     values = {"reset_error_mv": max(errors.values(), key=abs)}
-    values.update((name, errors[name]) for name in MOVES)
+    values.update((name, errors[name]) for name in [*MOVES, HOLD_NAME])
     values.update({
         "wake_error_mv": (wake_level - reference) * 1e3,
         "wake_move_ns": (ready - wake) * 1e9,

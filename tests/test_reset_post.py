@@ -20,23 +20,26 @@ LONG = 400e-9
 READ = 60e-9
 PHASE = 20e-9
 SETTLE = 60e-9
+HOLD = 1e-6
+HOLDS = (SETTLE, SETTLE, SETTLE, HOLD)
 GAP = 20e-9
 DELAY = 0.33e-9
 
-# INP - INN: the start, the wake move, then before and at each reset phase
-LEVELS = (-0.25, 0.25, 0.0, 0.25, 0.0, 0.5, 0.25, -0.25)
+# INP - INN: the start, the wake move, then before and at each reset phase, the last after the hold
+LEVELS = (-0.25, 0.25, 0.0, 0.25, 0.0, 0.5, 0.25, -0.25, 0.0, -0.5)
+NAMES = ("error_025_mv", "error_050_mv", "error_050n_mv", "error_hold_mv")
 
 # the outputs settle onto their levels with TAU_OUT; the errors are in mV
 TAU_OUT = 3e-9
 REF_OUT = 0.5e-3
 REF_SUM = 0.1e-3
 REF_VO = 0.3e-3
-ERRORS = (0.3, 0.5, -0.8)
+ERRORS = (0.3, 0.5, -0.8, 0.6)
 WAKE_ERROR = 470.0
 
-# summing-node kicks at the wake move, the long reset and the three reset phases, decaying with
+# summing-node kicks at the wake move, the long reset and the four reset phases, decaying with
 # TAU_SUM, and the reset-state gain to OUTP - OUTN through an output pole TAU_VO
-KICKS = (0.1, 0.05, 0.02, 0.2, -0.3)
+KICKS = (0.1, 0.05, 0.02, 0.2, -0.3, 0.15)
 TAU_SUM = 15e-9
 A_R = 2.0
 TAU_VO = 7e-9
@@ -49,15 +52,15 @@ PROBE_STEP = 5e-3
 TAU_PROBE = 2e-9
 
 
-def schedule(long=LONG):
+def schedule(long=LONG, holds=HOLDS):
     """The long reset's fall, and the move before and the RST rise of each reset phase."""
     long_fall = T_LONG + long
     before, rises = [], []
     start = long_fall + READ + GAP
-    for _ in range(3):
+    for settle in holds:
         before.append(start)
-        rises.append(start + SETTLE)
-        start += SETTLE + PHASE + READ + GAP
+        rises.append(start + settle)
+        start += settle + PHASE + READ + GAP
     return long_fall, before, rises
 
 
@@ -81,9 +84,10 @@ def lagged(u, kick, gain, tau_sum, tau_vo, start):
 
 
 def reset_run(errors=ERRORS, wake_error=WAKE_ERROR, kicks=KICKS, gain=A_R, tau_sum=TAU_SUM, tau_vo=TAU_VO,
-              long=LONG, phases=3, levels=LEVELS, probe_step=PROBE_STEP, probe_start=PROBE_START):
+              long=LONG, holds=HOLDS, phases=4, levels=LEVELS, swings=None, probe_step=PROBE_STEP,
+              probe_start=PROBE_START):
     """Columns of reset.dat."""
-    long_fall, before, rises = schedule(long)
+    long_fall, before, rises = schedule(long, holds)
     before, rises = before[:phases], rises[:phases]
     falls = [rise + PHASE for rise in rises]
     stop = (falls[-1] if falls else long_fall) + READ + 10e-9
@@ -98,11 +102,13 @@ def reset_run(errors=ERRORS, wake_error=WAKE_ERROR, kicks=KICKS, gain=A_R, tau_s
     ready_points = [(0.0, 0.0), (T_READY, 0.0), (T_READY + T_EDGE, VDD)]
     rst_int = np.maximum(pwl(t - DELAY, rst_points), VDD - pwl(t - DELAY, ready_points))
 
-    # output on the SAR capacitors
+    # output on the SAR capacitors, twice the input change since each reset unless swings are given
+    if swings is None:
+        swings = [2 * (levels[2 + 2 * index] - levels[1 + 2 * index]) for index in range(phases)]
     out = [(T_READY, REF_OUT + wake_error * 1e-3), (T_LONG, REF_OUT), (long_fall, REF_OUT)]
     previous = 0.0
-    for index, (start, rise, fall) in enumerate(zip(before, rises, falls)):
-        out += [(start, REF_OUT + previous - 0.5), (rise, REF_OUT), (fall, REF_OUT + errors[index] * 1e-3)]
+    for index, (start, rise, fall, swing) in enumerate(zip(before, rises, falls, swings)):
+        out += [(start, REF_OUT + previous + swing), (rise, REF_OUT), (fall, REF_OUT + errors[index] * 1e-3)]
         previous = errors[index] * 1e-3
     vout = chase(t, [(0.0, 0.0)] + out)
 
@@ -159,6 +165,7 @@ def test_reset_figures(tmp_path):
     assert values["error_025_mv"] == pytest.approx(0.3, abs=1e-4)
     assert values["error_050_mv"] == pytest.approx(0.5, abs=1e-4)
     assert values["error_050n_mv"] == pytest.approx(-0.8, abs=1e-4)
+    assert values["error_hold_mv"] == pytest.approx(0.6, abs=1e-4)
     assert values["reset_error_mv"] == pytest.approx(-0.8, abs=1e-4)
     assert values["wake_error_mv"] == pytest.approx(WAKE_ERROR, abs=1e-4)
     assert values["wake_move_ns"] == pytest.approx((T_READY + T_EDGE / 2 - T_WAKE) * 1e9, abs=0.2)
@@ -174,7 +181,7 @@ def test_reset_sum_edge(tmp_path):
     values = figures(tmp_path)
     print(f"summing-node differences at the edges {np.round(np.array(sums) * 1e3, 3)} mV, "
           f"worst {values['sum_edge_mv']:.4f} mV")
-    assert len(edges) == 5
+    assert len(edges) == 6
     assert values["sum_edge_mv"] == pytest.approx(min(sums) * 1e3, abs=1e-4)
     assert values["sum_edge_mv"] < -70
 
@@ -194,21 +201,24 @@ def test_reset_injection_ignored(tmp_path):
 
 
 @pytest.mark.parametrize("errors, worst", [
-    ((0.3, 0.5, -0.8), -0.8), ((-0.8, 0.5, 0.3), -0.8),
-    ((0.2, -0.6, 0.9), 0.9), ((0.9, -0.6, 0.2), 0.9),
-    ((-0.05, 0.04, 0.03), -0.05),
-], ids=["last_negative", "first_negative", "last_positive", "first_positive", "small"])
+    ((0.3, 0.5, -0.8, 0.6), -0.8), ((-0.8, 0.5, 0.3, 0.6), -0.8),
+    ((0.2, -0.6, 0.9, 0.1), 0.9), ((0.9, -0.6, 0.2, 0.1), 0.9),
+    ((0.3, 0.5, -0.2, -0.9), -0.9), ((-0.9, 0.5, -0.2, 0.3), -0.9),
+    ((0.3, -0.5, 0.2, 0.95), 0.95), ((0.95, -0.5, 0.2, 0.3), 0.95),
+    ((-0.05, 0.04, 0.03, 0.02), -0.05),
+], ids=["last_negative", "first_negative", "last_positive", "first_positive", "hold_negative", "hold_negative_first",
+        "hold_positive", "hold_positive_first", "small"])
 def test_reset_worst(tmp_path, errors, worst):
     values = figures(tmp_path, errors=errors)
     print(f"errors {errors} mV: worst {values['reset_error_mv']:.4f} mV")
     assert values["reset_error_mv"] == pytest.approx(worst, abs=1e-4)
-    for name, error in zip(("error_025_mv", "error_050_mv", "error_050n_mv"), errors):
+    for name, error in zip(NAMES, errors):
         assert values[name] == pytest.approx(error, abs=1e-4)
 
 
 def test_reset_moves_by_size(tmp_path):
     # The phases in another order (+0.5, -0.5, +0.25 V) still name each error by its own move.
-    levels = (-0.25, 0.25, 0.0, 0.5, 0.25, -0.25, -0.5, -0.25)
+    levels = (-0.25, 0.25, 0.0, 0.5, 0.25, -0.25, -0.5, -0.25, 0.0, -0.5)
     values = figures(tmp_path, levels=levels)
     print("errors by move", {name: round(values[name], 4) for name in reset_post.MOVES})
     assert values["error_050_mv"] == pytest.approx(ERRORS[0], abs=1e-4)
@@ -271,7 +281,7 @@ def test_reset_probe_missing(tmp_path):
     ("move_late", "not with the RST rising edge"),
     ("move_early", "not with the RST rising edge"),
     ("rst_after_ready", "RST falls after READY"),
-    ("extra_move", "expected 7 input moves"),
+    ("extra_move", "expected 9 input moves"),
 ])
 def test_reset_edges_refused(tmp_path, change, message):
     t, vectors = reset_run()
@@ -297,7 +307,7 @@ def test_reset_edges_refused(tmp_path, change, message):
 
 @pytest.mark.parametrize("change, message", [
     ("late", "rst_int falls at .* not within 3 ns"),
-    ("held", "expected 5 rst_int falls .* found 4"),
+    ("held", "expected 6 rst_int falls .* found 5"),
 ])
 def test_reset_rst_int_refused(tmp_path, change, message):
     # rst_int 5 ns behind RST, or held high from the long reset through the first reset phase
@@ -314,8 +324,10 @@ def test_reset_rst_int_refused(tmp_path, change, message):
     print("refused:", error.value)
 
 
-@pytest.mark.parametrize("phases, message", [(2, "expected 9 RST edges"), (0, "expected 9 RST edges")],
-                         ids=["two_phases", "long_reset_only"])
+@pytest.mark.parametrize("phases, message", [(3, "expected 11 RST edges .* found 9"),
+                                             (2, "expected 11 RST edges .* found 7"),
+                                             (0, "expected 11 RST edges .* found 3")],
+                         ids=["no_hold_phase", "two_phases", "long_reset_only"])
 def test_reset_missing_phase(tmp_path, phases, message):
     with pytest.raises(SystemExit, match=message) as error:
         figures(tmp_path, phases=phases)
@@ -325,23 +337,24 @@ def test_reset_missing_phase(tmp_path, phases, message):
 def test_reset_missing_move(tmp_path):
     # The last reset phase without its own move: the RST pulse is there, the input stays put.
     levels = LEVELS[:-1] + (LEVELS[-2],)
-    with pytest.raises(SystemExit, match="expected 7 input moves .*, found 6") as error:
+    with pytest.raises(SystemExit, match="expected 9 input moves .*, found 8") as error:
         figures(tmp_path, levels=levels)
     print("refused:", error.value)
 
 
 def test_reset_wrong_move_before(tmp_path):
     # The move before reset phase 3 changes the input by -0.5 V, so the output should move by -1 V.
-    levels = (-0.25, 0.25, 0.0, 0.25, 0.0, 0.5, 0.0, -0.25)
+    levels = (-0.25, 0.25, 0.0, 0.25, 0.0, 0.5, 0.0, -0.25, 0.0, -0.5)
+    swings = (-0.5, -0.5, -0.5, 0.5)
     with pytest.raises(SystemExit, match="the move before reset phase 3 moved the output by -0.5000 V for an "
                                          "input change of -0.5000 V") as error:
-        figures(tmp_path, levels=levels)
+        figures(tmp_path, levels=levels, swings=swings)
     print("refused:", error.value)
 
 
 def test_reset_wrong_move_size(tmp_path):
     # Phase 2 moves by +0.25 V like phase 1, so one size is missing and one is there twice.
-    levels = (-0.25, 0.25, 0.0, 0.25, 0.0, 0.25, 0.0, -0.25)
+    levels = (-0.25, 0.25, 0.0, 0.25, 0.0, 0.25, 0.0, -0.25, 0.0, -0.5)
     with pytest.raises(SystemExit, match="reset phase 2 moves the input by \\+0.2500 V") as error:
         figures(tmp_path, levels=levels)
     print("refused:", error.value)
@@ -398,23 +411,68 @@ def test_reset_script(tmp_path):
     print(result.stdout)
     assert result.returncode == 0, result.stderr
     values = printed(result.stdout)
-    assert list(values) == ["reset_error_mv", "error_025_mv", "error_050_mv", "error_050n_mv", "wake_error_mv",
-                            "wake_move_ns", "sum_edge_mv", "a_r"]
+    assert list(values) == ["reset_error_mv", "error_025_mv", "error_050_mv", "error_050n_mv", "error_hold_mv",
+                            "wake_error_mv", "wake_move_ns", "sum_edge_mv", "a_r"]
     assert values["reset_error_mv"] == pytest.approx(-0.8, abs=1e-4)
     assert values["a_r"] == pytest.approx(A_R, rel=0.01)
 
 
-@pytest.mark.parametrize("cut", [10e-9, PHASE + READ - 30e-9, PHASE + READ - 2e-9],
-                         ids=["in_last_phase", "before_last_read", "inside_last_read_window"])
-def test_reset_truncated(tmp_path, cut):
+@pytest.mark.parametrize("phase, cut", [
+    (2, 10e-9), (2, PHASE + READ - 2e-9), (3, -HOLD / 2), (3, 10e-9), (3, PHASE + READ - 30e-9),
+    (3, PHASE + READ - 2e-9),
+], ids=["in_third_phase", "inside_third_read_window", "in_hold", "in_last_phase", "before_last_read",
+        "inside_last_read_window"])
+def test_reset_truncated(tmp_path, phase, cut):
     t, vectors = reset_run()
-    stop = schedule()[2][2] + cut
+    stop = schedule()[2][phase] + cut
     kept = t <= stop
     write_wrdata(tmp_path / "reset.dat", ("time", t[kept]), {name: values[kept] for name, values in vectors.items()})
     result = run_post("reset_post.py", tmp_path)
     print(f"cut at {stop * 1e9:.1f} ns: exit {result.returncode}, {result.stderr.strip().splitlines()[-1]}")
     assert result.returncode != 0
     assert "reset_error_mv" not in result.stdout
+
+
+def test_reset_hold_negative(tmp_path):
+    # The hold at -0.5 V, then a +0.5 V move as RST rises, is the same phase the other way round.
+    levels = LEVELS[:-2] + (-0.5, 0.0)
+    values = figures(tmp_path, levels=levels, errors=(0.3, 0.5, -0.2, -0.7))
+    print("hold at -0.5 V", {name: round(values[name], 4) for name in NAMES})
+    assert values["error_hold_mv"] == pytest.approx(-0.7, abs=1e-4)
+    assert values["error_050n_mv"] == pytest.approx(-0.2, abs=1e-4)
+    assert values["reset_error_mv"] == pytest.approx(-0.7, abs=1e-4)
+
+
+def test_reset_hold_first(tmp_path):
+    # The hold phase right after the long reset is found by its hold, not by its place.
+    levels = (-0.25, 0.25, 0.5, 0.0, -0.25, 0.0, -0.25, 0.25, 0.0, -0.5)
+    values = figures(tmp_path, levels=levels, holds=(HOLD, SETTLE, SETTLE, SETTLE))
+    print("hold phase first", {name: round(values[name], 4) for name in NAMES})
+    assert values["error_hold_mv"] == pytest.approx(ERRORS[0], abs=1e-4)
+    assert values["error_025_mv"] == pytest.approx(ERRORS[1], abs=1e-4)
+    assert values["error_050_mv"] == pytest.approx(ERRORS[2], abs=1e-4)
+    assert values["error_050n_mv"] == pytest.approx(ERRORS[3], abs=1e-4)
+
+
+@pytest.mark.parametrize("holds, message", [
+    ((SETTLE, SETTLE, SETTLE, 500e-9), "expected one reset phase after a hold of at least 1000 ns, found 0"),
+    ((SETTLE, SETTLE, SETTLE, SETTLE), "expected one reset phase after a hold of at least 1000 ns, found 0"),
+    ((HOLD, SETTLE, SETTLE, HOLD), "expected one reset phase after a hold of at least 1000 ns, found 2"),
+], ids=["half_hold", "short_hold", "two_holds"])
+def test_reset_hold_count(tmp_path, holds, message):
+    with pytest.raises(SystemExit, match=message) as error:
+        figures(tmp_path, holds=holds)
+    print("refused:", error.value)
+
+
+@pytest.mark.parametrize("levels, message", [
+    (LEVELS[:-2] + (-0.125, -0.625), "reset phase 4 follows an input change of \\+0.1250 V"),
+    (LEVELS[:-2] + (0.0, -0.25), "and moves the input by -0.2500 V; the phase after the hold"),
+], ids=["half_scale_hold", "small_move"])
+def test_reset_hold_not_full_scale(tmp_path, levels, message):
+    with pytest.raises(SystemExit, match=message) as error:
+        figures(tmp_path, levels=levels)
+    print("refused:", error.value)
 
 
 @pytest.mark.parametrize("garble, message", [
