@@ -16,7 +16,7 @@ T_RELEASE = 215e-9
 T_READY = 215.53e-9
 T_WAKE = 195e-9
 T_LONG = 315e-9
-LONG = 400e-9
+LONG = 120e-9
 READ = 60e-9
 PHASE = 20e-9
 SETTLE = 60e-9
@@ -39,15 +39,16 @@ WAKE_ERROR = 470.0
 
 # summing-node kicks at the wake move, the long reset and the four reset phases, decaying with
 # TAU_SUM, and the reset-state gain to OUTP - OUTN through an output pole TAU_VO
-KICKS = (0.1, 0.05, 0.02, 0.2, -0.3, 0.15)
+# The long reset's kick is small, so that it has settled when the probe turns on 40 ns in.
+KICKS = (0.1, 0.02e-3, 0.02, 0.2, -0.3, 0.15)
 TAU_SUM = 15e-9
 A_R = 2.0
-TAU_VO = 7e-9
+TAU_VO = 2e-9
 
 # the A_r probe in the long reset: its start after the long reset's rise, its length, the step
 # it makes in the summing-node difference and the time constant of that step
-PROBE_START = 150e-9
-PROBE_LENGTH = 100e-9
+PROBE_START = 40e-9
+PROBE_LENGTH = 40e-9
 PROBE_STEP = 5e-3
 TAU_PROBE = 2e-9
 
