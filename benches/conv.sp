@@ -45,7 +45,7 @@ option numdgt=7
 save v(sarp) v(sarn) v(inp_s) v(inn_s) v(pd_s) v(ready) i(vdd) i(vcmo_s) v(xdut.xamp.vbn) v(xdut.amp_en)
 
 * transient from power-down
-tran 0.05n $&tstop
+tran 0.05n $&tstop 0 0.5n
 let vout = v(sarp) - v(sarn)
 let vin = v(inp_s) - v(inn_s)
 let vcm = (v(sarp) + v(sarn)) / 2
