@@ -43,7 +43,9 @@ option numdgt=7
 save v(sarp) v(sarn) v(inp_s) v(inn_s) v(pd_s) v(ready) i(vdd) i(vcmo_s) v(xdut.xamp.vbn) v(xdut.amp_en)
 
 * transient from zero charge
-tran 0.05n $&tstop uic
+* The step may grow to 0.5 ns on the ramp. trtol=1 from the configuration still resolves the vbn
+* kick at amp_en.
+tran 0.05n $&tstop 0 0.5n uic
 let vout = v(sarp) - v(sarn)
 let vin = v(inp_s) - v(inn_s)
 let vcm = (v(sarp) + v(sarn)) / 2
