@@ -20,7 +20,7 @@ FIGURES = {
     "sleep": ["ipd_ua"],
     "conv": ["gain", "settle_ns", "first_settle_ns", "wake_ns", "vbn_droop_mv", "vbs_droop_mv", "cm_ready_mv",
              "cm_step_mv", "cm_step_pin_mv", "power_mw"],
-    "reset": ["reset_error_mv", "wake_error_mv", "sum_edge_mv", "a_r"],
+    "reset": ["reset_error_mv", "error_hold_mv", "wake_error_mv", "sum_edge_mv", "a_r"],
 }
 
 
