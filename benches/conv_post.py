@@ -20,8 +20,11 @@ VBN_WINDOW = 30e-9
 VBN = "v(xdut.xamp.vbn)"
 VBS = "v(xdut.xamp.vbs)"
 AMP_EN = "v(xdut.amp_en)"
-# the sink-bias line counts as recovered once it stays this close to its level before the edge
+# the sink-bias line counts as recovered once it stays this close to its level at READY, read as
+# the mean over VBS_SETTLED, where it must not move more than VBS_STILL
 VBS_BAND = 5e-3
+VBS_SETTLED = 5e-9
+VBS_STILL = 1e-3
 # the SAR samples at the end of each step window
 SAMPLE = 10e-9
 
@@ -61,17 +64,18 @@ def line_kick(t, line, edge):
 
 
 def line_recovery(t, line, edge, ready):
-    """Time from the amp_en edge until a bias line stays within VBS_BAND of its level before it, in ns.
+    """Time from the amp_en edge until a bias line stays within VBS_BAND of its level at READY, in ns.
 
-    The window ends VBN_BEFORE ahead of READY, because the reset switches that open there kick the line again.
+    The level is the mean over VBS_SETTLED ending VBN_BEFORE ahead of READY, because the reset
+    switches that open at READY kick the line again, and a line still moving there is refused.
     """
-    before = float(np.interp(edge - VBN_BEFORE, t, line))
+    level, ptp = settling.final_value(t, line, ready - VBN_BEFORE, VBS_SETTLED)
+    if ptp > VBS_STILL:
+        raise SystemExit(f"the sink-bias line still moves {ptp * 1e3:.2f} mV before READY")
     after = np.flatnonzero((t >= edge) & (t <= ready - VBN_BEFORE))
-    outside = np.flatnonzero(np.abs(line[after] - before) > VBS_BAND)
+    outside = np.flatnonzero(np.abs(line[after] - level) > VBS_BAND)
     if len(outside) == 0:
         return 0.0
-    if outside[-1] == len(after) - 1:
-        raise SystemExit(f"the sink-bias line is still {VBS_BAND * 1e3:g} mV off its level at READY")
     return float(t[after[outside[-1] + 1]] - edge) * 1e9
 
 

@@ -88,6 +88,7 @@ LABELS = {
     "first_step_mismatch": ("First step with mismatch at ss_cold, worst of 10 samples", "extracted core"),
     "cm_sample_mismatch": ("Output common mode at the SAR samples with mismatch at ss_cold, worst of 10 samples",
                            "extracted core"),
+    "cm_step": ("Output common mode on the SAR capacitors through the full step", "extracted core"),
     "reset": ("Output error after a two-clock reset phase with the input moved at its start", "extracted core"),
     "reset_mismatch": ("The same with mismatch at ss_cold, worst of 10 samples", "extracted core"),
     "reset_wake": ("Output error after an input move two clocks before READY", "extracted core"),

@@ -36,7 +36,6 @@ VBN_BUMP = 0.015
 VBS_LEVEL = 0.72
 VBS_DIP = 0.300
 VBS_TAU = 4e-9
-VBS_RECOVERY = VBS_TAU * np.log(VBS_DIP / 5e-3)
 # common-mode bumps in the full-step windows, and one in the half-step window that must not count
 CM_STEP_PEAKS = (0.025, -0.0125)
 CM_PIN_PEAKS = (-0.0025, 0.005)
@@ -139,6 +138,17 @@ def vbs_wave(t, dip=VBS_DIP, tau=VBS_TAU, edge=T_AMP_EN):
     return line
 
 
+def vbs_recovery_ns(dip, tau, band=5e-3, edge=T_AMP_EN + T_EDGE):
+    """Recovery of vbs_wave into the band about its mean over the 5 ns that end 1 ns before READY.
+
+    The reading starts where amp_en crosses VDD/2, half an edge after it starts to rise.
+    """
+    ready = T_PD + 95e-9 + T_EDGE / 2
+    early, late = ready - 6e-9 - edge, ready - 1e-9 - edge
+    residual = dip * tau * (np.exp(-early / tau) - np.exp(-late / tau)) / (late - early)
+    return (tau * np.log(dip / (band + residual)) + edge - T_AMP_EN - T_EDGE / 2) * 1e9
+
+
 def bump(t, start, peak, delay=3e-9, width=1e-9):
     """A common-mode excursion of the given signed peak a short time after a step edge."""
     return peak * np.exp(-((t - start - delay) / width) ** 2)
@@ -184,7 +194,7 @@ def conv_run(taus, targets=None):
         "vbn_rise_mv": VBN_BUMP * 1e3,
         "vbs_droop_mv": VBS_DIP * 1e3,
         "vbs_rise_mv": 0.0,
-        "vbs_recovery_ns": (VBS_RECOVERY + T_EDGE / 2) * 1e9,
+        "vbs_recovery_ns": vbs_recovery_ns(VBS_DIP, VBS_TAU),
         "cm_ready_mv": 30.0,
         "cm_sample_mv": -6.0,
         "cm_step_mv": 19.0,
@@ -291,7 +301,7 @@ def test_conv_cm_step(tmp_path, peaks, worst):
 
 @pytest.mark.parametrize("dip, tau", [(VBS_DIP, VBS_TAU), (VBS_DIP / 3, 2 * VBS_TAU)], ids=["deep_fast", "shallow_slow"])
 def test_conv_vbs_recovery(tmp_path, dip, tau):
-    # An exponential return enters the 5 mV band at tau ln(dip / 5 mV) after the edge.
+    # An exponential return enters the 5 mV band about its level at READY near tau ln(dip / 5 mV) after the edge.
     t, vectors, _ = conv_run(TAUS)
     # The line drops once amp_en has risen, and the edge is read where amp_en crosses VDD/2.
     vectors["v(xdut.xamp.vbs)"] = vbs_wave(t, dip=dip, tau=tau, edge=T_AMP_EN + T_EDGE)
@@ -299,7 +309,7 @@ def test_conv_vbs_recovery(tmp_path, dip, tau):
     values = conv_post.figures(wrdata.read(path), VDD, 3, VCMO)
     print(f"sink-bias line: droop {values['vbs_droop_mv']:.1f} mV, back in {values['vbs_recovery_ns']:.2f} ns")
     assert values["vbs_droop_mv"] == pytest.approx(dip * 1e3, rel=1e-3)
-    assert values["vbs_recovery_ns"] == pytest.approx((tau * np.log(dip / 5e-3) + T_EDGE / 2) * 1e9, abs=0.06)
+    assert values["vbs_recovery_ns"] == pytest.approx(vbs_recovery_ns(dip, tau), abs=0.06)
 
 
 @pytest.mark.parametrize("dip, bump", [(VBN_DIP, VBN_BUMP), (VBN_BUMP, VBN_DIP)], ids=["dip_larger", "bump_larger"])
@@ -317,11 +327,26 @@ def test_conv_vbs_kick(tmp_path, dip, bump):
     assert values["vbs_recovery_ns"] == pytest.approx(10 + np.sqrt(np.log(bump / 5e-3)) - T_EDGE / 2 * 1e9, abs=0.06)
 
 
+def test_conv_vbs_new_level(tmp_path):
+    # A line still charging at amp_en settles 10 mV above its level before the edge, and its
+    # recovery is read against the level it reaches by READY.
+    t, vectors, _ = conv_run(TAUS)
+    edge = T_AMP_EN + T_EDGE
+    after = t >= edge
+    line = np.full_like(t, VBS_LEVEL)
+    line[after] += 0.010 - (VBS_DIP + 0.010) * np.exp(-(t[after] - edge) / VBS_TAU)
+    vectors["v(xdut.xamp.vbs)"] = line
+    path = write_wrdata(tmp_path / "conv.dat", ("time", t), vectors)
+    values = conv_post.figures(wrdata.read(path), VDD, 3, VCMO)
+    print(f"sink-bias line to a new level: back in {values['vbs_recovery_ns']:.2f} ns")
+    assert values["vbs_recovery_ns"] == pytest.approx(vbs_recovery_ns(VBS_DIP + 0.010, VBS_TAU), abs=0.06)
+
+
 def test_conv_vbs_not_recovered(tmp_path):
     t, vectors, _ = conv_run(TAUS)
     vectors["v(xdut.xamp.vbs)"] = vbs_wave(t, tau=1e-6)
     path = write_wrdata(tmp_path / "conv.dat", ("time", t), vectors)
-    with pytest.raises(SystemExit, match="still 5 mV off its level at READY") as error:
+    with pytest.raises(SystemExit, match="still moves .* mV before READY") as error:
         conv_post.figures(wrdata.read(path), VDD, 3, VCMO)
     print("refused:", error.value)
 
