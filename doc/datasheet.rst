@@ -4,24 +4,24 @@ gumsettle datasheet
 gumsettle is a hard macro for SKY130 on 1.8 V devices. It is a gain-of-two
 switched-capacitor stage around a fully differential two-stage OTA, and it
 drives the SAR's kit switch and 2 pF sampling capacitor on each side. A 1 V
-differential step settles to 1 mV on those capacitors in 13.0 to 21.2 ns over
+differential step settles to 1 mV on those capacitors in 9.6 to 19.8 ns over
 the corners, a reset phase of two clocks returns the output to zero within
-0.4 mV, and the macro wakes from power-down to a settled step in under
-230 ns. In power-down it draws 1.85 uA at the fast hot corner.
+0.11 mV, and the macro wakes from power-down to a settled step in under
+230 ns. In power-down it draws 2.06 uA at the fast hot corner.
 
 Every figure below comes from one run, ``signoff run signoff/gumsettle.toml``,
 whose tree and verdict are given in ``results/run.txt``. Its figures were
 copied by ``make record`` into ``results/values.csv`` and tabulated by
 corner in ``results/``, whose tables are included below. The plots are drawn
-from the same run by ``scripts/plot_datasheet.py``, which ``make record`` calls. The OTA core (both stages, Cc, the CMFB and the wake holds) ran from
-its drawn layout, extracted with capacitance only, in every analog row. The
-bias network, the capacitor network and the sequencer ran from their
-schematics with junction areas and estimated wire loads, the sequencer as
-the kit's standard cells. Rows marked model come from the Python settling
-model, and noise figures are estimates from ``.noise``, because ngspice has no
-periodic noise analysis. The plots were not redrawn for this run. They come
-from the run recorded at bf2de09, on the circuit before the stage-1 and reset
-switches were resized, and each says so below.
+from the same run by ``scripts/plot_datasheet.py``, which ``make record``
+calls. The OTA core (both stages, Cc, the class-AB sinks with their coupling
+capacitors and resistors, the CMFB and the wake holds) ran from its drawn
+layout, extracted with capacitance only, in every analog row. The bias
+network, the capacitor network and the sequencer ran from their schematics
+with junction areas and estimated wire loads, the sequencer as the kit's
+standard cells. Rows marked model come from the Python settling model, and
+noise figures are estimates from ``.noise``, because ngspice has no periodic
+noise analysis.
 
 Block diagram
 -------------
@@ -29,20 +29,30 @@ Block diagram
 ::
 
                 Cin 1 pF                       half p shown, half n is its mirror image
-   INP ---||---+-- gp --> lvt pair --> o1p --> lvt PMOS CS --+-- OUTP --+--> SAR switch + 2 pF
-               |          load steered by the CMFB            |          |
-   VCMI --S1---+          lvt cascode, xp <------ Cc ---------+   S3 OUTP-OUTN, clamps to VCMO
-               |                      o1p --EQ-- o1n                     |
-               +----------||--- Cf 0.5 pF --------- OUTN      res_high_po sense, lag C --> CMFB
-   gs_bias:  IBIAS --> vbn vbpc                 gs_seq:  CLK PD RST --> bias_en amp_en rst_int READY
+   INP ---||---+-- gp --> lvt pair --> o1p --+--> lvt PMOS CS --+-- OUTP --+--> SAR switch + 2 pF
+               |                             |                  |          |
+   VCMI --S1---+    load steered by the      +-||- gsp -> sink -+          S3 OUTP-OUTN
+               |    CMFB, lvt cascode         C_b   |                      clamps to VCMO
+               |    xp <----- Cc ---- OUTP          +-- R_b --- vbs        |
+               |                                    (bypassed in reset)    res_high_po sense,
+               +----------||--- Cf 0.5 pF --------- OUTN                   lag C --> CMFB
+   gs_bias:  IBIAS --> vbn vbpc vbs             gs_seq:  CLK PD RST --> bias_en amp_en rst_int READY
 
-Each compensation capacitor runs from a stage-2 drain to the source of its
-own half's cascode, which acts as a common-gate current buffer, so there is
-no right-half-plane zero and no nulling resistor. The common-mode feedback
-senses the outputs through res_high_po resistors and steers the whole of each
-stage-1 load. The drawn core is 133.9 x 101.4 um, with one column a side
-that holds the stage-1 load, its cascode and Cc above the stage-2 device and
-its sink.
+Each 1.3 pF compensation capacitor runs from a stage-2 drain to the source of
+its own half's cascode, which acts as a common-gate current buffer, so there
+is no right-half-plane zero and no nulling resistor. Each stage-2 sink is class
+AB. Its gate follows its own half's stage-1 output through a 0.7 pF MIM
+capacitor (C_b) and returns through 300 kOhm of res_high_po (R_b) to a
+sink-bias line (vbs) that gs_bias drives from a 60 uA branch of its own. A
+switch across R_b holds the gate on the line whenever the amplifier is in
+reset, so each wake and each reset phase starts with the sinks at their 400 uA
+and with no charge left on C_b from the previous output. In a full step the
+falling side's sink pulls harder and the rising side's eases, so both sides
+slew at the rate that Cc sets. The common-mode feedback senses the outputs
+through res_high_po resistors and steers the whole of each stage-1 load. The
+drawn core is 140.2 x 106.3 um, with one column a side that holds the stage-1
+load, its cascode and Cc above the stage-2 device and its sink, and C_b and R_b
+below the sink.
 
 .. image:: img/gs_core_layout.png
    :width: 80 %
@@ -159,7 +169,8 @@ Electrical characteristics
 --------------------------
 
 The figures at every corner are given below. Each limit is the
-specification's, except the last two rows, which are the project's own.
+specification's, except the last seven rows, from ``latch`` on, which are the
+project's own.
 
 .. include:: ../results/corners.rst
 
@@ -170,31 +181,43 @@ seeds, and the worst sample is given.
 .. include:: ../results/single.rst
 
 The input noise meets the specification's stretch row of 12 nV/rtHz at every
-corner (7.9 to 10.9 nV/rtHz), and the other stretch row, settling within
-50 ns at tt, is met with 17.7 ns. The model misses its 15 % agreement at tt
-(35.7 %) and ss_cold_rclow (22.9 %), the one open row of the run.
+corner (8.1 to 11.4 nV/rtHz), and the other stretch row, settling within
+50 ns at tt, is met with 9.6 ns. Two rows of the run are open. The model
+misses its 15 % agreement at ss_cold, ss_hot and ss_cold_rclow (33.0, 31.1 and
+29.5 %), and the output common mode on the SAR capacitors moves by 16.0 to
+38.4 mV in the full step, against the project's own 10 mV row (``cm_step``).
+At the output pins it moves by 13.0 to 27.3 mV (``cm_step_pin_mv``). Most of
+the difference is the SAR's switch, whose NMOS and PMOS halves conduct
+unequally at the two output levels, so the two sampling capacitors lag their
+outputs by different amounts while the step slews. On its own that switch puts
+12.5 mV at tt and 32 mV at ss_cold on a step with no output common mode
+(design notes, "Common mode on the SAR capacitors").
+
+After a full step the output keeps a slow tail. Each output's swing reaches its
+sink's gate through the sink's drain overlap, and R_b returns the gate with a
+time constant near 480 ns. The conversion testbench reads each step's final
+value 150 ns after its edge, where the gain at ff_hot is 1.9846.
 
 .. image:: img/step_response.png
    :width: 70 %
 
 The plot above shows the 1 V rise on the SAR capacitors at each corner in the
-conversion testbench, and its error against the 1 mV band, on the earlier
-circuit (run at bf2de09).
+conversion testbench, and its error against the 1 mV band.
 
 .. image:: img/loop_gain.png
    :width: 95 %
 
 The loop gains above were measured by voltage and current injection between
-each stage-2 drain and its output at the hold-phase operating point, on the
-earlier circuit (run at bf2de09). Below about 10 kHz the 100 MOhm bench
-returns of the summing nodes cut the differential loop.
+each stage-2 drain and its output at the hold-phase operating point. Below
+about 10 kHz the 100 MOhm bench returns of the summing nodes cut the
+differential loop.
 
 .. image:: img/noise_density.png
    :width: 70 %
 
-The noise above is referred to INP - INN at the hold-phase operating point,
-on the earlier circuit (run at bf2de09), which gave 14.3 to 19.6 nV/rtHz at
-1 MHz.
+The noise above is referred to INP - INN at the hold-phase operating point.
+Above about 0.4 MHz it carries the thermal noise of R_b, which reaches the sink
+gates above the corner of R_b against C_b and the gate.
 
 Wake timing
 -----------
@@ -242,10 +265,19 @@ READY rises on the 20th rising CLK edge after PD falls while CLK is low. When
 PD falls while CLK is high, the gated clock rises with PD's release. The RTL
 counts that edge and the netlist does not, so READY can come on the 19th edge.
 Both are accepted by the sequencer testbench. At 100 MHz the wake from the PD
-release to the first step settled within 1 mV is 221.2 to 226.4 ns over the
+release to the first step settled within 1 mV is 219.7 to 227.4 ns over the
 corners (``wake`` and ``startup``), against 300 ns. The stage-1 tail is
 switched in series with the pair by amp_en, like the stage-2 sinks, so no
 tail current flows in BIAS.
+
+At amp_en each stage-1 output falls by about 1 V from its hold at VDD, and
+through C_b and the closed bypass it pulls on the sink-bias line. The line
+droops by 104 mV at ff_hot to 285 mV at ss_cold and is back within 5 mV of
+its level at READY 36 to 57 ns after the edge, while vbn moves by 33 to 45 mV
+(``vbs_droop_mv``, ``vbs_recovery_ns`` and ``vbn_droop_mv`` of the
+conversion testbench). The output common mode is 43 to 89 mV above VCMO at
+READY, and the first step settles in 9.7 to 17.0 ns from its own edge
+(``first_step``), against 9.6 to 19.8 ns for the later steps.
 
 Power-down
 ----------
@@ -254,9 +286,9 @@ Hold PD high while VDD ramps and between bursts. PD acts at once, without
 the clock. It opens the IBIAS branch, pulls every bias gate to its off rail,
 holds the stage-1 outputs and cascode sources at VDD, clamps the outputs to
 VCMO and stops CLK at the sequencer's pin, so CLK may keep running. The supply
-current is then 1.85 uA at ff_hot and a few nA at the cold corners, with CLK
-running. The first step after a wake settles like the later ones (11.2 to
-16.4 ns, ``first_step``).
+current is then 2.06 uA at ff_hot and a few nA at the cold corners, with CLK
+running. The sink-bias line is pulled to VSS with the other NMOS bias gates,
+and the R_b bypass, closed in SLEEP, takes the sink gates with it.
 
 Driving RST and reading READY
 -----------------------------
@@ -276,9 +308,11 @@ move by up to 0.5 V differential as RST rises, and it must be still for the
 20 ns before RST falls. A move during the wake follows the same rule, with
 READY in place of the RST fall: the input must be still from two clocks
 before READY. The reset testbench moves the input by +0.25, +0.5 and -0.5 V
-at the rising edge of a 20 ns reset phase, and by 0.5 V two clocks before
-READY, then reads the output 60 ns later with the input still, against the
-output after a 400 ns reset.
+at the rising edge of a 20 ns reset phase, each after 60 ns near -0.5 V out,
+and by -0.5 V at the edge of a fourth phase that follows a 1 us hold at
++0.5 V out. It also moves the input by 0.5 V two clocks before READY. Each
+output is read 60 ns later with the input still, against the output after a
+120 ns reset.
 
 .. list-table::
    :header-rows: 1
@@ -287,51 +321,58 @@ output after a 400 ns reset.
      - +0.25 V move
      - +0.5 V move
      - -0.5 V move
+     - -0.5 V move after a 1 us hold
      - Move in the wake
      - Summing-node difference at the RST fall
      - A_r
    * - tt
      - -0.0004 mV
      - -0.0004 mV
+     - -0.0002 mV
+     - -0.0006 mV
+     - -0.0004 mV
      - 0.0000 mV
-     - -0.0039 mV
-     - 0.0000 mV
-     - 0.065
+     - 0.066
    * - ss_cold
-     - -0.300 mV
-     - -0.268 mV
-     - -0.400 mV
-     - 0.183 mV
-     - -0.058 mV
-     - 0.249
+     - -0.087 mV
+     - -0.087 mV
+     - -0.101 mV
+     - 0.087 mV
+     - 0.056 mV
+     - -0.019 mV
+     - 0.263
    * - ss_hot
-     - -0.031 mV
-     - -0.029 mV
-     - -0.037 mV
-     - 0.006 mV
-     - -0.006 mV
-     - 0.217
+     - -0.0005 mV
+     - -0.0011 mV
+     - 0.0010 mV
+     - 0.0007 mV
+     - -0.0008 mV
+     - 0.0004 mV
+     - 0.224
    * - ff_hot
-     - -0.0017 mV
-     - -0.0017 mV
-     - -0.0013 mV
-     - -0.0053 mV
+     - -0.0006 mV
+     - -0.0006 mV
+     - -0.0005 mV
+     - -0.0010 mV
      - 0.0000 mV
+     - -0.0001 mV
      - 0.040
    * - ss_cold_rclow
-     - -0.058 mV
-     - -0.051 mV
-     - -0.074 mV
-     - 0.024 mV
      - -0.011 mV
-     - 0.249
+     - -0.011 mV
+     - -0.010 mV
+     - 0.010 mV
+     - 0.003 mV
+     - 0.002 mV
+     - 0.255
 
-With 10 mismatch samples at ss_cold the worst error is -0.52 mV, each sample
+With 10 mismatch samples at ss_cold the worst error is -0.14 mV, each sample
 taken against its own output after the long reset. In reset the amplifier
 keeps a gain A_r from the summing-node difference to OUTP - OUTN, which the
 testbench measures with a small bench current into the summing nodes during
 the long reset. S1 (36 um of lvt PMOS) gives a reset time constant near
-1.4 ns at ss_cold.
+1.4 ns at ss_cold. The R_b bypass is closed through every reset phase, so a
+long hold at full scale leaves no charge on C_b that the next sample sees.
 
 Sequencer
 ---------
@@ -353,25 +394,73 @@ Settling model
 --------------
 
 The model (``model/amplifier.py``) treats the stage as a two-pole loop with
-slew, finite gain, offset and white input noise. Its parameters come from
-testbenches of the blocks at each corner, in the same run as the transistor
-step it is compared with: the loop gain at the hold point gives A0, beta and
-both poles, an open-loop step of the pair gates gives the slew rate, and the
-noise testbench gives the density. The table gives the parameters and the
-comparison.
+finite gain, offset and white input noise, and moves the output at a rate set
+by the first stage's measured large-signal curve of the lagged error. Its
+parameters come from testbenches of the blocks at each corner, in the same run
+as the transistor step it is compared with. The loop gain at the hold point
+gives A0, beta and both poles, a DC sweep of the first stage's output current
+against the gate difference at the hold point gives the curve, an open-loop
+step of the pair gates gives the slew rate, and the noise testbench gives the
+density. The table gives the parameters and the comparison.
 
 .. include:: ../results/model_parameters.rst
 
-The model agrees with the transistors within 15 % at ss_cold, ss_hot and
-ff_hot (3.4, 3.8 and 14.7 %) and misses at tt (35.7 %) and ss_cold_rclow
-(22.9 %). The transistors' full step carries a common-mode tail that a
-differential model leaves out (design notes, "Common-mode tail in the full
-step" and "Two poles against the transistor step").
+The model bench also runs three other forms on the same data and prints each
+one's error: two poles with a hard slew limit, the current buffer's zero
+fitted with both poles over 0.3 to 3 times the crossover, and the curve with
+that zero. The curve gives the smallest error at the worst corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Two poles
+     - Curve (judged)
+     - Zero
+     - Curve and zero
+   * - tt
+     - 9.67 ns
+     - 1.5 %
+     - 3.9 %
+     - 1.5 %
+     - 3.9 %
+   * - ss_cold
+     - 19.69 ns
+     - 35.9 %
+     - 33.0 %
+     - 35.9 %
+     - 33.0 %
+   * - ss_hot
+     - 19.10 ns
+     - 34.8 %
+     - 31.1 %
+     - 38.7 %
+     - 34.7 %
+   * - ff_hot
+     - 10.75 ns
+     - 6.9 %
+     - 0.04 %
+     - 6.9 %
+     - 0.04 %
+   * - ss_cold_rclow
+     - 13.99 ns
+     - 33.9 %
+     - 29.5 %
+     - 36.4 %
+     - 31.8 %
+
+The fit finds a zero inside its band only at ss_hot (1.65 GHz) and
+ss_cold_rclow (4.65 GHz), far above the crossover. The model agrees with the
+transistors within 15 % at tt and ff_hot and misses at the three slow
+corners, where it is the faster one. There the transistor step carries a
+common-mode swing that turns into a differential tail after about 12 ns,
+which a differential model leaves out (design notes, "Class-AB sinks and the
+compensation").
 
 ``make model-sweep`` sweeps the model's step size on the same run
-(``results/model_sweep.csv``). The 2 mV steps settle to 1 mV in 2.2 to 2.8 ns
-and the full 1 V step in 11.4 to 20.5 ns, rising and falling alike. The plot
-below shows the same sweep on the earlier circuit (run at bf2de09).
+(``results/model_sweep.csv``). The 2 mV steps settle to 1 mV in 1.5 to 1.9 ns
+and the full 1 V step in 9.9 to 13.2 ns, rising and falling alike.
 
 .. image:: img/model_sweep.png
    :width: 70 %

@@ -231,7 +231,8 @@ schematic and from the drawn core.
 Parasitics of the drawn core
 ----------------------------
 
-The drawn core is 133.9 x 101.4 um. Each half is one column beside the axis,
+Before the class-AB sinks the drawn core was 133.9 x 101.4 um, and the figures
+of this note are from that drawing. Each half is one column beside the axis,
 with the stage-1 load over its cascode and Cc beside them, and the stage-2 drive
 over its drain switch and sink. The input pair sits on the axis between the
 cascodes, so each o1 is one met3 riser from the pair to its cascode and one met2
@@ -293,6 +294,28 @@ strips now carry met1 over a quarter of their length and the CMFB replicas' over
 behind the schematic. Note that the bare local interconnect adds about 0.2 kOhm
 to each cascode finger's source and drain, about 2 mV at its 12 uA, which a
 capacitance-only extraction does not show.
+
+The class-AB drawing is 140.2 x 106.3 um. Each C_b sits under its sink with R_b
+below it, the bypass sits in the sink row, and vbs runs on met4 across both
+halves. Magic adds 1.83 pF of wiring (``signoff run signoff/gs_core.toml``),
+and ``signoff extract signoff/gs_core.toml gs_core`` gives these nets:
+
+=====  =======  ============================================================
+Net    Wiring   Largest part
+=====  =======  ============================================================
+o1p    143 fF   32 fF to gsp over the C_b plate, in parallel with C_b
+xp     103 fF   59 fF to drp under the Cc top plate
+drp    103 fF   the same 59 fF, and 13 fF to VSS
+gsp    67 fF    23 fF to VSS, and 7.6 fF to the sink's own drain
+sense  142 fF   106 fF to VSS under the lag capacitor's top plate
+=====  =======  ============================================================
+
+The sink's drain strips carry met1 over their middle quarter only, which took
+gsp to the sink's drain from 10.1 to 7.6 fF (note on the sink drain overlap).
+In the recorded run the step at tt settles in 9.6 ns on the extracted core
+and in 12.0 ns on the schematic (``--schematic``), because the common-mode
+swing puts the last crossing of the 1 mV band on either side of 10 ns. pm_diff
+at ff_hot is 68.3 deg extracted and 67.9 deg on the schematic.
 
 Two poles against the transistor step
 -------------------------------------
@@ -475,7 +498,8 @@ gate's capacitance. With C_b at 0.45 pF the noise testbench gave 12.4 nV/rtHz at
 1 MHz at ff_hot with R_b at 150 kOhm, 11.7 at 300 kOhm and 11.2 at 600 kOhm,
 against 10.7 with the fixed sinks (schematic core). Without C_b the gate noise
 reached 15.4 nV/rtHz. R_b is 300 kOhm, and with C_b at 0.7 pF the schematic
-gives 11.3 nV/rtHz at ff_hot.
+gives 11.3 nV/rtHz at ff_hot and the drawn core 11.4 nV/rtHz in the recorded
+run.
 
 R_b bypass too weak for a reset phase
 -------------------------------------
@@ -517,3 +541,32 @@ capacitors first, then at the pins):
 
 The row stays open with the figures of the recorded run. The pins figure
 (``cm_step_pin_mv``) is printed beside it.
+
+Model forms on the class-AB core
+--------------------------------
+
+The model bench now builds two more forms of item 27 of the design review
+beside the two poles. One moves the output at a rate set by the first
+stage's measured large-signal curve of the lagged error (``model/curve.sp``, a
+DC sweep of the stage-1 output current against the gate difference at the hold
+point), in place of the hard slew limit. The other fits the current buffer's
+zero with both poles over the same band, 0.3 to 3 times the crossover. On the
+extracted core before the class-AB change the curve with the zero gave 28.2 %
+at worst (tt), against 35.7 % for two poles, and the zero alone moved
+ss_cold_rclow only from 22.9 to 19.2 %. The fit finds a zero inside its band
+at two corners only, 33 and 87 times above the crossover, so the miss at
+ss_cold_rclow is not the zero. A numerical inverse transform of the measured
+T / (1 + T), run once outside the repository, gave a slower small-signal step
+there than two poles, while the full transistor step was faster, which points
+to the recovery from slewing.
+
+With the class-AB sinks the errors in the recorded run are, at tt, ss_cold,
+ss_hot, ff_hot and ss_cold_rclow: two poles 1.5, 35.9, 34.8, 6.9 and 33.9 %;
+the curve 3.9, 33.0, 31.1, 0.04 and 29.5 %; the zero 1.5, 35.9, 38.7, 6.9 and
+36.4 %; the curve with the zero 3.9, 33.0, 34.7, 0.04 and 31.8 %. The row is
+judged on the curve, whose worst corner is the best of the four. At the slow
+corners the model is now the faster one by about 6 ns, because the transistor
+step there carries a common-mode swing that turns into a differential tail.
+At ss_cold in the recorded run the error of the rising step crosses zero at
+12 ns and peaks at +1.6 mV near 15 ns while the output common mode at the pins
+returns from about +12 mV, and no differential form describes that.

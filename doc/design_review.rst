@@ -311,12 +311,18 @@ against the circuit as built, with arithmetic on the measured device figures.
        8 cores on one machine, 1700 s of them in the spec check, and the
        standby testbench and the macro will add theirs.
      - moderate
-     - The reset testbench's reference reset is 120 ns instead of 400 ns, the
-       conversion, reset and start-up testbenches let the time step grow
-       between edges, and the start-up testbench releases PD sooner after the
-       ramp. Each figure that a row judges moved by less than 2 % at the
-       corners tried.
-     - The summed run time of the spec check, measured on a clean clone.
+     - The reset testbench's reference reset is 120 ns instead of 400 ns.
+       The conversion and start-up testbenches let the time step grow to
+       0.5 ns between edges and the reset testbench to 0.2 ns, with the
+       truncation-error tolerance (trtol) at 1 for every transient. Each
+       figure that a row judges moved by less than 2 % at the corners tried,
+       except ``reset_wake`` at tt and ff_hot, errors of 4 to 5 uV that moved
+       by 0.1 and 0.4 uV, inside the old deck's own step error. The summed
+       run time of the spec check fell from about 8050 to 4670 s on one
+       machine (1083 to 641 s of wall time on 8 cores), with the new reset
+       phase included.
+     - The summed run time of the spec check, measured from each run's
+       files in a whole run.
    * - 35
      - The amp_en edge drains the sink-bias line. The o1 plate of each C_b
        sits at VDD in SLEEP and BIAS and falls by about 1 V at amp_en while
