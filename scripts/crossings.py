@@ -85,7 +85,28 @@ def table(results, corners):
                 out += [f"     - {result['figures'].get(name, float('nan')):.4g}" for name in names]
             out.append(f"     - {', '.join(result['misses']) or 'none'}")
         out.append("")
+        if bench == "conv":
+            out += first_step_note(results, corners)
     return "\n".join(out)
+
+
+def first_step_note(results, corners):
+    """A sentence comparing the first step after READY with the later full steps."""
+    pairs = {corner: (results[("conv", corner)]["figures"]["first_settle_ns"],
+                      results[("conv", corner)]["figures"]["settle_ns"])
+             for corner in corners if "figures" in results[("conv", corner)]}
+    if not pairs:
+        return []
+    firsts = [first for first, _ in pairs.values()]
+    laters = [later for _, later in pairs.values()]
+    slower = [corner for corner, (first, later) in pairs.items() if first > later]
+    text = (f"The first step after READY settled in {min(firsts):.1f} to {max(firsts):.1f} ns from its own "
+            f"edge, against {min(laters):.1f} to {max(laters):.1f} ns for the later full steps. ")
+    if slower:
+        text += f"It was the slower one at {', '.join(slower)}."
+    else:
+        text += "It was the faster one at every corner."
+    return [text, ""]
 
 
 def main(argv=None):

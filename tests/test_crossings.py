@@ -42,3 +42,25 @@ def test_parse_refused(text, bench, corner, message):
     with pytest.raises(crossings.ParseError, match=message) as error:
         crossings.parse(text, bench, corner)
     print("refused:", error.value)
+
+
+@pytest.mark.parametrize("first, later, slower", [((10.0, 15.0), (12.0, 14.0), "b"), ((15.0, 10.0), (14.0, 12.0), "a")],
+                         ids=["second_slower", "first_slower"])
+def test_first_step_note(first, later, slower):
+    # The corner whose first step is slower than its later steps must be named, whichever comes first,
+    # and a corner whose run failed must be left out of the ranges.
+    results = {("conv", "a"): {"figures": {"first_settle_ns": first[0], "settle_ns": later[0]}},
+               ("conv", "b"): {"figures": {"first_settle_ns": first[1], "settle_ns": later[1]}},
+               ("conv", "c"): {"error": "the post of bench conv exited with 1"}}
+    text = crossings.first_step_note(results, ["a", "b", "c"])[0]
+    print(text)
+    assert "settled in 10.0 to 15.0 ns" in text
+    assert "against 12.0 to 14.0 ns" in text
+    assert text.endswith(f"It was the slower one at {slower}.")
+
+
+def test_first_step_note_faster_everywhere():
+    results = {("conv", "a"): {"figures": {"first_settle_ns": 9.0, "settle_ns": 12.0}}}
+    text = crossings.first_step_note(results, ["a"])[0]
+    print(text)
+    assert text.endswith("It was the faster one at every corner.")
