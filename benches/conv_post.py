@@ -79,9 +79,9 @@ def line_recovery(t, line, edge, ready):
     return float(t[after[outside[-1] + 1]] - edge) * 1e9
 
 
-def common_mode(t, vcm, ready, vdd, release, windows, vcmo):
+def common_mode(t, vcm, ready, windows, vcmo):
     """Output common-mode error at the READY edge and the worst one at the SAR samples, in mV."""
-    at_ready = float(np.interp(one_rise(t, ready, vdd, release, "READY"), t, vcm)) - vcmo
+    at_ready = float(np.interp(ready, t, vcm)) - vcmo
     samples = [float(np.interp(end - SAMPLE, t, vcm)) - vcmo for _, end in windows]
     return at_ready * 1e3, max(samples, key=abs) * 1e3
 
@@ -145,7 +145,7 @@ def figures(data, vdd, count, vcmo):
     sink_recovery = line_recovery(t, data[VBS], edge, ready)
 
     # output common mode at READY, at the samples and through the full steps
-    cm_ready, cm_sample = common_mode(t, data["vcm"], data["v(ready)"], vdd, release, windows, vcmo)
+    cm_ready, cm_sample = common_mode(t, data["vcm"], ready, windows, vcmo)
     values = {
         "gain": float(worst_gain),
         "first_step_v": first,
