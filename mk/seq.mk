@@ -7,7 +7,7 @@ YOSYS ?= yosys
 SEQ_KIT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SEQ_LIB := $(SEQ_KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ_CELLS := $(SEQ_KIT)/spice/sky130_fd_sc_hd.spice
-SEQ_PORTS := VDD VSS CLK PD RST bias_en amp_en rst_int READY
+SEQ_PORTS := VDD VSS CLK PD STBY RST bias_en amp_en rst_int READY
 
 # Keep out cells whose extra supply pins the converter does not wire
 SEQ_DONT_USE := -dont_use *lpflow* -dont_use *probe*

@@ -3,6 +3,7 @@
 module gs_seq (
   input  logic CLK,
   input  logic PD,
+  input  logic STBY,
   input  logic RST,
   output logic bias_en,
   output logic amp_en,
@@ -10,9 +11,22 @@ module gs_seq (
   output logic READY
 );
 
-  logic       clk_gated;
-  logic [1:0] sync;
-  logic [4:0] count;
+  localparam int BIAS_EDGES = 10;
+  localparam int SETTLE_EDGES = 8;
+  localparam int STBY_SETTLE_EDGES = 4;
+  localparam int LONGEST_SETTLE = SETTLE_EDGES > STBY_SETTLE_EDGES ? SETTLE_EDGES : STBY_SETTLE_EDGES;
+  localparam int BIAS_WIDTH = $clog2(BIAS_EDGES + 1);
+  localparam int SETTLE_WIDTH = LONGEST_SETTLE > 1 ? $clog2(LONGEST_SETTLE) : 1;
+
+  logic                    clk_gated;
+  logic                    hold;
+  logic [1:0]              sync;
+  logic [1:0]              stby_sync;
+  logic [BIAS_WIDTH-1:0]   bias_count;
+  logic                    bias_ending;
+  logic                    bias_done;
+  logic [SETTLE_WIDTH-1:0] settle_count;
+  logic                    full_settle;
 
   // Stop the clock in power-down
   // A kit cell, so synthesis keeps it and no flop's clock pin toggles in SLEEP.
@@ -28,18 +42,45 @@ module gs_seq (
     if (PD) sync <= 2'b11;
     else    sync <= {sync[0], PD};
 
-  // Count out BIAS and SETTLE
-  // BIAS lasts 10 clocks so vbn has charged every gate on it from the reference before the
-  // source switches close, and SETTLE 8 clocks so the common mode has settled before READY.
+  // Synchronise the release of standby
+  // PD holds this pair set as well, so STBY has no effect in power-down and a wake with STBY low
+  // releases both pairs on the same edges.
+  assign hold = PD | STBY;
+
+  always_ff @(posedge clk_gated or posedge hold)
+    if (hold) stby_sync <= 2'b11;
+    else      stby_sync <= {stby_sync[0], STBY};
+
+  // Count out BIAS
+  // STBY never stops this count, so the bias lines get their 10 clocks even if it rises in BIAS.
   always_ff @(posedge clk_gated or posedge PD)
-    if (PD) begin
-      count  <= '0;
-      amp_en <= 1'b0;
-      READY  <= 1'b0;
-    end else if (!sync[1] && !READY) begin
-      count <= count + 5'd1;
-      if (count == 5'd9)  amp_en <= 1'b1;
-      if (count == 5'd17) READY  <= 1'b1;
+    if (PD)
+      bias_count <= '0;
+    else if (!sync[1] && !bias_done)
+      bias_count <= bias_count + 1'b1;
+
+  assign bias_ending = bias_count == BIAS_WIDTH'(BIAS_EDGES - 1);
+  assign bias_done = bias_count == BIAS_WIDTH'(BIAS_EDGES);
+
+  // Enable the amplifier and count out SETTLE
+  // STBY clears these flops at once. While stby_sync is set their D inputs equal the cleared
+  // values, so the release of hold needs no synchroniser of its own. SETTLE is shorter when
+  // amp_en rises after BIAS has ended, because the bias lines have settled by then.
+  always_ff @(posedge clk_gated or posedge hold)
+    if (hold) begin
+      amp_en       <= 1'b0;
+      full_settle  <= 1'b0;
+      settle_count <= '0;
+      READY        <= 1'b0;
+    end else if (!amp_en) begin
+      if (!stby_sync[1] && (bias_ending || bias_done)) begin
+        amp_en      <= 1'b1;
+        full_settle <= bias_ending;
+      end
+    end else if (!READY) begin
+      settle_count <= settle_count + 1'b1;
+      if (settle_count == SETTLE_WIDTH'((full_settle ? SETTLE_EDGES : STBY_SETTLE_EDGES) - 1))
+        READY <= 1'b1;
     end
 
   // Decode outputs
