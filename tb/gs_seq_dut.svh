@@ -2,6 +2,7 @@
 
   logic CLK;
   logic PD;
+  logic STBY;
   logic RST;
   bit clock_on;
   wire bias_en;
@@ -12,6 +13,7 @@
   gs_seq dut (
     .CLK    (CLK),
     .PD     (PD),
+    .STBY   (STBY),
     .RST    (RST),
     .bias_en(bias_en),
     .amp_en (amp_en),

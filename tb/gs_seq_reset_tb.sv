@@ -79,6 +79,7 @@ module gs_seq_reset_tb;
 
   initial begin
     PD = 1'bx;
+    STBY = 1'bx;
     RST = 1'bx;
 
     // Check that power-up really starts unknown
@@ -88,7 +89,7 @@ module gs_seq_reset_tb;
     if (before_pd == 0) $fatal(1, "the outputs are known before PD, so power-up was not unknown");
     #2.5;
 
-    // Hold PD with CLK and RST still unknown
+    // Hold PD with CLK, STBY and RST still unknown
     // The host may not drive them yet while VDD ramps, and PD alone must settle every output.
     begin_phase("power_up_pd_held");
     PD = 1'b1;
@@ -97,6 +98,8 @@ module gs_seq_reset_tb;
     clock_on = 1'b1;
     watch(30);
     RST = 1'b0;
+    watch(30);
+    STBY = 1'b0;
     watch(30);
     end_phase();
 
@@ -121,6 +124,35 @@ module gs_seq_reset_tb;
 
     begin_phase("third_wake");
     wake_and_run();
+    end_phase();
+
+    begin_phase("stby_from_run");
+    @(posedge CLK);
+    #3 STBY = 1'b1;
+    watch(50);
+    end_phase();
+
+    begin_phase("stby_release");
+    STBY = 1'b0;
+    watch(10 * WAKE_EDGES);
+    RST = 1'b1;
+    watch(13);
+    RST = 1'b0;
+    watch(17);
+    end_phase();
+
+    // Hold STBY through a PD pulse
+    // The wake rests in BIAS until STBY falls.
+    begin_phase("stby_through_pd");
+    @(posedge CLK);
+    #3 STBY = 1'b1;
+    watch(20);
+    PD = 1'b1;
+    watch(50);
+    PD = 1'b0;
+    watch(10 * WAKE_EDGES);
+    STBY = 1'b0;
+    watch(10 * WAKE_EDGES);
     end_phase();
 
     begin_phase("pd_clock_stopped");
