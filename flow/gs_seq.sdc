@@ -22,16 +22,17 @@ set_load 0.01 [all_outputs]
 
 # Budget the host side
 # Each side takes 30% of the period, which leaves RST 40% to reach rst_int through the gates.
-set_input_delay -clock CLK -max [expr {$port_share * $period}] [get_ports {RST PD}]
-set_input_delay -clock CLK -min 0.5 [get_ports {RST PD}]
+set_input_delay -clock CLK -max [expr {$port_share * $period}] [get_ports {RST PD STBY}]
+set_input_delay -clock CLK -min 0.5 [get_ports {RST PD STBY}]
 set_output_delay -clock CLK -max [expr {$port_share * $period}] [all_outputs]
 set_output_delay -clock CLK -min 0.0 [all_outputs]
 
-# Bound the asynchronous power-down
-# PD sets and clears the flops and stops the clock at any time, and sync resynchronises its release,
-# so its spread to the flops, the clock gate and the outputs is held to one period and no hold check applies.
-set_max_delay $period -ignore_clock_latency -from [get_ports PD]
-set_false_path -hold -from [get_ports PD]
+# Bound the asynchronous power-down and standby
+# PD and STBY set and clear the flops at any time and PD also stops the clock. sync and stby_sync
+# resynchronise their releases, so their spread to the flops, the clock gate and the outputs is held
+# to one period and no hold check applies.
+set_max_delay $period -ignore_clock_latency -from [get_ports {PD STBY}]
+set_false_path -hold -from [get_ports {PD STBY}]
 
 # Derate early and late
 set_timing_derate -early -cell_delay 0.95
