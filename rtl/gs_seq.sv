@@ -14,7 +14,8 @@ module gs_seq (
   localparam int BIAS_EDGES = 10;
   localparam int SETTLE_EDGES = 8;
   localparam int STBY_SETTLE_EDGES = 4;
-  localparam int LONGEST_SETTLE = SETTLE_EDGES > STBY_SETTLE_EDGES ? SETTLE_EDGES : STBY_SETTLE_EDGES;
+  localparam int LONGEST_SETTLE =
+    SETTLE_EDGES > STBY_SETTLE_EDGES ? SETTLE_EDGES : STBY_SETTLE_EDGES;
   localparam int BIAS_WIDTH = $clog2(BIAS_EDGES + 1);
   localparam int SETTLE_WIDTH = LONGEST_SETTLE > 1 ? $clog2(LONGEST_SETTLE) : 1;
 
