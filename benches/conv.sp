@@ -24,6 +24,8 @@ vclk_s clk_s 0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
 rclk clk_s CLK {rsrc}
 vpd_s pd_s 0 pwl(0 {vdd} {tpd} {vdd} {tpd+tedge} 0)
 rpd pd_s PD {rsrc}
+vstby_s stby_s 0 0
+rstby stby_s STBY {rsrc}
 vrst_s rst_s 0 pwl(0 {vdd} {tready} {vdd} {tready+tedge} 0)
 rrst rst_s RST {rsrc}
 
@@ -34,7 +36,7 @@ rinp inp_s INP {rsrc}
 rinn inn_s INN {rsrc}
 
 * macro and SAR load
-xdut VDD 0 IBIAS INP INN OUTP OUTN VCMI VCMO CLK PD RST READY gumsettle
+xdut VDD 0 IBIAS INP INN OUTP OUTN VCMI VCMO CLK PD STBY RST READY gumsettle
 xsarp OUTP sarp VDD 0 bench_sar
 xsarn OUTN sarn VDD 0 bench_sar
 

@@ -33,6 +33,8 @@ vclk_s clk_s 0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
 rclk clk_s CLK {rsrc}
 vpd_s pd_s 0 pwl(0 {vdd} {tpd} {vdd} {tpd+tedge} 0)
 rpd pd_s PD {rsrc}
+vstby_s stby_s 0 0
+rstby stby_s STBY {rsrc}
 
 * reset: released at READY, then the long reset and four two-clock reset phases
 vrst_s rst_s 0 pwl(0 {vdd} {tready} {vdd} {tready+tedge} 0
@@ -67,7 +69,7 @@ gprobep 0 xdut.xamp.gp probe 0 {iprobe}
 gproben xdut.xamp.gn 0 probe 0 {iprobe}
 
 * macro and SAR load
-xdut VDD 0 IBIAS INP INN OUTP OUTN VCMI VCMO CLK PD RST READY gumsettle
+xdut VDD 0 IBIAS INP INN OUTP OUTN VCMI VCMO CLK PD STBY RST READY gumsettle
 xsarp OUTP sarp VDD 0 bench_sar
 xsarn OUTN sarn VDD 0 bench_sar
 

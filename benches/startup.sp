@@ -4,7 +4,8 @@
 .include fixtures.spice
 
 * timing
-* PD follows VDD up the 1 us ramp and is released 200 ns after VDD is full.
+* PD follows VDD up the 1 us ramp and is released 200 ns after VDD is full. STBY follows VDD
+* too and falls 100 ns before PD, so the wake starts from a power-down held with STBY high.
 .param tramp=1u tpd={tramp+200n} tready={tpd+195*tclk/10} tstep1={tpd+210*tclk/10} tgap=150n
 .param tstop={tstep1+2*tgap} vstep=0.125
 .csparam tstop={tstop}
@@ -22,6 +23,8 @@ vclk_s clk_s 0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
 rclk clk_s CLK {rsrc}
 vpd_s pd_s 0 pwl(0 0 {tramp} {vdd} {tpd} {vdd} {tpd+tedge} 0)
 rpd pd_s PD {rsrc}
+vstby_s stby_s 0 pwl(0 0 {tramp} {vdd} {tpd-100n} {vdd} {tpd-100n+tedge} 0)
+rstby stby_s STBY {rsrc}
 vrst_s rst_s 0 pwl(0 0 {tramp} {vdd} {tready} {vdd} {tready+tedge} 0)
 rrst rst_s RST {rsrc}
 
@@ -32,7 +35,7 @@ rinp inp_s INP {rsrc}
 rinn inn_s INN {rsrc}
 
 * macro and SAR load
-xdut VDD 0 IBIAS INP INN OUTP OUTN VCMI VCMO CLK PD RST READY gumsettle
+xdut VDD 0 IBIAS INP INN OUTP OUTN VCMI VCMO CLK PD STBY RST READY gumsettle
 xsarp OUTP sarp VDD 0 bench_sar
 xsarn OUTN sarn VDD 0 bench_sar
 
