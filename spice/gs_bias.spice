@@ -6,8 +6,10 @@
 xinva en_b bias_en VDD VSS gs_inv
 xinvb en en_b VDD VSS gs_inv
 
-* reference branch switch, 4 um for a few mV at 20 uA
-xmsw IBIAS en vbn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* reference branch switch, 24 um for 22 mV at 20 uA and 0.24 V at 30 uA at ss_cold
+* Its source sits on vbn, so body effect leaves it little overdrive when cold. At 4 um it
+* saturated and passed only 17 uA at ss_cold whatever the pin was given.
+xmsw IBIAS en vbn VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
 * reference, 2.5 uA/um at L=1, wide-swing cascode
 * The gate is taken above the cascode so the reference runs near the 0.25 V VDS of the stage-1 tail.
