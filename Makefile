@@ -16,6 +16,7 @@ include mk/flow.mk
 include mk/sweeps.mk
 include mk/layout.mk
 include mk/model.mk
+include mk/ibias.mk
 
 # Install the Python packages the scripts and tests import
 deps:
