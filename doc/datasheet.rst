@@ -219,6 +219,46 @@ The noise above is referred to INP - INN at the hold-phase operating point.
 Above about 0.4 MHz it carries the thermal noise of R_b, which reaches the sink
 gates above the corner of R_b against C_b and the gate.
 
+Bias current
+------------
+
+The macro is specified with 20 uA into IBIAS. You can run it on another
+reference current, for example on less when your SAR converts more slowly,
+within the range that the table below shows. It gives the conversion and noise
+testbenches at 10, 15, 20, 25 and 30 uA at tt and at ss_cold. Each of these
+corners keeps the process, supply, temperature and passives of its locked
+corner and changes only the reference current (``sweeps/ibias.toml``). The OTA
+core ran from its extracted layout and the bias network, the capacitor network
+and the sequencer from their schematics, as in the sign-off run.
+
+``make ibias`` runs the 20 simulations, two at a time and outside CI, and
+writes the table below, ``results/ibias.csv`` with every figure of each run,
+and the plot. ``make ibias-redraw`` redraws all three from the runs in
+``build/ibias`` without simulating. The line above the table names the commit
+the runs were made on. The remarks give every row of the specification that a
+run missed at its corner and, where a testbench gave no value, the reason that
+its post script printed.
+
+.. include:: ../results/ibias.rst
+
+.. image:: img/ibias.png
+   :width: 80 %
+
+In the run at commit 5727b55 the conversion testbench gives no figures at 10
+uA at either corner. Its post script refuses the run because the sink-bias
+line still moves by more than 1 mV just before READY (1.39 mV at tt and 6.33
+mV at ss_cold), so the line has not recovered from the amp_en edge by the end
+of the eight SETTLE clocks. The macro is therefore not characterised at 10 uA.
+From 15 to 30 uA every row of the two testbenches is met at both corners,
+except ``cm_step``, which is open at 20 uA as well, and the power row at tt at
+30 uA (4.23 mW against 4 mW). Going from 20 to 15 uA, the full step settles in
+12.6 ns instead of 9.6 ns at tt and in 21.1 ns instead of 19.8 ns at ss_cold,
+and the noise at 1 MHz rises from 8.9 to 9.7 nV/rtHz at tt.
+
+Note that at ss_cold the figures hardly move above 20 uA. The power rises by
+0.04 mW from 20 to 30 uA there, against 1.32 mW at tt, so the added reference
+current does not reach the amplifier at that corner.
+
 Wake timing
 -----------
 
