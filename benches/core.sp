@@ -23,7 +23,8 @@ xmbs vbs vbs 0 0 sky130_fd_pr__nfet_01v8 w=26 l=1 nf=2 ad=3.77 as=7.54 pd=26.58 
 xrun en rst bench_run
 
 * core in its amplifying phase, sense joined to DR as in the macro, SAR load
-xdut VDD 0 gp gn drp drn drp drn VCMO vbn vbs vbpc en rst gs_core
+* The o1 hold line is tied to VDD, where power-down leaves it, because the holds are open in RUN.
+xdut VDD 0 gp gn drp drn drp drn VCMO vbn vbs vbpc en rst VDD gs_core
 xsarp drp sarp VDD 0 bench_sar
 xsarn drn sarn VDD 0 bench_sar
 

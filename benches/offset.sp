@@ -10,8 +10,8 @@ xrun en rst bench_run
 xibias VDD IBIAS bench_ibias
 
 * bias and core, DR joined to the CMFB sense
-xbias VDD 0 IBIAS en vbn vbpc vbs gs_bias
-xcore VDD 0 gp gn drp drn drp drn VCMO vbn vbs vbpc en rst gs_core
+xbias VDD 0 IBIAS en vbn vbpc vbs vbo gs_bias
+xcore VDD 0 gp gn drp drn drp drn VCMO vbn vbs vbpc en rst vbo gs_core
 
 * servo holding DRP - DRN at zero, gates centred on VCMI
 * The bench gain of 1e3 on top of the core's own keeps the residue far below the 1 mV check.

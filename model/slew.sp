@@ -28,8 +28,8 @@ vinp_s vinp_s 0 {vcmi}
 rinp vinp_s INP {rsrc}
 vinn_s vinn_s 0 {vcmi}
 rinn vinn_s INN {rsrc}
-xbias VDD 0 IBIAS en vbn vbpc vbs gs_bias
-xcore VDD 0 gp gn OUTP OUTN OUTP OUTN VCMO vbn vbs vbpc en rst gs_core
+xbias VDD 0 IBIAS en vbn vbpc vbs vbo gs_bias
+xcore VDD 0 gp gn OUTP OUTN OUTP OUTN VCMO vbn vbs vbpc en rst vbo gs_core
 xcap VDD 0 INP INN gp gn OUTP OUTN VCMI rst gs_capnet
 
 * SAR load

@@ -1,6 +1,6 @@
 * gs_bias bias network
 
-.subckt gs_bias VDD VSS IBIAS bias_en vbn vbpc vbs
+.subckt gs_bias VDD VSS IBIAS bias_en vbn vbpc vbs vbo
 
 * buffer enable
 xinva en_b bias_en VDD VSS gs_inv
@@ -41,6 +41,14 @@ xmcn vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=1 nf=1 ad=0.348 as=0.348 pd
 xmp5 vbs vbq vddb VDD sky130_fd_pr__pfet_01v8_lvt w=81 l=1 nf=9 ad=13.05 as=13.05 pd=92.9 ps=92.9
 xmbs vbs vbs VSS VSS sky130_fd_pr__nfet_01v8 w=26 l=1 nf=2 ad=3.77 as=7.54 pd=26.58 ps=53.16
 
+* o1 hold level, 10 uA into a stage-2 replica at its density with its header
+* A quarter of a branch so that standby stays inside its current. It needs about 0.5 us to pull
+* the held o1 nodes down from VDD after a wake, and holds them where the running stage leaves them.
+xmo6 vbo vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp6 vbo vbo vddo VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmh6 vddo en_b VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xpdp4 vbo en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * power-down pulls to the off rails, minimum size
 xpdn1 vbn en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdn3 vbs en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -52,4 +60,5 @@ xpdp3 vbq en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 cw_vbn vbn VSS 50f
 cw_vbpc vbpc VSS 40f
 cw_vbs vbs VSS 40f
+cw_vbo vbo VSS 40f
 .ends gs_bias
