@@ -30,7 +30,8 @@ set devices {
   cm_casc     pfet_01v8_lvt      160    0.5    8    40
   cm_park     pfet_01v8          1      0.15   1    100
   cm_hold     nfet_01v8          1      0.15   1    100
-  wk_hold     pfet_01v8          2      0.15   1    100
+  wk_hold_p   pfet_01v8          2      0.15   1    100
+  wk_hold_n   nfet_01v8          2      0.15   1    100
   wk_clamp_n  nfet_01v8_lvt      4      0.15   1    100
   wk_clamp_p  pfet_01v8_lvt      8      0.35   1    100
   inv_n       nfet_01v8          0.84   0.15   1    100

@@ -340,16 +340,20 @@ def packed_width(names):
     return abs(pack(names, 0.0)[-1]) + width(names[-1]) / 2 if names else 0.0
 
 
+# bring one strip out on met2
+def lead(dev, k, net, d, side, out=0.85):
+    dev.strips(net, [k])
+    x = dev.sx(k)
+    b = box(dev.X(x - 0.16), dev.Y(d - 0.16), dev.X(x + 0.16), dev.Y(d + 0.16))
+    draw("m1", net, b)
+    vias("via1", net, b)
+    dev.rect("m2", net, x - side * 0.16, d - 0.16, side * (out + 0.25), d + 0.16)
+    return dev.point(side * out, d)
+
+
 # bring one finger out on met2
 def single(dev, low_net, high_net, d_low, d_high, out=0.85):
-    for k, net, d, side in ((0, low_net, d_low, -1), (1, high_net, d_high, 1)):
-        dev.strips(net, [k])
-        x = dev.sx(k)
-        b = box(dev.X(x - 0.16), dev.Y(d - 0.16), dev.X(x + 0.16), dev.Y(d + 0.16))
-        draw("m1", net, b)
-        vias("via1", net, b)
-        dev.rect("m2", net, x - side * 0.16, d - 0.16, side * (out + 0.25), d + 0.16)
-    return dev.point(-out, d_low), dev.point(out, d_high)
+    return lead(dev, 0, low_net, d_low, -1, out), lead(dev, 1, high_net, d_high, 1, out)
 
 
 # tie a point to a rail
@@ -452,8 +456,8 @@ CHANNEL_LOW = 3.2
 CHANNEL_HIGH = 2.6
 INVERTERS = 6
 
-R1_SIDE = ["s1_load", "wk_hold"]
-R3_SIDE = ["wk_hold"]
+R1_SIDE = ["s1_load", "wk_hold_p"]
+R3_SIDE = ["wk_hold_p", "wk_hold_n"]
 R3_OUTER = ["s2_drive", "s2_head", "wk_clamp_p"]
 R4_OUTER = ["s2_switch", "s2_sink", "s2_bypass", "wk_clamp_n"]
 R1_CENTRE = ["cm_diode", "cm_head", "s1_head", "cm_diode"]
@@ -513,16 +517,19 @@ eqp = Mos("s1_eqp", -(width("pair") / 2 + WELL_GAP + width("s1_eqp") / 2), mid_r
 eqn = Mos("s1_eqn", width("pair") / 2 + GAP + width("s1_eqn") / 2, up_rail)
 
 # place the mirrored columns
-load_dev, casc, hold_x, hold_o1, drive, head2, clamp_p, switch2, sink, bypass, clamp_n, cc = (
-    {} for _ in range(12))
+# The o1 hold NMOS hangs just under the VDD rail, so that its ring clears the rail in met1.
+HOLD_RAIL = MID_RAIL[0] - 0.25
+load_dev, casc, hold_x, hold_o1, hold_n, drive, head2, clamp_p, switch2, sink, bypass, clamp_n, cc = (
+    {} for _ in range(13))
 for sign, side in SIDES:
     mirror = sign < 0
     xs = pack(R1_SIDE, XI0)
     load_dev[side] = Mos("s1_load", sign * xs[0], top_rail, up=False, mirror=mirror)
-    hold_x[side] = Mos("wk_hold", sign * xs[1], top_rail, up=False, mirror=mirror)
+    hold_x[side] = Mos("wk_hold_p", sign * xs[1], top_rail, up=False, mirror=mirror)
     casc[side] = Mos("s1_casc", sign * (XI0 + width("s1_casc") / 2), r2_rail, mirror=mirror)
-    hold_o1[side] = Mos("wk_hold", sign * (XI0 + width("wk_hold") / 2), mid_rail, up=False,
-                        mirror=mirror)
+    xs = pack(R3_SIDE, XI0)
+    hold_o1[side] = Mos("wk_hold_p", sign * xs[0], mid_rail, up=False, mirror=mirror)
+    hold_n[side] = Mos("wk_hold_n", sign * xs[1], HOLD_RAIL, up=False, mirror=mirror)
     xs = pack(R3_OUTER, XO0)
     drive[side] = Mos("s2_drive", sign * xs[0], mid_rail, up=False, mirror=mirror)
     head2[side] = Mos("s2_head", sign * xs[1], mid_rail, up=False, mirror=mirror)
@@ -691,14 +698,35 @@ eqp.bus("o1n", [0, 2], 4.5, reach=[eq_o1n_x])
 riser("o1n", eq_o1n_x, eqp.Y(4.5), o1_y["o1n"])
 to_track("rst_b", mos_gate(eqp, "rst_b", 0.3), lower="m3")
 
-# hold o1 at VDD
+# Hold o1 on vbo through the PMOS and its NMOS twin. The vbo line crosses on met4 over the
+# VDD rail, which keeps it off the o1 runs and the pair's gate bars.
+TRACKS["vbo"] = MID_Y
 for sign, side in SIDES:
-    h = hold_o1[side]
-    low, high = single(h, "o1" + side, "VDD", 2.2, 0.9, out=0.85)
-    h.rect("m2", "o1" + side, -0.85, 2.2 - 0.16, h.loc(sign * RISER) - 0.2, 2.2 + 0.16)
-    stack("o1" + side, sign * RISER, h.Y(2.2), "m2", "m3")
-    tie("VDD", high, MID_Y)
-    to_track("en4", mos_gate(h, "en4", 0.0), lower="m3")
+    o1, hp, hn = "o1" + side, hold_o1[side], hold_n[side]
+    y_o1, y_vbo = hp.Y(2.4), hn.Y(0.75)
+
+    # o1 on the inner strips, vbo on the outer ones
+    for dev in (hp, hn):
+        for k, net, y in ((0, o1, y_o1), (1, "vbo", y_vbo)):
+            dev.strips(net, [k])
+            x = dev.gx(k)
+            b = box(x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+            draw("m1", net, b)
+            vias("via1", net, b)
+    hwire("m2", o1, sign * RISER, hn.gx(0) + sign * 0.16, y_o1, 0.32)
+    stack(o1, sign * RISER, y_o1, "m2", "m3")
+    hwire("m2", "vbo", hp.gx(1) - sign * 0.16, hn.gx(1) + sign * 0.16, y_vbo, 0.32)
+    to_track("vbo", (hn.x, y_vbo))
+    to_track("en4", mos_gate(hp, "en4", 0.0), lower="m3")
+    to_track("en_b4", mos_gate(hn, "en_b4", 0.0), lower="m3")
+
+    # tie the NMOS ring to VSS up the lane over the second inverter tile
+    x = tiles[side][1][0].X(-0.85)
+    ring = hn.local(hn.info["ring"])
+    y = ring.center().y
+    stack("VSS", x, y, "m1", "m3")
+    rect("m1", "VSS", x, ring.bottom, ring.left if sign > 0 else ring.right, ring.top)
+    vwire("m3", "VSS", x, VSS_Y, y, 0.4)
 
 # wire the cascodes and loads
 CH_VBPC = r2_top + 0.6
@@ -734,10 +762,11 @@ for sign, side in SIDES:
     stack("vdd1", l.gx(2), TRACKS.setdefault("vdd1", l.Y(lo + 1.0) - 0.15), "m2", "m4")
     ATTACH[("vdd1", "vdd1")].append(l.gx(2))
 
-    # hold x at VDD
-    low, high = single(h, xs, "VDD", 2.2, 0.9)
+    # hold x on vbpc, taken from the cascode's gate bar below
+    low, high = single(h, xs, "vbpc", 2.2, 0.9)
     riser(xs, low[0], low[1], l.Y(d_lx))
-    tie("VDD", high, TOP_Y)
+    point = c.gate_stack("vbpc", c.loc(high[0]), upto="m3")
+    riser("vbpc", high[0], high[1], point[1], lower1="m3")
     to_track("en4", mos_gate(h, "en4", 0.0), lower="m3")
 
     # reach the Cc top plate
@@ -891,8 +920,12 @@ for sign, side in SIDES:
     for (n, p), (net_in, net_out) in zip(tiles[side], INVERTERS_USED[side]):
         low, (nx, ny) = single(n, "VSS", net_out, 0.75, 1.27)
         tie("VSS", low, VSS_Y)
-        low, (px, py) = single(p, "VDD", net_out, 0.9, 1.9)
-        tie("VDD", low, INV_Y)
+        # Tie the PMOS source to its ring in met1, which leaves the lane over the NMOS tie
+        # free for the o1 hold's VSS.
+        p.strips("VDD", [0])
+        strip = p.info["strips"][0]
+        p.rect("m1", "VDD", strip.left, 0.1, strip.right, p.d(strip.bottom) + 0.3)
+        px, py = lead(p, 1, net_out, 1.9, 1)
         stack(net_out, nx, ny, "m2", "m3")
         stack(net_out, px, py, "m2", "m3")
         vwire("m3", net_out, nx, ny, py, 0.4)
@@ -1182,6 +1215,11 @@ pin("m3", "amp_en", x - 0.2, TRACKS["amp_en"] + 0.8, x + 0.2, TRACKS["amp_en"] +
 stack("vbpc", 0.0, CH_VBPC, "m2", "m3")
 ATTACH[("vbpc", "vbpc")].append(0.0)
 pin("m3", "vbpc", -0.2, CH_VBPC - 0.5, 0.2, CH_VBPC + 0.5)
+
+# pin vbo between the centre lanes
+x = (LANE_EN_B3 + LANE_EN3) / 2
+to_track("vbo", (x, MID_Y - 1.2), lower="m3")
+pin("m3", "vbo", x - 0.2, MID_Y - 1.2, x + 0.2, MID_Y - 0.2)
 
 # Merge the PMOS wells, closing gaps narrower than the well spacing.
 wells = db.Region()
