@@ -1,6 +1,6 @@
 * gs_cmfb common-mode feedback
 
-.subckt gs_cmfb VDD VSS outp outn VCMO vbn vbpc vcmfb amp_en
+.subckt gs_cmfb VDD VSS outp outn VCMO vbn vbpc vcmfb amp_en vbo
 
 * buffer enable
 xinva en_b amp_en VDD VSS gs_inv
@@ -40,8 +40,13 @@ xmr1 vcmfb vbpc xd1 VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=8 ad=23.2 as=
 xmd2 xd2 dump vddc VDD sky130_fd_pr__pfet_01v8_lvt w=18.5 l=1 nf=2 ad=2.682 as=5.365 pd=19.08 ps=38.16
 xmr2 dump vbpc xd2 VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
 
-* park share gates, minimum size
-xmpk vcmfb en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* park share gates on the o1 hold line, a minimum transmission gate
+* The line sits at VDD in power-down, which turns the loads off. From BIAS on it sits near the
+* loads' running gate level, because the loads run at about the stage-2 density, so a release
+* from standby starts with the loads on. Parked at VDD the pair pulled o1 down at release and
+* the outputs rose to 1.66 V.
+xmpk vcmfb en vbo VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpn vcmfb en_b vbo VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * hold the sense node at VCMO until amp_en, minimum size
 * The lag capacitor charges through the sense resistors in about 260 ns, so after a supply
