@@ -7,9 +7,10 @@
 * STBY rises 100 ns after the first step and falls 1 ns after a rising CLK edge, the latest
 * phase for the synchroniser. The input moves just after each STBY edge and must then be still
 * from two clocks before READY. The measured step comes one and a half clocks after READY,
-* which the standby release raises seven clock edges after STBY falls.
+* which the standby release raises seven clock edges after STBY falls. Standby lasts about
+* 1 us, because the cascode sources keep sinking through their cascodes for microseconds.
 .param tpd=20n tready={tpd+195*tclk/10} tstep1={tpd+210*tclk/10}
-.param tstby={tstep1+100n} trel={tstby+296n} treleased={trel+(69+15)*tclk/10}
+.param tstby={tstep1+100n} trel={tstby+996n} treleased={trel+(69+15)*tclk/10}
 .param tgap=150n tfull={treleased+tgap} tstop={tfull+tgap}
 .param vstep=0.125
 .csparam tstop={tstop}
