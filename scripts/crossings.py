@@ -21,6 +21,7 @@ FIGURES = {
     "conv": ["gain", "settle_ns", "first_settle_ns", "wake_ns", "vbn_droop_mv", "vbs_droop_mv", "cm_ready_mv",
              "cm_step_mv", "cm_step_pin_mv", "power_mw"],
     "reset": ["reset_error_mv", "error_hold_mv", "wake_error_mv", "sum_edge_mv", "a_r"],
+    "standby": ["release_ns", "release_step_ns", "ready_ns", "standby_ma", "cm_ready_mv", "cb_shift_mv"],
 }
 
 
