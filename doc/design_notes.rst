@@ -570,3 +570,68 @@ step there carries a common-mode swing that turns into a differential tail.
 At ss_cold in the recorded run the error of the rising step crosses zero at
 12 ns and peaks at +1.6 mV near 15 ns while the output common mode at the pins
 returns from about +12 mV, and no differential form describes that.
+
+Standby release from the wake holds
+-----------------------------------
+
+The first standby kept the wake's holds: the stage-1 outputs and the cascode
+sources at VDD, the CMFB share gates parked at VDD and the outputs clamped to
+VCMO. A release from standby then repeated the wake's common-mode swing. In
+the standby testbench with a 296 ns standby (schematic core, before the
+change) the output common mode was 38.5 mV above VCMO at READY at ss_cold and
+86.4 mV at tt, and the voltage across each C_b came out of standby 0.92 to
+1.0 V off its running value, so the sink-bias line had to return that charge
+through the bypass within SETTLE. The release still settled its first step
+99 to 101 ns after STBY fell. The o1 holds are now transmission gates to a
+line of their own, vbo, which a 10 uA replica of a stage-2 half at its density
+and with its header holds near the running o1 level from BIAS on. In power-down
+vbo is pulled to VDD, so the holds still take o1 to VDD there. With that, C_b
+comes out of standby within 10 to 41 mV of its running charge.
+
+Cascode sources feeding the o1 hold line
+----------------------------------------
+
+With o1 held on a replica line and the cascode sources still held at VDD, each
+cascode saw its running gate bias and 1 V across it, so it fed its o1 node
+from the cascode-source hold. The 10 uA line could not sink that, and a run
+with a long BIAS state at ss_cold (schematic) showed vbo at 1.58 V instead of
+near 0.6 V. The cascode-source holds now return to vbpc, the cascode gate
+line. It sits at VDD in power-down, where the holds do what they did before,
+and from BIAS on it leaves each cascode without gate drive. The cascode
+sources then sink slowly through their cascodes in standby, from their running
+1.1 to 1.45 V to 0.6 to 1.1 V after 1 to 3 us. A 3 us standby released in
+96.7 ns at ss_cold against 95.8 ns after 296 ns, with 26.7 mV of common mode
+at READY against 20.1 mV (schematic runs of the standby testbench with the
+longer standby). The standby testbench therefore holds standby for about
+1 us.
+
+Share gates parked at VDD
+-------------------------
+
+With o1 held on vbo, the common mode at READY after a standby was still
+-37.9 mV at ss_cold and -75.6 mV at tt (schematic). The CMFB parks its share
+gates, the gates of both stage-1 loads, at VDD while amp_en is low. At release
+the loads were off, the pair pulled each o1 about 0.35 V below its running
+level, and the outputs rose to about 1.46 V at ss_cold and 1.68 V at tt before the
+common-mode loop brought them back. The park is now a transmission gate to
+vbo as well. The loads run at 5 uA/um at L = 1 um, near the stage-2 density,
+so their running gate level lies within 10 to 40 mV of vbo at the four
+corners. The common mode at READY then fell to 7.6 mV at ss_cold and
+-3.1 mV at tt, with the reference switch of the next note still at 4 um.
+With the wider switch it is 20.1 mV at ss_cold. The outputs still rise to about 1.1 V at ss_cold and 1.4 V at
+tt within 10 ns of amp_en, because the cascode sources start 0.3 to 0.5 V
+below their running level and the loads first charge Cc. That swing is over
+within about 30 ns, inside the four SETTLE clocks of a standby release.
+
+Reference switch saturated when cold
+------------------------------------
+
+The bias-current sweep showed that at ss_cold the power hardly changed
+between 20 and 30 uA into IBIAS. The 4/0.15 um NMOS switch in the reference
+branch has its source on vbn, near 0.74 V, so with its gate at 1.62 V and
+body effect it saturated near 17 uA. An operating point of gs_bias alone with
+the testbench's IBIAS source gave 16.7 uA into the macro for 20 uA asked,
+and 17.0 uA for 30 uA, with the pin at 1.48 V. Every ss_cold figure before
+this change therefore ran on about 17 uA. The switch is now 24 um wide. It
+drops 22 mV at 20 uA and 0.24 V at 30 uA at ss_cold, and the same operating
+point then gives 19.9 uA for 20 uA and 29.7 uA for 30 uA.
