@@ -94,6 +94,9 @@ LABELS = {
     "reset_wake": ("Output error after an input move two clocks before READY", "extracted core"),
     "load_margin": ("Stage-1 load VSD above its saturation voltage", "extracted core"),
     "cascode_margin": ("Stage-1 cascode VSD above its saturation voltage", "extracted core"),
+    "standby_current": ("Standby current, CLK running", "extracted core"),
+    "standby_release": ("Standby release to a settled step", "extracted core"),
+    "standby_release_mismatch": ("Standby release with mismatch at ss_cold, worst of 10 samples", "extracted core"),
 }
 
 
