@@ -28,7 +28,8 @@ set devices {
   cm_head     pfet_01v8          100    0.15   10   100
   cm_diode    pfet_01v8_lvt      18.5   1      2    100
   cm_casc     pfet_01v8_lvt      160    0.5    8    40
-  cm_park     pfet_01v8          1      0.15   1    100
+  cm_park_p   pfet_01v8          1      0.15   1    100
+  cm_park_n   nfet_01v8          1      0.15   1    100
   cm_hold     nfet_01v8          1      0.15   1    100
   wk_hold_p   pfet_01v8          2      0.15   1    100
   wk_hold_n   nfet_01v8          2      0.15   1    100

@@ -511,7 +511,10 @@ for x, name, side in zip(centre_x, R1_CENTRE, ("p", None, None, "n")):
         replica[side] = Mos("cm_casc", edge, r2_rail, mirror=x < 0)
 cm_head = Mos("cm_head", centre_x[1], top_rail, up=False)
 s1_head = Mos("s1_head", centre_x[2], top_rail, up=False)
-park = Mos("cm_park", 0.0, r2_rail)
+park = Mos("cm_park_p", 0.0, r2_rail)
+# The park NMOS stands just above the VDD rail, so that its ring clears the rail in met1.
+park_n = Mos("cm_park_n", -(width("cm_park_p") / 2 + WELL_GAP + width("cm_park_n") / 2),
+             MID_RAIL[1] + 0.25)
 pair = Mos("pair", 0.0, up_rail)
 eqp = Mos("s1_eqp", -(width("pair") / 2 + WELL_GAP + width("s1_eqp") / 2), mid_rail, up=False)
 eqn = Mos("s1_eqn", width("pair") / 2 + GAP + width("s1_eqn") / 2, up_rail)
@@ -967,11 +970,32 @@ for side, net in (("p", "vcmfb"), ("n", "dump")):
         riser(net, LANE_DUMP, rp.Y(lo + 0.9), point[1], lower1="m3")
     R2_BUS_Y = rp.Y(lo + 0.9)
 
-low, high = single(park, "vcmfb", "VDD", 1.35, 0.75)
+# park vcmfb on vbo through the PMOS and its NMOS twin
+low, high = single(park, "vcmfb", "vbo", 1.35, 0.75)
 vwire("m2", "vcmfb", low[0], low[1] - 0.16, R2_BUS_Y, 0.32)
-tie("VDD", high, MID_Y)
+to_track("vbo", high)
 point = mos_gate(park, "en3", 0.0)
 to_track("en3", point, lower="m3")
+
+# The NMOS drain meets the PMOS drain's lead at its own height, so that vcmfb gains only one
+# short met2 run.
+d_drain = low[1] - park_n.rail
+lead(park_n, 1, "vcmfb", d_drain, 1)
+hwire("m2", "vcmfb", park_n.gx(1), low[0], low[1], 0.32)
+to_track("vbo", lead(park_n, 0, "vbo", d_drain + 0.48, -1, out=1.15))
+
+# take the NMOS gate from the en_b3 lane above it
+park_n.gate("en_b3")
+park_n.gate_stack("en_b3", park_n.loc(LANE_EN_B3))
+
+# tie the NMOS ring to VSS between the en_b3 and en3 lanes
+ring = park_n.local(park_n.info["ring"])
+x = ring.right + 0.03
+y = ring.center().y
+stack("VSS", x, y, "m1", "m3")
+stack("VSS", x, VSS_Y, "m1", "m3")
+vwire("m3", "VSS", x, VSS_Y, y, 0.4)
+RAIL_STACKS[round(VSS_Y, 3)].append(x)
 
 # feed vdd1 and vddc
 lo, hi = s1_head.span()
