@@ -635,3 +635,36 @@ and 17.0 uA for 30 uA, with the pin at 1.48 V. Every ss_cold figure before
 this change therefore ran on about 17 uA. The switch is now 24 um wide. It
 drops 22 mV at 20 uA and 0.24 V at 30 uA at ss_cold, and the same operating
 point then gives 19.9 uA for 20 uA and 29.7 uA for 30 uA.
+
+Common mode at the first sample
+-------------------------------
+
+With the reference switch widened and the holds on vbo, one of the ten
+mismatch samples at ss_cold put the output common mode 11.6 mV above VCMO at
+the first SAR sample, against the project's 10 mV (``cm_sample_mismatch``).
+Three parts add up there: that sample's common-mode offset of about +5.4 mV,
+the nominal static error at ss_cold, which rose from about 0 to +1.6 mV once
+the reference switch passed the whole 20 uA, and the tail of the wake's
+common-mode swing, which still adds about 4 mV 155 ns after READY (5.7 mV at
+the first sample against 1.6 mV at the third, nominal, extracted core). The
+ten samples are drawn afresh whenever devices are added, so the sample that
+read 8.7 mV before is another sample now.
+
+The wake differs from a standby release because the o1 hold line starts at
+VDD and its 10 uA can't bring the held nodes down within BIAS. Three
+attempts on that tail were run at ss_cold:
+
+1. The line pulled to VSS in power-down instead of VDD, so that its diode
+   pulls it up quickly in BIAS: 2.6 mV at the first sample and the common
+   mode 15 mV below VCMO at READY, but the nodes behind the stage-1 and
+   stage-2 headers then sit low in power-down and the headers leak. The
+   power-down current was 19.0 uA at ff_hot, and 9.9 uA with the cascode
+   sources held on the line too, against 5 uA.
+2. A 60 uA and then a 150 uA pull-down of the line, switched on for the first
+   six BIAS clocks from the testbench: 5.3 and 5.4 mV.
+3. A replica slice of 80 uA at the same density, switched in for the whole
+   of BIAS: 5.1 mV, and 4.3 mV with the cascode sources held on the line.
+   The cascodes still pour the charge of their sources and of Cc into the
+   o1 nodes while vbpc settles, so o1 stood 0.3 V above the line at amp_en.
+
+None of these was kept. The row stays open with the recorded figure.
