@@ -40,7 +40,8 @@ sgn xdut.gn sum force 0 force
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+* Twelve digits keep the time scale strictly rising where a step falls below 1 ps.
+option numdgt=12
 save v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(force)
 tran 0.1n $&tstop
 let outcm = (v(outp) + v(outn)) / 2

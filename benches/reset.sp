@@ -76,7 +76,8 @@ xsarn OUTN sarn VDD 0 bench_sar
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+* Twelve digits keep the time scale strictly rising where a step falls below 1 ps.
+option numdgt=12
 save v(sarp) v(sarn) v(outp) v(outn) v(xdut.xamp.gp) v(xdut.xamp.gn) v(inp_s) v(inn_s) v(pd_s) v(rst_s) v(ready) v(xdut.rst_int) v(probe)
 
 * transient from power-down

@@ -51,7 +51,8 @@ xsarn OUTN sarn VDD 0 bench_sar
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+* Twelve digits keep the time scale strictly rising where a step falls below 1 ps.
+option numdgt=12
 save v(sarp) v(sarn) v(outp) v(outn) v(inp_s) v(inn_s) v(stby_s) v(ready) i(vdd) v(xdut.xamp.vbs) v(xdut.amp_en) v(xdut.xamp.xcore.o1p) v(xdut.xamp.xcore.o1n)
 
 * transient from power-down through standby

@@ -42,7 +42,8 @@ xsarn OUTN sarn VDD 0 bench_sar
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+* Twelve digits keep the time scale strictly rising where a step falls below 1 ps.
+option numdgt=12
 save v(sarp) v(sarn) v(outp) v(outn) v(inp_s) v(inn_s) v(pd_s) v(ready) i(vdd) i(vcmo_s) v(xdut.xamp.vbn) v(xdut.xamp.vbs) v(xdut.amp_en)
 
 * transient from zero charge

@@ -254,10 +254,16 @@ against the circuit as built, with arithmetic on the measured device figures.
      - A standby release through a two-flop synchroniser and the 8-clock
        SETTLE cannot meet 100 ns (115 to 126 ns).
      - serious
-     - The standby budget is 130 ns. This row guides the standby mode, which
-       is the next piece of work, and its testbench and rows come with it.
-     - Not covered yet. The standby testbench and its rows come with the
-       STBY pin.
+     - The standby budget is 130 ns. A standby release runs a four-clock
+       SETTLE, and while the amplifier is off the stage-1 outputs and the
+       CMFB share gates are held on vbo, a 10 uA replica line of their running
+       level, so the release repeats no wake swing and each C_b keeps its
+       running charge.
+     - ``standby_release`` at every corner and ``standby_release_mismatch``
+       with 10 samples at ss_cold. The standby testbench also prints the
+       common mode at READY, the first step from its own edge and the change
+       of the voltage across C_b. The logic testbench checks the release's
+       amp_en and READY edges.
    * - 30
      - The stage-1 tail, with its gate on vbn and no switch, drew its current
        through the o1 holds in BIAS, and would use up a 0.25 mA standby
@@ -266,8 +272,8 @@ against the circuit as built, with arithmetic on the measured device figures.
      - A series switch (80 um, opened by amp_en) sits between the tail and
        the pair's common source. It drops at most 8 mV at 400 uA.
      - ``wake``, ``first_step`` and ``startup`` rows with the switch in place,
-       and the tail switch's drop in the loop testbench's operating point.
-       The standby-current row comes with the STBY pin.
+       the tail switch's drop in the loop testbench's operating point, and
+       ``standby_current`` at tt with CLK running.
    * - 31
      - The noise recipe used up the OTA budget, and loads quiet enough for it
        did not fit under o1 at ff_hot, where o1 sat 0.59 V below VDD.
@@ -330,7 +336,9 @@ against the circuit as built, with arithmetic on the measured device figures.
        that charge from the 20 uA reference and from both tails.
      - serious
      - The sinks have a line of their own, a 26/1 um diode fed with 60 uA
-       from its own PMOS branch in gs_bias. vbn does not reach stage 2.
+       from its own PMOS branch in gs_bias. vbn does not reach stage 2. From
+       BIAS on the o1 plates sit on vbo near their running level, which the
+       10 uA line reaches within a standby but not within a wake's BIAS.
      - The conversion testbench prints ``vbs_droop_mv`` and
        ``vbs_recovery_ns`` beside ``vbn_droop_mv``; ``first_step`` and
        ``first_step_mismatch`` rows; the conversion testbench at ss_cold

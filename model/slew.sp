@@ -39,7 +39,8 @@ xsarn OUTN sarn VDD 0 bench_sar
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+* Twelve digits keep the time scale strictly rising where a step falls below 1 ps.
+option numdgt=12
 save v(sarp) v(sarn) v(drive)
 
 * rising slew
