@@ -4,10 +4,11 @@ gumsettle datasheet
 gumsettle is a hard macro for SKY130 on 1.8 V devices. It is a gain-of-two
 switched-capacitor stage around a fully differential two-stage OTA, and it
 drives the SAR's kit switch and 2 pF sampling capacitor on each side. A 1 V
-differential step settles to 1 mV on those capacitors in 9.6 to 19.8 ns over
+differential step settles to 1 mV on those capacitors in 10.8 to 19.2 ns over
 the corners, a reset phase of two clocks returns the output to zero within
-0.11 mV, and the macro wakes from power-down to a settled step in under
-230 ns. In power-down it draws 2.06 uA at the fast hot corner.
+0.1 mV, and the macro wakes from power-down to a settled step in under
+230 ns. In power-down it draws 2.07 uA at the fast hot corner. In standby it
+keeps its bias on 0.221 mA at tt and returns to a settled step within 100 ns.
 
 Every figure below comes from one run, ``signoff run signoff/gumsettle.toml``,
 whose tree and verdict are given in ``results/run.txt``. Its figures were
@@ -17,7 +18,7 @@ from the same run by ``scripts/plot_datasheet.py``, which ``make record``
 calls. The OTA core (both stages, Cc, the class-AB sinks with their coupling
 capacitors and resistors, the CMFB and the wake holds) ran from its drawn
 layout, extracted with capacitance only, in every analog row. The bias
-network, the capacitor network and the sequencer ran from their schematics
+network (with the o1 hold line vbo), the capacitor network and the sequencer ran from their schematics
 with junction areas and estimated wire loads, the sequencer as the kit's
 standard cells. Rows marked model come from the Python settling model, and
 noise figures are estimates from ``.noise``, because ngspice has no periodic
@@ -36,7 +37,7 @@ Block diagram
                |    xp <----- Cc ---- OUTP          +-- R_b --- vbs        |
                |                                    (bypassed in reset)    res_high_po sense,
                +----------||--- Cf 0.5 pF --------- OUTN                   lag C --> CMFB
-   gs_bias:  IBIAS --> vbn vbpc vbs             gs_seq:  CLK PD RST --> bias_en amp_en rst_int READY
+   gs_bias:  IBIAS --> vbn vbpc vbs vbo         gs_seq:  CLK PD STBY RST --> bias_en amp_en rst_int READY
 
 Each 1.3 pF compensation capacitor runs from a stage-2 drain to the source of
 its own half's cascode, which acts as a common-gate current buffer, so there
@@ -99,6 +100,10 @@ Pins
      - input
      - CMOS, asynchronous
      - high for power-down, and high while VDD ramps
+   * - STBY
+     - input
+     - CMOS, asynchronous
+     - high for standby: bias on, amplifier off, READY low
    * - RST
      - input
      - CMOS
@@ -169,7 +174,7 @@ Electrical characteristics
 --------------------------
 
 The figures at every corner are given below. Each limit is the
-specification's, except the last seven rows, from ``latch`` on, which are the
+specification's, except the last eight rows, from ``latch`` on, which are the
 project's own.
 
 .. include:: ../results/corners.rst
@@ -181,22 +186,28 @@ seeds, and the worst sample is given.
 .. include:: ../results/single.rst
 
 The input noise meets the specification's stretch row of 12 nV/rtHz at every
-corner (8.1 to 11.4 nV/rtHz), and the other stretch row, settling within
-50 ns at tt, is met with 9.6 ns. Two rows of the run are open. The model
-misses its 15 % agreement at ss_cold, ss_hot and ss_cold_rclow (33.0, 31.1 and
-29.5 %), and the output common mode on the SAR capacitors moves by 16.0 to
-38.4 mV in the full step, against the project's own 10 mV row (``cm_step``).
-At the output pins it moves by 13.0 to 27.3 mV (``cm_step_pin_mv``). Most of
+corner (7.7 to 11.4 nV/rtHz), and the other stretch row, settling within
+50 ns at tt, is met with 11.9 ns. Three rows of the run are open. The model
+misses its 15 % agreement at ss_cold, ss_hot and ss_cold_rclow (33.7, 31.2 and
+28.7 %), and the output common mode on the SAR capacitors moves by 16.0 to
+33.7 mV in the full step, against the project's own 10 mV row (``cm_step``).
+At the output pins it moves by 12.9 to 25.0 mV (``cm_step_pin_mv``). Most of
 the difference is the SAR's switch, whose NMOS and PMOS halves conduct
 unequally at the two output levels, so the two sampling capacitors lag their
 outputs by different amounts while the step slews. On its own that switch puts
 12.5 mV at tt and 32 mV at ss_cold on a step with no output common mode
-(design notes, "Common mode on the SAR capacitors").
+(design notes, "Common mode on the SAR capacitors"). In one of the ten
+mismatch samples at ss_cold the output common mode at the first SAR sample
+after a wake is 11.6 mV above VCMO, against the project's own 10 mV row
+(``cm_sample_mismatch``). That sample carries about 5.4 mV of common-mode
+offset, and the wake's common-mode tail still adds about 4 mV there (design
+notes, "Common mode at the first sample"). From the second sample on, every
+sample is within 7.2 mV.
 
 After a full step the output keeps a slow tail. Each output's swing reaches its
 sink's gate through the sink's drain overlap, and R_b returns the gate with a
 time constant near 480 ns. The conversion testbench reads each step's final
-value 150 ns after its edge, where the gain at ff_hot is 1.9846.
+value 150 ns after its edge, where the gain at ff_hot is 1.9845.
 
 .. image:: img/step_response.png
    :width: 70 %
@@ -286,15 +297,22 @@ Wake timing
      - off
      - forced on
      - 0
+   * - BIAS, standby
+     - STBY high with PD low, at once
+     - on
+     - on
+     - off
+     - forced on
+     - 0
    * - SETTLE
-     - 12th edge
+     - 12th edge, or 3rd edge after STBY falls
      - on
      - released
      - on
      - forced on
      - 0
    * - RUN
-     - 20th edge
+     - 20th edge, or 7th edge after STBY falls
      - on
      - released
      - on
@@ -305,30 +323,120 @@ READY rises on the 20th rising CLK edge after PD falls while CLK is low. When
 PD falls while CLK is high, the gated clock rises with PD's release. The RTL
 counts that edge and the netlist does not, so READY can come on the 19th edge.
 Both are accepted by the sequencer testbench. At 100 MHz the wake from the PD
-release to the first step settled within 1 mV is 219.7 to 227.4 ns over the
+release to the first step settled within 1 mV is 219.6 to 226.6 ns over the
 corners (``wake`` and ``startup``), against 300 ns. The stage-1 tail is
 switched in series with the pair by amp_en, like the stage-2 sinks, so no
 tail current flows in BIAS.
 
-At amp_en each stage-1 output falls by about 1 V from its hold at VDD, and
-through C_b and the closed bypass it pulls on the sink-bias line. The line
-droops by 104 mV at ff_hot to 285 mV at ss_cold and is back within 5 mV of
-its level at READY 36 to 57 ns after the edge, while vbn moves by 33 to 45 mV
-(``vbs_droop_mv``, ``vbs_recovery_ns`` and ``vbn_droop_mv`` of the
-conversion testbench). The output common mode is 43 to 89 mV above VCMO at
-READY, and the first step settles in 9.7 to 17.0 ns from its own edge
-(``first_step``), against 9.6 to 19.8 ns for the later steps.
+From BIAS on, the stage-1 outputs are held on vbo, which the 10 uA replica
+brings down from VDD in about 0.5 us, so in a wake they still start well above
+their running level. At amp_en each stage-1 output falls, and through C_b and
+the closed bypass it pulls on the sink-bias line. The line droops by 92 mV at
+ff_hot to 239 mV at ss_cold and is back within 5 mV of its level at READY 11
+to 46 ns after the edge, while vbn moves by 34 to 44 mV (``vbs_droop_mv``,
+``vbs_recovery_ns`` and ``vbn_droop_mv`` of the conversion testbench). The
+output common mode is 26 to 70 mV above VCMO at READY (86 mV at ss_cold after
+the supply ramp), and the first step settles in 9.6 to 16.6 ns from its own
+edge (``first_step``), against 10.8 to 19.2 ns for the later steps.
 
 Power-down
 ----------
 
 Hold PD high while VDD ramps and between bursts. PD acts at once, without
 the clock. It opens the IBIAS branch, pulls every bias gate to its off rail,
-holds the stage-1 outputs and cascode sources at VDD, clamps the outputs to
-VCMO and stops CLK at the sequencer's pin, so CLK may keep running. The supply
-current is then 2.06 uA at ff_hot and a few nA at the cold corners, with CLK
-running. The sink-bias line is pulled to VSS with the other NMOS bias gates,
+holds the stage-1 outputs, the CMFB's load gates and the cascode sources at
+VDD through their hold lines, clamps the outputs to VCMO and stops CLK at the
+sequencer's pin, so CLK may keep running. STBY has no effect while PD is high.
+The supply current is then 2.07 uA at ff_hot and a few nA at the cold
+corners, with CLK running, the same with STBY low and high (the sleep
+testbench measures both). The sink-bias line is pulled to VSS with the other NMOS bias gates,
 and the R_b bypass, closed in SLEEP, takes the sink gates with it.
+
+Standby
+-------
+
+Raise STBY, with PD low, to stop the amplifier between bursts while the bias
+keeps running. STBY acts at once: amp_en and READY fall, the stages and the
+CMFB are switched off, the outputs are clamped to VCMO and the reset is forced
+on. The stage-1 outputs and the CMFB's load gates are held on vbo, which a
+10 uA replica of a stage-2 half at its density and with its header keeps near
+their running level, and the cascode sources are held on vbpc, which leaves
+the cascodes off. Each C_b therefore keeps its running charge, and the loads
+restart near their running current. The sequencer rests in BIAS with READY
+low, and the BIAS count completes its ten clocks if STBY comes during a wake.
+
+When STBY falls it passes a two-flop synchroniser like PD's release. amp_en
+rises on the third rising CLK edge after STBY falls and READY on the seventh,
+after a SETTLE of four clocks, so READY comes 60 to 70 ns after the release
+at 100 MHz. RST and READY keep their meaning. The input may move during
+standby and must be still from two clocks before READY, as in a wake. PD
+overrides STBY in every state, a wake with STBY still high rests in BIAS, and
+a STBY pulse of any width, even shorter than a clock, is followed by a full
+release.
+
+The standby testbench runs a wake and one step, raises STBY, holds it for
+about 1 us with CLK running and releases it 1 ns after a rising CLK edge, the
+latest phase for the synchroniser. The input moves just after both STBY
+edges, and the measured step, to +0.5 V out, comes 1.5 clocks after READY.
+The release time runs from the STBY fall to that step settled within 1 mV on
+the SAR capacitors. The shift of C_b is the change of the voltage across it
+between RUN and the end of standby, on the worse side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Standby current
+     - READY after release
+     - Release to a settled step
+     - Step from its own edge
+     - Common mode at READY
+     - Shift of C_b
+   * - tt
+     - 0.221 mA
+     - 69.6 ns
+     - 94.0 ns
+     - 10.0 ns
+     - -6.9 mV
+     - -16.8 mV
+   * - ss_cold
+     - 0.211 mA
+     - 69.9 ns
+     - 96.8 ns
+     - 12.8 ns
+     - 29.0 mV
+     - -12.8 mV
+   * - ss_hot
+     - 0.214 mA
+     - 69.9 ns
+     - 99.1 ns
+     - 15.1 ns
+     - 25.9 mV
+     - -19.5 mV
+   * - ff_hot
+     - 0.235 mA
+     - 69.5 ns
+     - 93.7 ns
+     - 9.7 ns
+     - 1.9 mV
+     - -42.3 mV
+   * - ss_cold_rclow
+     - 0.211 mA
+     - 69.9 ns
+     - 94.6 ns
+     - 10.6 ns
+     - 18.8 mV
+     - -14.0 mV
+
+The limits are 0.25 mA at tt (``standby_current``) and 130 ns at every
+corner (``standby_release``). With ten mismatch samples at ss_cold the release
+takes 96.0 to 97.6 ns (``standby_release_mismatch``), with the common mode
+11 to 51 mV off VCMO at READY. The common mode at READY is within 10 mV only
+at tt and ff_hot. The cascode sources restart 0.3 to 0.5 V below their
+running level, so the loads first charge Cc, and in a run on the schematic
+core at ss_cold the common mode rose to 1.13 V within 10 ns of amp_en before
+the loop brought it back. At the sample that ends the released step the
+common mode is within 4.6 mV of VCMO at every corner (nominal runs).
 
 Driving RST and reading READY
 -----------------------------
@@ -417,13 +525,18 @@ long hold at full scale leaves no charge on C_b that the next sample sees.
 Sequencer
 ---------
 
-The sequencer (``rtl/gs_seq.sv``) is a 2-flop synchroniser for PD's release
-and a 5-bit count, clocked through a kit AND gate that stops CLK while PD is
-high. Its self-checking testbench compares the RTL and the synthesised
-netlist with a model of the state table through PD pulses in every state, PD
-glitches shorter than a clock, RST around READY and a stopped clock, with no
+The sequencer (``rtl/gs_seq.sv``) has a 2-flop synchroniser for PD's release,
+a second one for STBY's release that PD or STBY sets at once, a 4-bit BIAS
+count and a SETTLE count, all clocked through a kit AND gate that stops CLK
+while PD is high. Its self-checking testbench compares the RTL and the
+synthesised netlist with a model of the state table through PD pulses in
+every state, PD glitches shorter than a clock, RST around READY, a stopped
+clock, STBY pulses in every state and at each state change, STBY and PD
+together in both orders, STBY glitches shorter than a clock, RST around READY
+after a standby and fixed-seed random pulses of all three inputs, with no
 failure. The reset test finds no unknown output after PD or from power-up
-with every flop unknown. The stock OpenROAD flow places and routes it on
+with every flop and input unknown, also with STBY pulsed from RUN and held
+through a PD pulse. The stock OpenROAD flow places and routes it on
 sky130hd in a 50 x 50 um die with no routing violation. Setup is timed on the
 ss -40 C 1.60 V view and hold on the ff -40 C 1.95 V view, each on its own
 extraction with a 5 % derate, and both slacks are positive (table above). The

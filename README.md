@@ -3,9 +3,10 @@
 gumsettle is a hard macro for an inference accelerator in SKY130 on 1.8 V devices. It is a
 gain-of-two switched-capacitor stage around a fully differential two-stage OTA, and it drives the
 2 pF per-side sampling capacitors of a 10-bit SAR. A 1 V differential step settles to 1 mV on
-the SAR capacitors in 9.6 to 19.8 ns over the corners, a two-clock reset phase returns the
-output to zero within 0.11 mV, and the macro sleeps between inference bursts on 2.06 uA at the
-fast hot corner (all with the drawn core extracted, see Results). It runs from 1.62 to 1.98 V
+the SAR capacitors in 10.8 to 19.2 ns over the corners, and a two-clock reset phase returns the
+output to zero within 0.1 mV. Between inference bursts the macro sleeps on 2.07 uA at the fast hot
+corner, or waits in standby on 0.22 mA at tt and returns to a settled step within 100 ns of the
+standby release (all with the drawn core extracted, see Results). It runs from 1.62 to 1.98 V
 and from -20 to 105 C. `doc/datasheet.rst` is its datasheet.
 
 The first stage is an nfet_01v8_lvt pair of about 3 mS with pfet_01v8_lvt loads in strong
@@ -18,8 +19,10 @@ gate on the line whenever the amplifier is in reset. The falling side of a full 
 pulls harder instead of slewing on a fixed sink. The common-mode feedback senses the outputs
 through res_high_po resistors and steers the whole of each stage-1 load, so the loads can fall
 below any pair current and the common mode has one stable state. A MIM capacitor from the sense
-node to VSS cuts the CM loop gain above about 1 MHz and keeps its DC gain. A small sequencer
-wakes the amplifier in a fixed order.
+node to VSS cuts the CM loop gain above about 1 MHz and keeps its DC gain. While the amplifier
+is off, its stage-1 outputs and the CMFB's load gates are held on a line that a small replica of
+a stage-2 half keeps near their running level, so a standby release starts close to the running
+state. A small sequencer wakes the amplifier in a fixed order.
 
 ```
                Cin 1 pF                        half p shown, half n is its mirror image
@@ -30,7 +33,7 @@ wakes the amplifier in a fixed order.
               |    xp <----- Cc ---- DRP           +-- R_b --- vbs              |
               |                                    (bypassed in reset)          res_high_po sense,
               +-------------||--- Cf 0.5 pF ---------- OUTN                     lag C --> CMFB
-  gs_bias:  IBIAS --> vbn vbpc vbs              gs_seq:  CLK PD RST --> bias_en amp_en rst_int READY
+  gs_bias:  IBIAS --> vbn vbpc vbs vbo          gs_seq:  CLK PD STBY RST --> bias_en amp_en rst_int READY
 ```
 
 ## Results
@@ -42,7 +45,7 @@ sequencer are simulated from their schematics with junction areas and estimated 
 every row. Every figure was made by one run of `signoff run signoff/gumsettle.toml`, named in
 `results/run.txt` and copied into `results/` by `make record`. The same run gives the
 datasheet, `doc/datasheet.rst`, which lists every corner. The rows are the specification's, and
-the last ten are the project's own. The schematic column was made by
+the last thirteen are the project's own. The schematic column was made by
 `signoff sim signoff/gumsettle.toml BENCH --corner CORNER --samples 0 --schematic`, on the
 core's schematic, which carries no wire loads since the core is drawn. The worst corner is
 given for rows judged at every corner, the fifth corner (ss_cold with res and cap low)
@@ -51,55 +54,65 @@ included.
 | Row | Limit | Worst | Corner | Core | Schematic core | Bench |
 |---|---|---|---|---|---|---|
 | Gain, whole circuit woken and reset (`function_tt`) | 1.98 to 2.02 | 1.9898 | tt | extracted |  | conv |
-| Gain at every corner (`function`) | 1.98 to 2.02 | 1.9846 | ff_hot | extracted | 1.9873 | conv |
-| Gain with mismatch, 10 samples (`function_mismatch`) | 1.98 to 2.02 | 1.9889 | tt | extracted |  | conv |
-| Settling of the 1 V step to 1 mV (`settle`) | 70 ns | 19.8 ns | ss_cold | extracted | 19.2 ns | conv |
-| Settling at tt, stretch (`settle_stretch`) | 50 ns | 9.6 ns | tt | extracted | 12.0 ns | conv |
-| Power-down release to a settled step (`wake`) | 300 ns | 227.0 ns | ss_hot | extracted |  | conv |
-| Start-up from zero charge (`startup`) | 300 ns | 227.4 ns | ss_cold | extracted |  | startup |
-| DC differential gain (`dc_gain`) | 66 dB | 69.66 dB | ff_hot | extracted | 69.68 dB | loop |
-| Differential phase margin (`pm_diff`) | 55 deg | 68.3 deg | ff_hot | extracted | 67.9 deg | loop |
-| Common-mode phase margin (`pm_cm`) | 45 deg | 52.1 deg | ff_hot | extracted | 52.2 deg | loop |
-| Offset sigma, 30 samples (`offset_sigma`) | 3 mV | 0.94 mV | tt | extracted |  | offset |
+| Gain at every corner (`function`) | 1.98 to 2.02 | 1.9845 | ff_hot | extracted | @FUNC | conv |
+| Gain with mismatch, 10 samples (`function_mismatch`) | 1.98 to 2.02 | 1.9892 | tt | extracted |  | conv |
+| Settling of the 1 V step to 1 mV (`settle`) | 70 ns | 19.2 ns | ss_hot | extracted | @SETTLE | conv |
+| Settling at tt, stretch (`settle_stretch`) | 50 ns | 11.9 ns | tt | extracted | @STRETCH | conv |
+| Power-down release to a settled step (`wake`) | 300 ns | 226.6 ns | ss_hot | extracted |  | conv |
+| Start-up from zero charge (`startup`) | 300 ns | 226.6 ns | ss_hot | extracted |  | startup |
+| DC differential gain (`dc_gain`) | 66 dB | 69.67 dB | ff_hot | extracted | @GAIN | loop |
+| Differential phase margin (`pm_diff`) | 55 deg | 68.3 deg | ff_hot | extracted | @PMD | loop |
+| Common-mode phase margin (`pm_cm`) | 45 deg | 51.8 deg | ss_cold_rclow | extracted | @PMC | loop |
+| Offset sigma, 30 samples (`offset_sigma`) | 3 mV | 1.09 mV | tt | extracted |  | offset |
 | Noise at 1 MHz, stretch (`noise_stretch`) | 12 nV/rtHz | 11.4 nV/rtHz | ff_hot | extracted |  | noise |
-| Power-down current, CLK running (`pd_current`) | 5 uA | 2.06 uA | ff_hot | extracted |  | sleep |
-| Power (`power`) | 4 mW | 2.91 mW | tt | extracted |  | conv |
-| Model settling against the transistors (`model_agreement`) | 15 % | 33.0 %, missed | ss_cold | model and extracted |  | model |
+| Power-down current, CLK running (`pd_current`) | 5 uA | 2.07 uA | ff_hot | extracted |  | sleep |
+| Power (`power`) | 4 mW | 2.94 mW | tt | extracted |  | conv |
+| Model settling against the transistors (`model_agreement`) | 15 % | 33.7 %, missed | ss_cold | model and extracted |  | model |
 | Sequencer testbench failures (`logic_bench`) | 0 | 0 | no corner | RTL and netlist |  | logic |
 | Unknown outputs after reset (`logic_reset`) | 0 | 0 | no corner | RTL and netlist |  | logic |
-| Setup slack, slow corner, 5 % derate (`flow_setup`) | 0 ns | 2.384 ns | ss -40 C 1.60 V | routed |  | flow |
-| Hold slack, fast corner, 5 % derate (`flow_hold`) | 0 ns | 0.164 ns | ff -40 C 1.95 V | routed |  | flow |
+| Setup slack, slow corner, 5 % derate (`flow_setup`) | 0 ns | 2.663 ns | ss -40 C 1.60 V | routed |  | flow |
+| Hold slack, fast corner, 5 % derate (`flow_hold`) | 0 ns | 0.166 ns | ff -40 C 1.95 V | routed |  | flow |
 | Routing violations (`flow_route`) | 0 | 0 |  | routed |  | flow |
-| Output common mode 1 us after release from the low state (`latch`) | -10 to 10 mV | 2.97 mV | ss_hot | extracted |  | latch |
-| First step after READY, from its own edge (`first_step`) | 70 ns | 17.0 ns | ss_hot | extracted |  | conv |
-| The same with mismatch, 10 samples at ss_cold (`first_step_mismatch`) | 70 ns | 17.4 ns | ss_cold | extracted |  | conv |
-| Output common mode at the SAR samples, 10 samples at ss_cold (`cm_sample_mismatch`) | -10 to 10 mV | 8.70 mV | ss_cold | extracted |  | conv |
-| Output common mode on the SAR capacitors through the full step (`cm_step`) | 10 mV | 38.4 mV, missed | ss_cold | extracted | 38.3 mV | conv |
-| Error after a two-clock reset phase, worst of four (`reset`) | -1 to 1 mV | -0.101 mV | ss_cold | extracted |  | reset |
-| The same with mismatch, 10 samples at ss_cold (`reset_mismatch`) | -1 to 1 mV | -0.138 mV | ss_cold | extracted |  | reset |
-| Error after an input move two clocks before READY (`reset_wake`) | -1 to 1 mV | 0.056 mV | ss_cold | extracted |  | reset |
+| Output common mode 1 us after release from the low state (`latch`) | -10 to 10 mV | 2.98 mV | ss_hot | extracted |  | latch |
+| First step after READY, from its own edge (`first_step`) | 70 ns | 16.6 ns | ss_hot | extracted |  | conv |
+| The same with mismatch, 10 samples at ss_cold (`first_step_mismatch`) | 70 ns | 15.2 ns | ss_cold | extracted |  | conv |
+| Output common mode at the SAR samples, 10 samples at ss_cold (`cm_sample_mismatch`) | -10 to 10 mV | 11.6 mV, missed | ss_cold | extracted |  | conv |
+| Output common mode on the SAR capacitors through the full step (`cm_step`) | 10 mV | 33.7 mV, missed | ss_cold | extracted | @CMSTEP | conv |
+| Error after a two-clock reset phase, worst of four (`reset`) | -1 to 1 mV | 0.095 mV | ss_cold | extracted |  | reset |
+| The same with mismatch, 10 samples at ss_cold (`reset_mismatch`) | -1 to 1 mV | 0.151 mV | ss_cold | extracted |  | reset |
+| Error after an input move two clocks before READY (`reset_wake`) | -1 to 1 mV | 0.031 mV | ss_cold | extracted |  | reset |
 | Stage-1 load VSD above saturation (`load_margin`) | at least 0 mV | 76.4 mV | ff_hot | extracted |  | loop |
 | Stage-1 cascode VSD above saturation (`cascode_margin`) | at least 0 mV | 100.5 mV | ff_hot | extracted |  | loop |
+| Standby current, CLK running (`standby_current`) | 0.25 mA | 0.221 mA | tt | extracted |  | standby |
+| Standby release to a settled step (`standby_release`) | 130 ns | 99.1 ns | ss_hot | extracted | @REL | standby |
+| The same with mismatch, 10 samples at ss_cold (`standby_release_mismatch`) | 130 ns | 97.6 ns | ss_cold | extracted |  | standby |
 
-The run ends SIGNOFF OPEN with two rows open, both listed in `signoff/pending`, which CI
-prints. The model misses its 15 % agreement at ss_cold, ss_hot and ss_cold_rclow (33.0, 31.1
-and 29.5 %), where the transistor step carries a common-mode swing that a differential model
-leaves out. It meets it at tt and ff_hot (3.9 and 0.04 %). The output common mode on the SAR
-capacitors moves by 16.0 to 38.4 mV in the full step, against the project's own 10 mV row
-(`cm_step`), and by 13.0 to 27.3 mV at the output pins. The SAR's switch alone puts 12.5 mV at
+The run ends SIGNOFF OPEN with three rows open, all listed in `signoff/pending`, which CI
+prints. The model misses its 15 % agreement at ss_cold, ss_hot and ss_cold_rclow (33.7, 31.2
+and 28.7 %), where the transistor step carries a common-mode swing that a differential model
+leaves out. It meets it at tt and ff_hot (4.4 and 0.13 %). The output common mode on the SAR
+capacitors moves by 16.0 to 33.7 mV in the full step, against the project's own 10 mV row
+(`cm_step`), and by 12.9 to 25.0 mV at the output pins. The SAR's switch alone puts 12.5 mV at
 tt and 32 mV at ss_cold on a step with no output common mode, because its NMOS and PMOS halves
 conduct unequally at the two output levels (`doc/design_notes.rst`, "Common mode on the SAR
-capacitors"). Both stretch rows are met.
+capacitors"). In one of the ten mismatch samples at ss_cold the output common mode at the first
+SAR sample after a wake is 11.6 mV above VCMO, against the project's own 10 mV row
+(`cm_sample_mismatch`). That sample carries a common-mode offset of about 5.4 mV, and the wake's
+common-mode tail still adds about 4 mV at the first sample (`doc/design_notes.rst`, "Common
+mode at the first sample"). Both stretch rows are met.
 
 The drawn core alone passes `signoff run signoff/gs_core.toml`: zero DRC errors in the KLayout
 deck and in Magic, an LVS match, and 68.61 dB of open-loop gain against 66 dB on its own bench
 (`core_dc_gain`, worst of tt, ss_cold and ff_hot). It is 140.2 x 106.3 um
 (`doc/img/gs_core_layout.png`). The noise figure is an estimate from `.noise`, because ngspice
 has no periodic noise analysis. `doc/crossings.rst` gives the shortest benches at the
-crossings of the specification's ranges. Four planted faults are caught: two in circuits
+crossings of the specification's ranges, and `doc/datasheet.rst` the conversion and noise
+figures at IBIAS from 10 to 30 uA. Five planted faults are caught: two in circuits
 (`cascode_bias_wide`, which moves the model's A0 and fails `pm_cm`, and `miller_cc`, which
 fails `pm_diff`), one in the layout (`pair_finger_swap`, caught by LVS in
-`signoff/gs_core.toml`) and one in the logic (`seq_ready_early`, which fails `logic_bench`).
+`signoff/gs_core.toml`) and two in the logic (`seq_ready_early`, which raises READY a clock
+early, and `seq_stby_over_pd`, which lets STBY turn the bias on in power-down, both failing
+`logic_bench`).
 
 ## Setting up
 
@@ -145,14 +158,15 @@ summed over its runs.
 | OUTP, OUTN | 0.8 V, +-0.25 V each | signal out to the SAR switches |
 | CLK | CMOS, 100 MHz | sequencer clock, may run in power-down |
 | PD | CMOS, asynchronous | high for power-down, and high while VDD ramps |
+| STBY | CMOS, asynchronous | high for standby: bias on, amplifier off, READY low |
 | RST | CMOS | host reset phase, acts only while READY is high |
 | READY | CMOS | high once the wake sequence has finished |
 
 ## Operation
 
 While PD is high the bias branch is open, every bias gate is at its off rail, the stage-1
-outputs and cascode sources are held at VDD, the outputs are clamped to VCMO and CLK is stopped
-at the pin. After PD falls, bias_en rises on the second gated clock edge, amp_en on the twelfth
+outputs, the CMFB's load gates and the cascode sources are held at VDD through their hold lines,
+the outputs are clamped to VCMO and CLK is stopped at the pin. STBY has no effect in power-down. After PD falls, bias_en rises on the second gated clock edge, amp_en on the twelfth
 and READY on the twentieth, about 195 ns later. Every mirror gate is on vbn, and the sink
 gates are on their own line, from BIAS on, so the ten BIAS clocks let both charge before the
 stage-2 sinks and the CMFB tail are switched in. The eight SETTLE clocks let the output common
@@ -164,9 +178,23 @@ OUTP - OUTN is then twice the change of INP - INN since reset.
 A reset phase between conversions needs RST high for two clocks (20 ns). The input may move
 by up to 0.5 V differential as RST rises, and must then be still for the 20 ns before RST
 falls. The same holds in the wake: the input must be still from two clocks before READY. With
-that timing the output reads zero within 0.11 mV at every corner (0.14 mV with mismatch at
+that timing the output reads zero within 0.1 mV at every corner (0.15 mV with mismatch at
 ss_cold), in the reset testbench of the run above, also after a 1 us hold at full scale. The
 input may move again one clock after RST falls.
+
+STBY high with PD low puts the macro in standby. It acts at once: amp_en and READY fall, the
+stages and the CMFB are switched off, the outputs are clamped to VCMO and the reset is forced on,
+while the bias keeps running. The stage-1 outputs and the CMFB's load gates are held on vbo, a
+line that a 10 uA replica of a stage-2 half keeps near their running level, so each C_b keeps
+its running charge. The cascode sources are held on their gate line, which leaves the cascodes
+off. The sequencer rests in BIAS. When STBY falls, its release passes a two-flop synchroniser
+like PD's, amp_en rises on the third CLK edge and READY on the seventh, after a SETTLE of four
+clocks. The input may move in standby and must be still from two clocks before READY, as in a
+wake. A step 1.5 clocks after READY settles within 1 mV 93.7 to 99.1 ns after STBY falls
+(97.6 ns with mismatch at ss_cold), the common mode is -6.9 to 29.0 mV off VCMO at READY,
+and the standby current is 0.221 mA at tt with CLK running. PD overrides STBY in every state,
+a wake with STBY still high rests in BIAS, and a STBY pulse of any width, even shorter than a
+clock, is followed by a full release.
 
 ## Layout of the repository
 
