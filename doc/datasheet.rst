@@ -476,45 +476,45 @@ output is read 60 ns later with the input still, against the output after a
    * - tt
      - -0.0004 mV
      - -0.0004 mV
-     - -0.0002 mV
+     - -0.0003 mV
      - -0.0006 mV
-     - -0.0004 mV
+     - -0.0007 mV
      - 0.0000 mV
      - 0.066
    * - ss_cold
-     - -0.087 mV
-     - -0.087 mV
-     - -0.101 mV
-     - 0.087 mV
-     - 0.056 mV
-     - -0.019 mV
-     - 0.263
+     - -0.089 mV
+     - -0.095 mV
+     - -0.080 mV
+     - 0.095 mV
+     - 0.031 mV
+     - 0.017 mV
+     - 0.293
    * - ss_hot
-     - -0.0005 mV
+     - -0.0006 mV
      - -0.0011 mV
      - 0.0010 mV
      - 0.0007 mV
-     - -0.0008 mV
+     - -0.0017 mV
      - 0.0004 mV
-     - 0.224
+     - 0.223
    * - ff_hot
+     - -0.0007 mV
+     - -0.0007 mV
      - -0.0006 mV
-     - -0.0006 mV
-     - -0.0005 mV
-     - -0.0010 mV
-     - 0.0000 mV
+     - -0.0011 mV
+     - -0.0007 mV
      - -0.0001 mV
      - 0.040
    * - ss_cold_rclow
-     - -0.011 mV
-     - -0.011 mV
      - -0.010 mV
-     - 0.010 mV
-     - 0.003 mV
+     - -0.012 mV
+     - -0.004 mV
+     - 0.011 mV
+     - -0.002 mV
      - 0.002 mV
-     - 0.255
+     - 0.285
 
-With 10 mismatch samples at ss_cold the worst error is -0.14 mV, each sample
+With 10 mismatch samples at ss_cold the worst error is 0.15 mV, each sample
 taken against its own output after the long reset. In reset the amplifier
 keeps a gain A_r from the summing-node difference to OUTP - OUTN, which the
 testbench measures with a small bench current into the summing nodes during
@@ -573,38 +573,38 @@ that zero. The curve gives the smallest error at the worst corner.
      - Zero
      - Curve and zero
    * - tt
-     - 9.67 ns
-     - 1.5 %
-     - 3.9 %
-     - 1.5 %
-     - 3.9 %
+     - 9.63 ns
+     - 1.0 %
+     - 4.4 %
+     - 1.0 %
+     - 4.4 %
    * - ss_cold
-     - 19.69 ns
-     - 35.9 %
-     - 33.0 %
-     - 35.9 %
-     - 33.0 %
-   * - ss_hot
-     - 19.10 ns
-     - 34.8 %
-     - 31.1 %
-     - 38.7 %
-     - 34.7 %
-   * - ff_hot
-     - 10.75 ns
-     - 6.9 %
-     - 0.04 %
-     - 6.9 %
-     - 0.04 %
-   * - ss_cold_rclow
-     - 13.99 ns
-     - 33.9 %
-     - 29.5 %
+     - 17.73 ns
      - 36.4 %
-     - 31.8 %
+     - 33.7 %
+     - 36.4 %
+     - 33.7 %
+   * - ss_hot
+     - 19.09 ns
+     - 34.8 %
+     - 31.2 %
+     - 38.9 %
+     - 34.9 %
+   * - ff_hot
+     - 10.77 ns
+     - 7.0 %
+     - 0.13 %
+     - 7.0 %
+     - 0.13 %
+   * - ss_cold_rclow
+     - 12.49 ns
+     - 32.8 %
+     - 28.7 %
+     - 32.8 %
+     - 28.7 %
 
-The fit finds a zero inside its band only at ss_hot (1.65 GHz) and
-ss_cold_rclow (4.65 GHz), far above the crossover. The model agrees with the
+The fit finds a zero inside its band only at ss_hot (1.62 GHz), far above
+the crossover. The model agrees with the
 transistors within 15 % at tt and ff_hot and misses at the three slow
 corners, where it is the faster one. There the transistor step carries a
 common-mode swing that turns into a differential tail after about 12 ns,

@@ -348,9 +348,8 @@ module gs_seq_tb;
   endtask
 
   // RST around READY
-  task automatic rst_pulse(input int on_edge, input int on_offset, input int off_edge,
-                           input int off_offset);
-    wake(0);
+  task automatic rst_window(input int on_edge, input int on_offset, input int off_edge,
+                            input int off_offset);
     fork
       begin
         repeat (on_edge) @(posedge CLK);
@@ -361,6 +360,12 @@ module gs_seq_tb;
         #(off_offset) RST = 1'b0;
       end
     join
+  endtask
+
+  task automatic rst_pulse(input int on_edge, input int on_offset, input int off_edge,
+                           input int off_offset);
+    wake(0);
+    rst_window(on_edge, on_offset, off_edge, off_offset);
     repeat (FULL_WAKE) @(posedge CLK);
     #3 sleep(2);
   endtask
@@ -593,16 +598,7 @@ module gs_seq_tb;
     #3 STBY = 1'b1;
     @(posedge CLK);
     #4 release_stby();
-    fork
-      begin
-        repeat (on_edge) @(posedge CLK);
-        #(on_offset) RST = 1'b1;
-      end
-      begin
-        repeat (off_edge) @(posedge CLK);
-        #(off_offset) RST = 1'b0;
-      end
-    join
+    rst_window(on_edge, on_offset, off_edge, off_offset);
     repeat (FULL_RELEASE) @(posedge CLK);
     #3 sleep(2);
   endtask
