@@ -255,20 +255,24 @@ its post script printed.
 .. image:: img/ibias.png
    :width: 80 %
 
-In the run at commit 5727b55 the conversion testbench gives no figures at 10
-uA at either corner. Its post script refuses the run because the sink-bias
-line still moves by more than 1 mV just before READY (1.39 mV at tt and 6.33
-mV at ss_cold), so the line has not recovered from the amp_en edge by the end
-of the eight SETTLE clocks. The macro is therefore not characterised at 10 uA.
-From 15 to 30 uA every row of the two testbenches is met at both corners,
+In this sweep the conversion testbench gives no figures at 10 uA at either
+corner. Its post script refuses the run because the sink-bias line still
+moves by more than 1 mV just before READY (1.46 mV at tt and 6.57 mV at
+ss_cold), so the line has not recovered from the amp_en edge by the end of the
+eight SETTLE clocks. The macro is therefore not characterised at 10 uA. From
+15 to 30 uA every row of the conversion testbench is met at both corners,
 except ``cm_step``, which is open at 20 uA as well, and the power row at tt at
-30 uA (4.23 mW against 4 mW). Going from 20 to 15 uA, the full step settles in
-12.6 ns instead of 9.6 ns at tt and in 21.1 ns instead of 19.8 ns at ss_cold,
+30 uA (4.27 mW against 4 mW). Going from 20 to 15 uA, the full step settles in
+12.6 ns instead of 11.9 ns at tt and in 21.0 ns instead of 17.8 ns at ss_cold,
 and the noise at 1 MHz rises from 8.9 to 9.7 nV/rtHz at tt.
 
-Note that at ss_cold the figures hardly move above 20 uA. The power rises by
-0.04 mW from 20 to 30 uA there, against 1.32 mW at tt, so the added reference
-current does not reach the amplifier at that corner.
+The static output common mode moves with the reference current. At the SAR
+samples of the conversion testbench (worst of three) it is -3.6, -1.2, +4.1
+and +9.4 mV from VCMO at tt and +2.7, +5.7, +10.9 and +17.2 mV at ss_cold,
+for 15, 20, 25 and 30 uA. At 30 uA at ss_cold the noise testbench refuses its
+operating point, whose output common mode is 13.4 mV off VCMO against its
+10 mV window, so it gives no noise figure there. The project's common-mode
+rows are judged at 20 uA only.
 
 Wake timing
 -----------

@@ -136,7 +136,9 @@ Python), and `make layout-image` redraws its picture. `make bench BENCH=loop
 CORNER=ss_hot` runs one bench at one corner, `make sweeps` runs the device sweeps behind every
 size and redraws `doc/img/device_sweeps.png`, and `make signoff` runs the whole sign-off.
 `python3 scripts/crossings.py` runs the crossing benches outside CI and rewrites
-`doc/crossings.rst`. `make logic` runs the sequencer's testbench and reset test in Icarus, and
+`doc/crossings.rst`. `make ibias` runs the conversion and noise benches at IBIAS from 10 to 30 uA
+at tt and ss_cold outside CI (about 7 minutes) and rewrites `results/ibias.csv`,
+`results/ibias.rst` and `doc/img/ibias.png`. `make logic` runs the sequencer's testbench and reset test in Icarus, and
 `make flow` runs the stock OpenROAD flow on it. After `make signoff`, `make record` copies the
 run's figures into `results/`, sweeps the model's step size (`make model-sweep`, into
 `results/model_sweep.csv`) and redraws the datasheet's plots in `doc/img/`.
@@ -204,7 +206,7 @@ clock, is followed by a full release.
 | `rtl/` | the sequencer in SystemVerilog |
 | `benches/` | ngspice testbenches and their post scripts |
 | `extract/` | the settling, loop-gain and operating-point extractors |
-| `sweeps/` | device sweeps that every size comes from |
+| `sweeps/` | device sweeps that every size comes from, and the corners of the IBIAS sweep |
 | `layout/` | the Magic device cells and the klayout.db script that draws gs_core |
 | `crossings/` | the corners of the crossing runs, outside the sign-off |
 | `model/` | the settling model, its testbench command and decks, and the step-size sweep |
