@@ -676,5 +676,5 @@ A run of the whole sign-off refused the start-up testbench at ss_hot, whose
 post script found the time scale of ``startup.dat`` not strictly rising. The
 step had fallen below 1 ps 22 times near 1.46 us, where nothing switches, and
 seven printed digits resolve only 1 ps there. The same inputs had passed in
-the run before, so the step sequence differs between runs of the same netlist
-with its extraction redone. The transient testbenches now print twelve digits.
+the run before, and what differed between the two runs was not found. The
+transient testbenches now print twelve digits.
