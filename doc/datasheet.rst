@@ -433,7 +433,9 @@ between RUN and the end of standby, on the worse side.
      - -14.0 mV
 
 The limits are 0.25 mA at tt (``standby_current``) and 130 ns at every
-corner (``standby_release``). With ten mismatch samples at ss_cold the release
+corner (``standby_release``). The standby current follows IBIAS: at tt it is
+0.182 mA with 16 uA and 0.259 mA with 24 uA into the pin, and the release
+takes 89.7 to 97.8 ns at every crossing run (``doc/crossings.rst``). With ten mismatch samples at ss_cold the release
 takes 96.0 to 97.6 ns (``standby_release_mismatch``), with the common mode
 11 to 51 mV off VCMO at READY. The common mode at READY is within 10 mV only
 at tt and ff_hot. The cascode sources restart 0.3 to 0.5 V below their
