@@ -444,9 +444,8 @@ core at ss_cold the common mode rose to 1.13 V within 10 ns of amp_en before
 the loop brought it back. At the sample that ends the released step the
 common mode is within 4.6 mV of VCMO at every corner (nominal runs).
 
-At the STBY rise the stage-2 headers open, and each stage-1 output dips by
-0.3 to 0.4 V through the gate of its stage-2 device before the hold line
-brings it back within 10 mV in 210 to 330 ns. A short standby is still
+At the STBY rise each stage-1 output dips by 0.3 to 0.4 V as the stages
+switch off, and the hold line brings it back within 10 mV in 210 to 330 ns. A short standby is still
 released as fast: with 96 ns of standby the testbench gave 93.2 ns at ss_cold
 and 93.9 ns at tt, with the common mode 8.6 and -3.3 mV off VCMO at READY
 (runs of the standby testbench with the shorter standby, outside the
