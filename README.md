@@ -54,15 +54,15 @@ included.
 | Row | Limit | Worst | Corner | Core | Schematic core | Bench |
 |---|---|---|---|---|---|---|
 | Gain, whole circuit woken and reset (`function_tt`) | 1.98 to 2.02 | 1.9898 | tt | extracted |  | conv |
-| Gain at every corner (`function`) | 1.98 to 2.02 | 1.9845 | ff_hot | extracted | @FUNC | conv |
+| Gain at every corner (`function`) | 1.98 to 2.02 | 1.9845 | ff_hot | extracted | 1.9873 | conv |
 | Gain with mismatch, 10 samples (`function_mismatch`) | 1.98 to 2.02 | 1.9892 | tt | extracted |  | conv |
-| Settling of the 1 V step to 1 mV (`settle`) | 70 ns | 19.2 ns | ss_hot | extracted | @SETTLE | conv |
-| Settling at tt, stretch (`settle_stretch`) | 50 ns | 11.9 ns | tt | extracted | @STRETCH | conv |
+| Settling of the 1 V step to 1 mV (`settle`) | 70 ns | 19.2 ns | ss_hot | extracted | 18.5 ns | conv |
+| Settling at tt, stretch (`settle_stretch`) | 50 ns | 11.9 ns | tt | extracted | 12.1 ns | conv |
 | Power-down release to a settled step (`wake`) | 300 ns | 226.6 ns | ss_hot | extracted |  | conv |
 | Start-up from zero charge (`startup`) | 300 ns | 226.6 ns | ss_hot | extracted |  | startup |
-| DC differential gain (`dc_gain`) | 66 dB | 69.67 dB | ff_hot | extracted | @GAIN | loop |
-| Differential phase margin (`pm_diff`) | 55 deg | 68.3 deg | ff_hot | extracted | @PMD | loop |
-| Common-mode phase margin (`pm_cm`) | 45 deg | 51.8 deg | ss_cold_rclow | extracted | @PMC | loop |
+| DC differential gain (`dc_gain`) | 66 dB | 69.67 dB | ff_hot | extracted | 69.69 dB | loop |
+| Differential phase margin (`pm_diff`) | 55 deg | 68.3 deg | ff_hot | extracted | 67.9 deg | loop |
+| Common-mode phase margin (`pm_cm`) | 45 deg | 51.8 deg | ss_cold_rclow | extracted | 52.4 deg | loop |
 | Offset sigma, 30 samples (`offset_sigma`) | 3 mV | 1.09 mV | tt | extracted |  | offset |
 | Noise at 1 MHz, stretch (`noise_stretch`) | 12 nV/rtHz | 11.4 nV/rtHz | ff_hot | extracted |  | noise |
 | Power-down current, CLK running (`pd_current`) | 5 uA | 2.07 uA | ff_hot | extracted |  | sleep |
@@ -77,14 +77,14 @@ included.
 | First step after READY, from its own edge (`first_step`) | 70 ns | 16.6 ns | ss_hot | extracted |  | conv |
 | The same with mismatch, 10 samples at ss_cold (`first_step_mismatch`) | 70 ns | 15.2 ns | ss_cold | extracted |  | conv |
 | Output common mode at the SAR samples, 10 samples at ss_cold (`cm_sample_mismatch`) | -10 to 10 mV | 11.6 mV, missed | ss_cold | extracted |  | conv |
-| Output common mode on the SAR capacitors through the full step (`cm_step`) | 10 mV | 33.7 mV, missed | ss_cold | extracted | @CMSTEP | conv |
+| Output common mode on the SAR capacitors through the full step (`cm_step`) | 10 mV | 33.7 mV, missed | ss_cold | extracted | 33.7 mV | conv |
 | Error after a two-clock reset phase, worst of four (`reset`) | -1 to 1 mV | 0.095 mV | ss_cold | extracted |  | reset |
 | The same with mismatch, 10 samples at ss_cold (`reset_mismatch`) | -1 to 1 mV | 0.151 mV | ss_cold | extracted |  | reset |
 | Error after an input move two clocks before READY (`reset_wake`) | -1 to 1 mV | 0.031 mV | ss_cold | extracted |  | reset |
 | Stage-1 load VSD above saturation (`load_margin`) | at least 0 mV | 76.4 mV | ff_hot | extracted |  | loop |
 | Stage-1 cascode VSD above saturation (`cascode_margin`) | at least 0 mV | 100.5 mV | ff_hot | extracted |  | loop |
 | Standby current, CLK running (`standby_current`) | 0.25 mA | 0.221 mA | tt | extracted |  | standby |
-| Standby release to a settled step (`standby_release`) | 130 ns | 99.1 ns | ss_hot | extracted | @REL | standby |
+| Standby release to a settled step (`standby_release`) | 130 ns | 99.1 ns | ss_hot | extracted | 98.9 ns | standby |
 | The same with mismatch, 10 samples at ss_cold (`standby_release_mismatch`) | 130 ns | 97.6 ns | ss_cold | extracted |  | standby |
 
 The run ends SIGNOFF OPEN with three rows open, all listed in `signoff/pending`, which CI
@@ -144,8 +144,8 @@ run's figures into `results/`, sweeps the model's step size (`make model-sweep`,
 `results/model_sweep.csv`) and redraws the datasheet's plots in `doc/img/`.
 `python3 scripts/plot_step_tail.py OLD NEW --labels A B --out doc/img/step_tail.png` draws the
 full step of two conversion runs (their `conv.dat`) for the design notes. `bash .ci/run` is what
-CI runs. In the recorded run the spec check took 641 s on 8 cores, about 4700 s of simulation
-summed over its runs.
+CI runs. In the recorded run the spec check took 1116 s on 8 cores, about 8500 s of simulation
+summed over its runs, and `.ci/run` on a clean clone took 23.4 minutes.
 `make conv` and `make test` install the Python packages in `requirements.txt` first.
 
 ## Pins
@@ -168,7 +168,8 @@ summed over its runs.
 
 While PD is high the bias branch is open, every bias gate is at its off rail, the stage-1
 outputs, the CMFB's load gates and the cascode sources are held at VDD through their hold lines,
-the outputs are clamped to VCMO and CLK is stopped at the pin. STBY has no effect in power-down. After PD falls, bias_en rises on the second gated clock edge, amp_en on the twelfth
+the outputs are clamped to VCMO and CLK is stopped at the pin. STBY has no effect in
+power-down. After PD falls, bias_en rises on the second gated clock edge, amp_en on the twelfth
 and READY on the twentieth, about 195 ns later. Every mirror gate is on vbn, and the sink
 gates are on their own line, from BIAS on, so the ten BIAS clocks let both charge before the
 stage-2 sinks and the CMFB tail are switched in. The eight SETTLE clocks let the output common
