@@ -20,6 +20,7 @@ class StepResult:
     t_end: float
     final: float
     tail_ptp: float
+    drift: float
     settling_time: float
 
 
@@ -66,21 +67,40 @@ def settling_time(t, v, t_step, t_end, final, band=1e-3):
     return float(t_before + fraction * (t_after - t_before) - t_step)
 
 
-def _check_window(t, index, t_step, t_end, tail):
+# A window's final value counts only once the output has stopped moving: the means over the
+# last DRIFT_SPAN of the window and over the span that ends DRIFT_GAP earlier may differ by at
+# most DRIFT_LIMIT per second between them. A slope in V/s is the same number in uV/us.
+DRIFT_LIMIT = 5e-6 / 1e-6
+DRIFT_SPAN = 50e-9
+DRIFT_GAP = 100e-9
+
+
+def drift(t, v, t_end, span=DRIFT_SPAN, gap=DRIFT_GAP):
+    """Slope of v at the end of a window, in V/s, from the means of two spans gap apart."""
+    late, _ = final_value(t, v, t_end, span)
+    early, _ = final_value(t, v, t_end - gap, span)
+    return (late - early) / gap
+
+
+def _check_window(t, index, t_step, t_end, tail, still):
     slack = 1e-9 * max(abs(t_end), tail)
-    if t_end - t_step < tail:
-        raise SettlingError(f"step {index}: window [{t_step:g}, {t_end:g}] is shorter than the {tail:g} tail")
+    shortest = max(tail, still)
+    if t_end - t_step < shortest:
+        raise SettlingError(f"step {index}: window [{t_step:g}, {t_end:g}] is shorter than {shortest:g}")
     if t[0] > t_step + slack:
         raise SettlingError(f"step {index}: data starts at {t[0]:g}, after the step at {t_step:g}")
     if t[-1] < t_end - slack:
         raise SettlingError(f"step {index}: data ends at {t[-1]:g}, before the window end {t_end:g} (truncated run)")
 
 
-def settle_steps(t, v, steps, band=1e-3, tail=10e-9, tolerance=0.2e-3):
+def settle_steps(t, v, steps, band=1e-3, tail=10e-9, tolerance=0.2e-3, drift_limit=DRIFT_LIMIT,
+                 drift_span=DRIFT_SPAN, drift_gap=DRIFT_GAP):
     """Settle every (t_step, t_end) window of v and pick the slowest.
 
-    A window is refused when the data does not cover it or when v still moves
-    by more than tolerance (peak to peak) over its last tail seconds.
+    A window is refused when the data does not cover it, when v still moves
+    by more than tolerance (peak to peak) over its last tail seconds, or when
+    it still drifts by more than drift_limit (V/s) at its end, read by drift()
+    with drift_span and drift_gap.
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -95,7 +115,7 @@ def settle_steps(t, v, steps, band=1e-3, tail=10e-9, tolerance=0.2e-3):
 
     results = []
     for index, (t_step, t_end) in enumerate(steps):
-        _check_window(t, index, t_step, t_end, tail)
+        _check_window(t, index, t_step, t_end, tail, drift_gap + drift_span)
         t_end = min(t_end, t[-1])
 
         final, ptp = final_value(t, v, t_end, tail)
@@ -105,11 +125,18 @@ def settle_steps(t, v, steps, band=1e-3, tail=10e-9, tolerance=0.2e-3):
                 f"{tail * 1e9:g} ns before {t_end:g} (limit {tolerance * 1e3:g} mV)"
             )
 
+        slope = drift(t, v, t_end, drift_span, drift_gap)
+        if abs(slope) > drift_limit:
+            raise SettlingError(
+                f"step {index}: waveform still drifts {slope:+.1f} uV/us at {t_end:g} "
+                f"(limit {drift_limit:g} uV/us)"
+            )
+
         try:
             time = settling_time(t, v, t_step, t_end, final, band)
         except SettlingError as error:
             raise SettlingError(f"step {index}: {error}") from None
-        results.append(StepResult(index, t_step, t_end, final, ptp, time))
+        results.append(StepResult(index, t_step, t_end, final, ptp, slope, time))
 
     worst = max(results, key=lambda result: result.settling_time)
     return SettlingReport(results, worst)
@@ -146,19 +173,24 @@ def main(argv=None):
     parser.add_argument("--band", type=float, default=1e-3)
     parser.add_argument("--tail", type=float, default=10e-9)
     parser.add_argument("--tolerance", type=float, default=0.2e-3)
+    parser.add_argument("--drift", type=float, default=DRIFT_LIMIT, help="largest slope at a window's end, uV/us")
+    parser.add_argument("--drift-span", type=float, default=DRIFT_SPAN)
+    parser.add_argument("--drift-gap", type=float, default=DRIFT_GAP)
     parser.add_argument("--prefix", default="")
     arguments = parser.parse_args(argv)
 
     vectors = wrdata.read(arguments.file)
     report = settle_steps(
         vectors["time"], wrdata.vector(vectors, arguments.vector), arguments.steps,
-        arguments.band, arguments.tail, arguments.tolerance,
+        arguments.band, arguments.tail, arguments.tolerance, arguments.drift,
+        arguments.drift_span, arguments.drift_gap,
     )
 
     prefix = arguments.prefix
     for result in report.steps:
         print(f"{prefix}settle{result.index}_ns = {result.settling_time * 1e9:.4f}")
         print(f"{prefix}final{result.index} = {result.final:.6f}")
+        print(f"{prefix}drift{result.index}_uv_us = {result.drift:.3f}")
     print(f"{prefix}settle_ns = {report.worst.settling_time * 1e9:.4f}")
     print(f"{prefix}settle_step = {report.worst.index}")
     if arguments.inputs:

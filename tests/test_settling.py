@@ -10,6 +10,8 @@ from extract import settling, wrdata
 
 CASES = Path(__file__).parent / "cases"
 BAND = 1e-3
+# the drift spans scaled to these short synthetic windows, where the tests are not about drift
+SHORT = {"drift_span": 2e-9, "drift_gap": 5e-9}
 
 
 def second_order(t, wn, zeta):
@@ -53,9 +55,9 @@ def test_two_pole_settling_time():
     print(f"reference {expected * 1e9:.3f} ns, envelope {envelope * 1e9:.3f} ns")
     assert envelope - half_period < expected <= envelope
 
-    t = time_axis(120e-9)
+    t = time_axis(200e-9)
     v = waveform(t, -0.5, [(10e-9, 1.0, wn, zeta)])
-    report = settling.settle_steps(t, v, [(10e-9, 120e-9)])
+    report = settling.settle_steps(t, v, [(10e-9, 200e-9)], **SHORT)
     result = report.steps[0]
     print(f"extracted {result.settling_time * 1e9:.3f} ns, final {result.final:.6f}")
     assert result.final == pytest.approx(0.5, abs=1e-6)
@@ -65,10 +67,10 @@ def test_two_pole_settling_time():
 
 def test_band_scales_settling_time():
     wn, zeta = 2 * np.pi * 40e6, 0.6
-    t = time_axis(120e-9)
+    t = time_axis(200e-9)
     v = waveform(t, -0.5, [(10e-9, 1.0, wn, zeta)])
-    tight = settling.settle_steps(t, v, [(10e-9, 120e-9)], band=1e-3).worst.settling_time
-    loose = settling.settle_steps(t, v, [(10e-9, 120e-9)], band=10e-3).worst.settling_time
+    tight = settling.settle_steps(t, v, [(10e-9, 200e-9)], band=1e-3, **SHORT).worst.settling_time
+    loose = settling.settle_steps(t, v, [(10e-9, 200e-9)], band=10e-3, **SHORT).worst.settling_time
     print(f"1 mV band {tight * 1e9:.2f} ns, 10 mV band {loose * 1e9:.2f} ns")
     assert loose < 0.75 * tight
 
@@ -76,12 +78,12 @@ def test_band_scales_settling_time():
 def check_worst(slow_first):
     fast, slow = 2 * np.pi * 40e6, 2 * np.pi * 30e6
     first, second = (slow, fast) if slow_first else (fast, slow)
-    edges = [(20e-9, 1.0, first, 0.6), (140e-9, -1.0, second, 0.6)]
-    windows = [(0.0, 20e-9), (20e-9, 140e-9), (140e-9, 260e-9)]
+    edges = [(20e-9, 1.0, first, 0.6), (270e-9, -1.0, second, 0.6)]
+    windows = [(0.0, 19e-9), (20e-9, 269e-9), (270e-9, 520e-9)]
 
-    t = time_axis(260e-9)
+    t = time_axis(520e-9)
     v = waveform(t, -0.5, edges)
-    report = settling.settle_steps(t, v, windows)
+    report = settling.settle_steps(t, v, windows, **SHORT)
     expected = [0.0, reference_settling(first, 0.6, 1.0), reference_settling(second, 0.6, -1.0)]
     times = [result.settling_time for result in report.steps]
     print("settling ns", [round(time * 1e9, 3) for time in times], "worst step", report.worst.index)
@@ -108,7 +110,7 @@ def test_worst_falling_step_slower():
 def test_piecewise_file():
     vectors = wrdata.read(CASES / "settle_pwl.txt")
     t, v = vectors["time"], wrdata.vector(vectors, "v(outp,outn)")
-    report = settling.settle_steps(t, v, [(0.0, 10e-9), (10e-9, 100e-9), (110e-9, 200e-9)])
+    report = settling.settle_steps(t, v, [(0.0, 10e-9), (10e-9, 100e-9), (110e-9, 200e-9)], **SHORT)
     times = [result.settling_time for result in report.steps]
     print("settling ns", [round(time * 1e9, 6) for time in times])
 
@@ -122,6 +124,7 @@ def test_command_line(capsys):
     settling.main([
         str(CASES / "settle_pwl.txt"), "--vector", "v(outp,outn)",
         "--steps", "0:10e-9", "10e-9:100e-9", "110e-9:200e-9", "--inputs", "0.5", "-0.5",
+        "--drift-span", "2e-9", "--drift-gap", "5e-9",
     ])
     printed = capsys.readouterr().out
     print(printed)
@@ -134,7 +137,7 @@ def test_command_line(capsys):
 def test_never_leaves_band():
     t = np.linspace(0, 50e-9, 501)
     v = 0.3 + 0.4e-3 * np.sin(2 * np.pi * t / 30e-9) * (t < 30e-9)
-    result = settling.settle_steps(t, v, [(5e-9, 50e-9)]).worst
+    result = settling.settle_steps(t, v, [(5e-9, 50e-9)], **SHORT).worst
     print("settling", result.settling_time)
     assert result.settling_time == 0.0
 
@@ -144,7 +147,7 @@ def test_truncated_run_fails():
     t = time_axis(90e-9)
     v = waveform(t, -0.5, [(10e-9, 1.0, wn, zeta)])
     with pytest.raises(settling.SettlingError, match="truncated"):
-        settling.settle_steps(t, v, [(10e-9, 120e-9)])
+        settling.settle_steps(t, v, [(10e-9, 120e-9)], **SHORT)
     print("truncated run refused")
 
 
@@ -152,7 +155,7 @@ def test_late_start_fails():
     t = np.linspace(12e-9, 120e-9, 1001)
     v = np.full_like(t, 0.5)
     with pytest.raises(settling.SettlingError, match="after the step"):
-        settling.settle_steps(t, v, [(10e-9, 120e-9)])
+        settling.settle_steps(t, v, [(10e-9, 120e-9)], **SHORT)
     print("late start refused")
 
 
@@ -164,9 +167,10 @@ def test_moving_tail(drift, refused):
     print(f"drift {drift * 1e3:.2f} mV")
     if refused:
         with pytest.raises(settling.SettlingError, match="still moves"):
-            settling.settle_steps(t, v, [(10e-9, 100e-9)])
+            settling.settle_steps(t, v, [(10e-9, 100e-9)], **SHORT)
     else:
-        result = settling.settle_steps(t, v, [(10e-9, 100e-9)]).worst
+        # the ramp's slope is the drift check's business, tested below
+        result = settling.settle_steps(t, v, [(10e-9, 100e-9)], drift_limit=np.inf, **SHORT).worst
         assert result.tail_ptp == pytest.approx(drift)
         assert result.final == pytest.approx(0.5 + drift / 2)
 
@@ -175,14 +179,70 @@ def test_slow_exponential_fails():
     t = np.linspace(0, 100e-9, 2001)
     v = 0.5 - np.exp(-(t - 10e-9) / 20e-9) * (t >= 10e-9)
     with pytest.raises(settling.SettlingError, match="still moves"):
-        settling.settle_steps(t, v, [(10e-9, 100e-9)])
+        settling.settle_steps(t, v, [(10e-9, 100e-9)], **SHORT)
     print("slow exponential refused")
 
 
 def test_gain_count_mismatch_fails():
     t = np.linspace(0, 40e-9, 401)
     v = np.zeros_like(t)
-    report = settling.settle_steps(t, v, [(0.0, 20e-9), (20e-9, 40e-9)])
+    report = settling.settle_steps(t, v, [(0.0, 20e-9), (20e-9, 40e-9)], **SHORT)
     with pytest.raises(settling.SettlingError, match="input changes"):
         settling.gains(report.steps, [0.5, -0.5])
     print("gain count mismatch refused")
+
+
+@pytest.mark.parametrize("slope", [3.0, -3.0, 40.0])
+def test_drift_of_ramp(slope):
+    # A ramp of slope V/s (uV/us) gives that slope, with its sign.
+    t = time_axis(400e-9)
+    v = 0.25 + slope * t
+    measured = settling.drift(t, v, 400e-9)
+    print(f"ramp {slope:+g} uV/us, read {measured:+.4f}")
+    assert measured == pytest.approx(slope, rel=1e-6)
+
+
+@pytest.mark.parametrize("slope, refused", [(4.0, False), (-4.0, False), (6.0, True), (-6.0, True)])
+def test_drift_limit(slope, refused):
+    # Ramps either side of the 5 uV/us limit, in both directions, after a settled step.
+    t = time_axis(400e-9)
+    v = 0.5 + slope * (t - 200e-9) * (t > 200e-9)
+    windows = [(50e-9, 400e-9)]
+    if refused:
+        with pytest.raises(settling.SettlingError, match="still drifts"):
+            settling.settle_steps(t, v, windows)
+    else:
+        result = settling.settle_steps(t, v, windows).worst
+        assert result.drift == pytest.approx(slope, rel=1e-6)
+    print(f"ramp {slope:+g} uV/us refused: {refused}")
+
+
+def tail_step(t, edge, tau, amplitude):
+    # a fast step from -0.5 to 0.5 V with a slow tail of the given amplitude after it
+    fast = second_order(t - edge, 2 * np.pi * 40e6, 0.6)
+    return -0.5 + (1.0 - amplitude * np.exp(-np.maximum(t - edge, 0) / tau)) * fast * (t >= edge)
+
+
+def test_slow_tail_needs_long_window():
+    # A 3 mV tail with a 500 ns time constant is refused in a 150 ns window,
+    # where its slope is about 4.4 mV/us, and read in a 6 us window.
+    tau, amplitude = 500e-9, 3e-3
+    short = time_axis(160e-9)
+    with pytest.raises(settling.SettlingError, match="still drifts"):
+        settling.settle_steps(short, tail_step(short, 10e-9, tau, amplitude), [(10e-9, 160e-9)])
+
+    t = np.concatenate((time_axis(200e-9), np.arange(200e-9, 6.01e-6, 0.5e-9)[1:], [6.01e-6]))
+    result = settling.settle_steps(t, tail_step(t, 10e-9, tau, amplitude), [(10e-9, 6.01e-6)]).worst
+    expected = tau * np.log(amplitude / BAND)
+    print(f"settled in {result.settling_time * 1e9:.1f} ns, tail alone {expected * 1e9:.1f} ns")
+    assert result.final == pytest.approx(0.5, abs=2e-6)
+    assert result.settling_time == pytest.approx(expected, rel=0.01)
+
+
+def test_short_window_refused():
+    t = time_axis(400e-9)
+    v = np.full_like(t, 0.5)
+    with pytest.raises(settling.SettlingError, match="shorter than"):
+        settling.settle_steps(t, v, [(100e-9, 240e-9)])
+    assert settling.settle_steps(t, v, [(100e-9, 250e-9)]).worst.settling_time == 0.0
+    print("window under 150 ns refused")
