@@ -25,8 +25,8 @@ AMP_EN = "v(xdut.amp_en)"
 VBS_BAND = 5e-3
 VBS_SETTLED = 5e-9
 VBS_STILL = 1e-3
-# the SAR samples at the end of each step window
-SAMPLE = 10e-9
+# the SAR samples each level this long after its edge, well before the level's hold ends
+SAMPLE = 140e-9
 
 
 def edges(t, source, threshold=1e-6):
@@ -82,7 +82,7 @@ def line_recovery(t, line, edge, ready):
 def common_mode(t, vcm, ready, windows, vcmo):
     """Output common-mode error at the READY edge and the worst one at the SAR samples, in mV."""
     at_ready = float(np.interp(ready, t, vcm)) - vcmo
-    samples = [float(np.interp(end - SAMPLE, t, vcm)) - vcmo for _, end in windows]
+    samples = [float(np.interp(start + SAMPLE, t, vcm)) - vcmo for start, _ in windows]
     return at_ready * 1e3, max(samples, key=abs) * 1e3
 
 

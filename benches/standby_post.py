@@ -124,7 +124,7 @@ def figures(data, vdd, tclk, vcmo):
         "ready_ns": (ready - release) * 1e9,
         "standby_ma": current * 1e3,
         "cm_ready_mv": (float(np.interp(ready, t, vcm)) - vcmo) * 1e3,
-        "cm_sample_mv": (float(np.interp(full - SAMPLE, t, vcm)) - vcmo) * 1e3,
+        "cm_sample_mv": (float(np.interp(released + SAMPLE, t, vcm)) - vcmo) * 1e3,
         "cb_shift_mv": max(shifts, key=abs),
         "settle_full_ns": second.settling_time * 1e9,
         "gain": (second.final - first.final) / full_change,

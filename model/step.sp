@@ -5,7 +5,8 @@
 
 * timing
 * The amplifier starts in RUN with reset on, so the steps follow one reset release.
-.param trst=20n tstep1=40n tgap=150n vstep=0.125
+* Each level is held until the output has stopped moving, which the model bench checks.
+.param trst=20n tstep1=40n tgap=500n vstep=0.125
 .param tstep2={tstep1+tgap} tstep3={tstep2+tgap} tstop={tstep3+tgap}
 .csparam tstop={tstop}
 

@@ -23,7 +23,7 @@ BAND = 1e-3
 # conversion timing as in conv.sp
 T_PD = 20e-9
 T_STEP = 130e-9
-T_GAP = 150e-9
+T_GAP = 500e-9
 T_EDGE = 200e-12
 LEVELS = (-0.25, 0.25, -0.25)
 IDD = 1.25e-3
@@ -254,6 +254,19 @@ def test_conv_common_mode_order(tmp_path):
     assert values["cm_sample_mv"] == pytest.approx(6.0, abs=1e-3)
 
 
+def test_conv_sample_instant(tmp_path):
+    # A common-mode tail after the first step is read 140 ns after its edge, not at the hold's end.
+    t, vectors, _ = conv_run(TAUS)
+    starts = [T_STEP + index * T_GAP for index in range(3)]
+    after = (t >= starts[0]) & (t < starts[1])
+    tail = np.where(after, 0.020 * np.exp(-(t - starts[0]) / 100e-9), 0.0)
+    vectors["vcm"] = cm_wave(t, starts, levels=(0.0, 0.0, 0.0)) + tail
+    path = write_wrdata(tmp_path / "conv.dat", ("time", t), vectors)
+    values = conv_post.figures(wrdata.read(path), VDD, 3, VCMO)
+    print(f"sample {values['cm_sample_mv']:.3f} mV")
+    assert values["cm_sample_mv"] == pytest.approx(20.0 * np.exp(-1.4), abs=0.01)
+
+
 def test_conv_ready_edges(tmp_path):
     t, vectors, _ = conv_run(TAUS)
     vectors["v(ready)"] = np.zeros_like(t)
@@ -430,7 +443,7 @@ def startup_run(folder, taus=(7e-9, 8e-9)):
     """startup.dat with PD riding the 1 us supply ramp, and its start-up time."""
     t_ramp, t_pd = 1e-6, 1.2e-6
     coarse = np.arange(0, 1100) * 1e-9
-    fine = 1100e-9 + np.arange(int(round(510e-9 / 50e-12)) + 1) * 50e-12
+    fine = 1100e-9 + np.arange(int(round((210e-9 + 2 * T_GAP) / 50e-12)) + 1) * 50e-12
     t = np.concatenate((coarse, fine))
     starts = [t_pd + 110e-9, t_pd + 110e-9 + T_GAP]
     vout, times = follow(t, starts, [-0.5, 0.5], taus)
