@@ -7,7 +7,7 @@
 # The cascodes and their CMFB replicas take met1 over part of each strip only, which cuts
 # the coupling between their drains and sources. The stage-2 sinks do so on their drain
 # strips, which cuts the coupling from the output to their AC-coupled gates.
-# R_b has as many segments as fit under its C_b, which keeps that corner short.
+# R_b is two segments, so that both of its ends face C_b.
 set devices {
   pair        nfet_01v8_lvt      144    0.6    8    100
   s1_tail     nfet_01v8          160    1      16   100
@@ -42,7 +42,7 @@ set devices {
   cs          cap_mim_m3_1       11     11     -    -
   csg         cap_mim_m3_1       32     32     -    -
   rs          res_high_po_0p35   -      196    12   -
-  rb          res_high_po_0p35   -      300    24   -
+  rb          res_high_po_0p35   -      5      2    -
 }
 
 set out [file normalize build/layout/devices]

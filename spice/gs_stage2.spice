@@ -25,18 +25,20 @@ xm6p dsp gsp VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=
 xm6n dsn gsn VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=165 ps=185
 
 * gate coupling C_b, 0.7 pF for k near 0.45 against the 0.85 pF sink gate, o1 on the bottom plate
-* The output swing reaches each gate through the sink's drain overlap and stays there for the
-* length of a step, which lowers the stage's output resistance. With 0.45 pF the gain read
-* 1.980 at ff_hot on the drawn core. A larger C_b dilutes that coupling, at the cost of a larger
-* common-mode swing in the step at the slow corners.
+* The output swing also reaches each gate through the sink's drain overlap, until R_b returns it.
+* A larger C_b dilutes that coupling, at the cost of a larger common-mode swing in the step at
+* the slow corners.
 xcbp gsp o1p sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7
 xcbn gsn o1n sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7
 
-* gate return R_b, 300 kOhm for about 480 ns with C_b and the gate
-* Its noise reaches the output above that corner, so a larger R_b is quieter. At 150 kOhm the
-* noise at 1 MHz was 12.4 nV/rtHz at ff_hot against 10.7 with fixed sinks.
-xrbp gsp vbs VSS sky130_fd_pr__res_high_po_0p35 l=300
-xrbn gsn vbs VSS sky130_fd_pr__res_high_po_0p35 l=300
+* gate return R_b, 5 kOhm: with the loop around it the gate relaxes in about 20 ns, so the swing
+* that the sink's drain overlap puts on its gate leaves the output well inside a step. A smaller
+* R_b brings the gate's corner near the loop's crossover and the step overshoots (8 mV at
+* 3 kOhm, ff_hot); a larger one leaves a tail of its own (still 1 mV off 42 ns after the step
+* with 10 kOhm, ss_cold).
+* Its thermal noise at 1 MHz is lower than that of a larger R_b, whose corner sits below 1 MHz.
+xrbp gsp vbs VSS sky130_fd_pr__res_high_po_0p35 l=5
+xrbn gsn vbs VSS sky130_fd_pr__res_high_po_0p35 l=5
 
 * R_b bypass while rst_int is high, lvt for drive at the 0.7 V line when cold
 * It starts every wake with the gates at the line and clears the charge that a long hold at
