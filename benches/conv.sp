@@ -6,9 +6,9 @@
 * timing
 * RST may fall before READY because rst_int = RST or not READY; the first step comes
 * one and a half clocks after READY. Each level is held until the output has stopped moving,
-* which the post script checks: 600 ns after the first step, where the common mode still returns
-* from the wake, and 500 ns after each full step.
-.param tpd=20n tready={tpd+195*tclk/10} tstep1={tpd+210*tclk/10} tfirst=600n tgap=500n
+* which the post script checks: 550 ns after the first step, where the common mode still returns
+* from the wake, and 400 ns after each full step.
+.param tpd=20n tready={tpd+195*tclk/10} tstep1={tpd+210*tclk/10} tfirst=550n tgap=400n
 .param tstep2={tstep1+tfirst} tstep3={tstep2+tgap} tstop={tstep3+tgap}
 .param vstep=0.125
 .csparam tstop={tstop}
@@ -47,13 +47,12 @@ set wr_singlescale
 set wr_vecnames
 * Twelve digits keep the time scale strictly rising where a step falls below 1 ps.
 option numdgt=12
-* The long holds run at the default truncation tolerance, which moved the settling times by
-* 0.03 ns and the final values by 2 uV against trtol=1 (conv at ss_cold, schematic core).
-option trtol=7
 save v(sarp) v(sarn) v(outp) v(outn) v(inp_s) v(inn_s) v(pd_s) v(ready) i(vdd) i(vcmo_s) v(xdut.xamp.vbn) v(xdut.xamp.vbs) v(xdut.amp_en)
 
 * transient from power-down
-tran 0.05n $&tstop 0 0.5n
+* The step may grow to 1 ns through the holds. Against 0.5 ns that moved the full step's settling
+* by 0.2 ns at ss_cold (schematic core) and took 12 % fewer time points.
+tran 0.05n $&tstop 0 1n
 let vout = v(sarp) - v(sarn)
 let vin = v(inp_s) - v(inn_s)
 let vcm = (v(sarp) + v(sarn)) / 2

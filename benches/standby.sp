@@ -11,8 +11,8 @@
 * 1 us, because the cascode sources keep sinking through their cascodes for microseconds.
 .param tpd=20n tready={tpd+195*tclk/10} tstep1={tpd+210*tclk/10}
 .param tstby={tstep1+100n} trel={tstby+996n} treleased={trel+(69+15)*tclk/10}
-* Both steps after the release are held 600 ns, until the output has stopped moving.
-.param tgap=600n tfull={treleased+tgap} tstop={tfull+tgap}
+* Both steps after the release are held 500 ns, until the output has stopped moving.
+.param tgap=500n tfull={treleased+tgap} tstop={tfull+tgap}
 .param vstep=0.125
 .csparam tstop={tstop}
 .csparam tstby={tstby}
@@ -54,13 +54,11 @@ set wr_singlescale
 set wr_vecnames
 * Twelve digits keep the time scale strictly rising where a step falls below 1 ps.
 option numdgt=12
-* The long holds run at the default truncation tolerance, which moved the settling times by
-* 0.03 ns and the final values by 2 uV against trtol=1 (conv at ss_cold, schematic core).
-option trtol=7
 save v(sarp) v(sarn) v(outp) v(outn) v(inp_s) v(inn_s) v(stby_s) v(ready) i(vdd) v(xdut.xamp.vbs) v(xdut.amp_en) v(xdut.xamp.xcore.o1p) v(xdut.xamp.xcore.o1n)
 
 * transient from power-down through standby
-tran 0.05n $&tstop 0 0.5n
+* The step may grow to 1 ns, as in the conversion testbench.
+tran 0.05n $&tstop 0 1n
 let vout = v(sarp) - v(sarn)
 let vin = v(inp_s) - v(inn_s)
 let vcm = (v(sarp) + v(sarn)) / 2

@@ -6,8 +6,8 @@
 * timing
 * PD follows VDD up the 1 us ramp and is released 200 ns after VDD is full. STBY follows VDD
 * too and falls 100 ns before PD, so the wake starts from a power-down held with STBY high.
-* Both steps are held 600 ns, until the output has stopped moving.
-.param tramp=1u tpd={tramp+200n} tready={tpd+195*tclk/10} tstep1={tpd+210*tclk/10} tgap=600n
+* Both steps are held 550 ns, until the output has stopped moving.
+.param tramp=1u tpd={tramp+200n} tready={tpd+195*tclk/10} tstep1={tpd+210*tclk/10} tgap=550n
 .param tstop={tstep1+2*tgap} vstep=0.125
 .csparam tstop={tstop}
 

@@ -69,10 +69,11 @@ def settling_time(t, v, t_step, t_end, final, band=1e-3):
 
 # A window's final value counts only once the output has stopped moving: the means over the
 # last DRIFT_SPAN of the window and over the span that ends DRIFT_GAP earlier may differ by at
-# most DRIFT_LIMIT per second between them. A slope in V/s is the same number in uV/us.
+# most DRIFT_LIMIT per second between them. Each span holds two clock periods, so the clock's
+# ripple cancels. A slope in V/s is the same number in uV/us.
 DRIFT_LIMIT = 5e-6 / 1e-6
-DRIFT_SPAN = 50e-9
-DRIFT_GAP = 100e-9
+DRIFT_SPAN = 20e-9
+DRIFT_GAP = 40e-9
 
 
 def drift(t, v, t_end, span=DRIFT_SPAN, gap=DRIFT_GAP):

@@ -23,7 +23,7 @@ BAND = 1e-3
 # conversion timing as in conv.sp
 T_PD = 20e-9
 T_STEP = 130e-9
-T_GAP = 500e-9
+T_GAP = 400e-9
 T_EDGE = 200e-12
 LEVELS = (-0.25, 0.25, -0.25)
 IDD = 1.25e-3

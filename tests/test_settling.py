@@ -243,6 +243,17 @@ def test_short_window_refused():
     t = time_axis(400e-9)
     v = np.full_like(t, 0.5)
     with pytest.raises(settling.SettlingError, match="shorter than"):
-        settling.settle_steps(t, v, [(100e-9, 240e-9)])
-    assert settling.settle_steps(t, v, [(100e-9, 250e-9)]).worst.settling_time == 0.0
-    print("window under 150 ns refused")
+        settling.settle_steps(t, v, [(100e-9, 159e-9)])
+    assert settling.settle_steps(t, v, [(100e-9, 160e-9)]).worst.settling_time == 0.0
+    print("window under 60 ns refused")
+
+
+def test_clock_ripple_cancels():
+    # A 1 mV ripple at the 100 MHz clock reads as no drift, and a 3 uV/us ramp under it is still read.
+    t = np.arange(0.0, 400e-9, 20e-12)
+    ripple = 1e-3 * np.sin(2 * np.pi * t / 10e-9 + 0.3)
+    still = settling.drift(t, 0.5 + ripple, t[-1])
+    ramp = settling.drift(t, 0.5 + ripple + 3.0 * t, t[-1])
+    print(f"ripple alone {still:+.3f} uV/us, with a 3 uV/us ramp {ramp:+.3f} uV/us")
+    assert abs(still) < 0.1
+    assert ramp == pytest.approx(3.0, abs=0.1)
