@@ -4,11 +4,11 @@ gumsettle datasheet
 gumsettle is a hard macro for SKY130 on 1.8 V devices. It is a gain-of-two
 switched-capacitor stage around a fully differential two-stage OTA, and it
 drives the SAR's kit switch and 2 pF sampling capacitor on each side. A 1 V
-differential step settles to 1 mV on those capacitors in 10.8 to 19.2 ns over
-the corners, a reset phase of two clocks returns the output to zero within
-0.1 mV, and the macro wakes from power-down to a settled step in under
-230 ns. In power-down it draws 2.07 uA at the fast hot corner. In standby it
-keeps its bias on 0.221 mA at tt and returns to a settled step within 100 ns.
+differential step settles to 1 mV of its final value on those capacitors in
+15.9 to 39.1 ns over the corners, a reset phase of two clocks returns the
+output to zero within 0.1 mV, and the macro wakes from power-down to a
+settled step in 218.2 to 221.3 ns. In power-down it draws 2.07 uA at the fast hot corner. In standby it
+keeps its bias on 0.221 mA at tt and returns to a settled step within 96 ns.
 
 Every figure below comes from one run, ``signoff run signoff/gumsettle.toml``,
 whose tree and verdict are given in ``results/run.txt``. Its figures were
@@ -43,15 +43,17 @@ Each 1.3 pF compensation capacitor runs from a stage-2 drain to the source of
 its own half's cascode, which acts as a common-gate current buffer, so there
 is no right-half-plane zero and no nulling resistor. Each stage-2 sink is class
 AB. Its gate follows its own half's stage-1 output through a 0.7 pF MIM
-capacitor (C_b) and returns through 300 kOhm of res_high_po (R_b) to a
+capacitor (C_b) and returns through 5 kOhm of res_high_po (R_b) to a
 sink-bias line (vbs) that gs_bias drives from a 60 uA branch of its own. A
 switch across R_b holds the gate on the line whenever the amplifier is in
 reset, so each wake and each reset phase starts with the sinks at their 400 uA
 and with no charge left on C_b from the previous output. In a full step the
 falling side's sink pulls harder and the rising side's eases, so both sides
-slew at the rate that Cc sets. The common-mode feedback senses the outputs
+slew at the rate that Cc sets. R_b returns each gate within about 20 ns, which
+also clears the part of the output swing that reaches the gate through the
+sink's drain overlap. The common-mode feedback senses the outputs
 through res_high_po resistors and steers the whole of each stage-1 load. The
-drawn core is 140.2 x 106.3 um, with one column a side that holds the stage-1
+drawn core is 140.2 x 104.8 um, with one column a side that holds the stage-1
 load, its cascode and Cc above the stage-2 device and its sink, and C_b and R_b
 below the sink.
 
@@ -186,12 +188,12 @@ seeds, and the worst sample is given.
 .. include:: ../results/single.rst
 
 The input noise meets the specification's stretch row of 12 nV/rtHz at every
-corner (7.7 to 11.4 nV/rtHz), and the other stretch row, settling within
-50 ns at tt, is met with 11.9 ns. Three rows of the run are open. The model
-misses its 15 % agreement at ss_cold, ss_hot and ss_cold_rclow (33.7, 31.2 and
-28.7 %), and the output common mode on the SAR capacitors moves by 16.0 to
-33.7 mV in the full step, against the project's own 10 mV row (``cm_step``).
-At the output pins it moves by 12.9 to 25.0 mV (``cm_step_pin_mv``). Most of
+corner (8.0 to 11.4 nV/rtHz), and the other stretch row, settling within
+50 ns at tt, is met with 31.2 ns. Three rows of the run are open. The model
+misses its 15 % agreement at every corner (29.9 % at ff_hot to 74.4 % at tt),
+and the output common mode on the SAR capacitors moves by 18.3 to
+32.3 mV in the full step, against the project's own 10 mV row (``cm_step``).
+At the output pins it moves by 10.3 to 20.7 mV (``cm_step_pin_mv``). Most of
 the difference is the SAR's switch, whose NMOS and PMOS halves conduct
 unequally at the two output levels, so the two sampling capacitors lag their
 outputs by different amounts while the step slews. On its own that switch puts
@@ -204,10 +206,12 @@ offset, and the wake's common-mode tail still adds about 4 mV there (design
 notes, "Common mode at the first sample"). From the second sample on, every
 sample is within 7.2 mV.
 
-After a full step the output keeps a slow tail. Each output's swing reaches its
-sink's gate through the sink's drain overlap, and R_b returns the gate with a
-time constant near 480 ns. The conversion testbench reads each step's final
-value 150 ns after its edge, where the gain at ff_hot is 1.9845.
+Each final value is read once the output has stopped moving. The conversion
+testbench holds the first step 550 ns and each full step 400 ns and refuses a
+level that still drifts by more than 5 uV/us at its end, and there the gain
+at ff_hot is 1.9912. The full step ends in a tail that the sink gates leave
+while R_b returns them, about 1.4 mV from 15 to 25 ns after the edge at tt and
+ss_cold, which sets the settling time there.
 
 .. image:: img/step_response.png
    :width: 70 %
@@ -227,8 +231,8 @@ differential loop.
    :width: 70 %
 
 The noise above is referred to INP - INN at the hold-phase operating point.
-Above about 0.4 MHz it carries the thermal noise of R_b, which reaches the sink
-gates above the corner of R_b against C_b and the gate.
+It includes the thermal noise of R_b, which reaches each sink gate whole below
+the corner of R_b against C_b and the gate, near 20 MHz.
 
 Bias current
 ------------
@@ -240,7 +244,10 @@ testbenches at 10, 15, 20, 25 and 30 uA at tt and at ss_cold. Each of these
 corners keeps the process, supply, temperature and passives of its locked
 corner and changes only the reference current (``sweeps/ibias.toml``). The OTA
 core ran from its extracted layout and the bias network, the capacitor network
-and the sequencer from their schematics, as in the sign-off run.
+and the sequencer from their schematics, as in the sign-off run. The sweep was
+run at the commit named above the table, with R_b at 300 kOhm, and its
+settling and wake figures are settling to the output 150 ns after each edge,
+which leaves out the sinks' slow tail.
 
 ``make ibias`` runs the 20 simulations, two at a time and outside CI, and
 writes the table below, ``results/ibias.csv`` with every figure of each run,
@@ -262,9 +269,10 @@ ss_cold), so the line has not recovered from the amp_en edge by the end of the
 eight SETTLE clocks. The macro is therefore not characterised at 10 uA. From
 15 to 30 uA every row of the conversion testbench is met at both corners,
 except ``cm_step``, which is open at 20 uA as well, and the power row at tt at
-30 uA (4.27 mW against 4 mW). Going from 20 to 15 uA, the full step settles in
-12.6 ns instead of 11.9 ns at tt and in 21.0 ns instead of 17.8 ns at ss_cold,
-and the noise at 1 MHz rises from 8.9 to 9.7 nV/rtHz at tt.
+30 uA (4.27 mW against 4 mW). Going from 20 to 15 uA in that sweep, the full
+step settles to the output 150 ns after its edge in 12.6 ns instead of 11.9 ns
+at tt and in 21.0 ns instead of 17.8 ns at ss_cold, and the noise at 1 MHz
+rises from 8.9 to 9.7 nV/rtHz at tt.
 
 The static output common mode moves with the reference current. At the SAR
 samples of the conversion testbench (worst of three) it is -3.6, -1.2, +4.1
@@ -327,21 +335,22 @@ READY rises on the 20th rising CLK edge after PD falls while CLK is low. When
 PD falls while CLK is high, the gated clock rises with PD's release. The RTL
 counts that edge and the netlist does not, so READY can come on the 19th edge.
 Both are accepted by the sequencer testbench. At 100 MHz the wake from the PD
-release to the first step settled within 1 mV is 219.6 to 226.6 ns over the
-corners (``wake`` and ``startup``), against 300 ns. The stage-1 tail is
+release to the first step settled within 1 mV of its final value is 218.2 to
+221.3 ns over the corners (``wake`` and ``startup``), against 300 ns. The stage-1 tail is
 switched in series with the pair by amp_en, like the stage-2 sinks, so no
 tail current flows in BIAS.
 
 From BIAS on, the stage-1 outputs are held on vbo, which the 10 uA replica
 brings down from VDD in about 0.5 us, so in a wake they still start well above
 their running level. At amp_en each stage-1 output falls, and through C_b and
-the closed bypass it pulls on the sink-bias line. The line droops by 92 mV at
-ff_hot to 239 mV at ss_cold and is back within 5 mV of its level at READY 11
+the closed bypass it pulls on the sink-bias line. The line droops by 93 mV at
+ff_hot to 242 mV at ss_cold and is back within 5 mV of its level at READY 11
 to 46 ns after the edge, while vbn moves by 34 to 44 mV (``vbs_droop_mv``,
 ``vbs_recovery_ns`` and ``vbn_droop_mv`` of the conversion testbench). The
 output common mode is 26 to 70 mV above VCMO at READY (86 mV at ss_cold after
-the supply ramp), and the first step settles in 9.6 to 16.6 ns from its own
-edge (``first_step``), against 10.8 to 19.2 ns for the later steps.
+the supply ramp), and the first step settles in 8.2 to 11.3 ns from its own
+edge (``first_step`` and the start-up testbench), against 15.9 to 39.1 ns for
+the later steps.
 
 Power-down
 ----------
@@ -399,57 +408,57 @@ between RUN and the end of standby, on the worse side.
    * - tt
      - 0.221 mA
      - 69.6 ns
-     - 94.0 ns
-     - 10.0 ns
-     - -6.9 mV
-     - -16.8 mV
+     - 92.5 ns
+     - 8.5 ns
+     - -7.2 mV
+     - 7.0 mV
    * - ss_cold
-     - 0.211 mA
+     - 0.210 mA
      - 69.9 ns
-     - 96.8 ns
-     - 12.8 ns
-     - 29.0 mV
-     - -12.8 mV
+     - 94.1 ns
+     - 10.1 ns
+     - 28.4 mV
+     - -7.9 mV
    * - ss_hot
      - 0.214 mA
      - 69.9 ns
-     - 99.1 ns
-     - 15.1 ns
-     - 25.9 mV
-     - -19.5 mV
+     - 95.7 ns
+     - 11.7 ns
+     - 25.5 mV
+     - -13.5 mV
    * - ff_hot
      - 0.235 mA
      - 69.5 ns
-     - 93.7 ns
-     - 9.7 ns
-     - 1.9 mV
-     - -42.3 mV
+     - 93.3 ns
+     - 9.3 ns
+     - 1.6 mV
+     - -25.9 mV
    * - ss_cold_rclow
-     - 0.211 mA
+     - 0.210 mA
      - 69.9 ns
-     - 94.6 ns
-     - 10.6 ns
-     - 18.8 mV
-     - -14.0 mV
+     - 93.8 ns
+     - 9.8 ns
+     - 18.2 mV
+     - -7.0 mV
 
 The limits are 0.25 mA at tt (``standby_current``) and 130 ns at every
 corner (``standby_release``). The standby current follows IBIAS: at tt it is
-0.182 mA with 16 uA and 0.259 mA with 24 uA into the pin, and the release
-takes 89.7 to 97.8 ns at every crossing run (``doc/crossings.rst``). With ten mismatch samples at ss_cold the release
-takes 96.0 to 97.6 ns (``standby_release_mismatch``), with the common mode
-11 to 51 mV off VCMO at READY. The common mode at READY is within 10 mV only
+0.182 mA with 16 uA and 0.259 mA with 24 uA into the pin (``doc/crossings.rst``). With ten mismatch samples at ss_cold the release
+takes 93.5 to 94.8 ns (``standby_release_mismatch``), with the common mode
+14 to 45 mV off VCMO at READY. The common mode at READY is within 10 mV only
 at tt and ff_hot. The cascode sources restart 0.3 to 0.5 V below their
 running level, so the loads first charge Cc, and in a run on the schematic
 core at ss_cold the common mode rose to 1.13 V within 10 ns of amp_en before
-the loop brought it back. At the sample that ends the released step the
-common mode is within 4.6 mV of VCMO at every corner (nominal runs).
+the loop brought it back. At the SAR sample 140 ns after the released step's
+edge the common mode is within 4.9 mV of VCMO at every corner (nominal runs).
 
 At the STBY rise each stage-1 output dips by 0.3 to 0.4 V as the stages
 switch off, and the hold line brings it back within 10 mV in 210 to 330 ns. A short standby is still
 released as fast: with 96 ns of standby the testbench gave 93.2 ns at ss_cold
 and 93.9 ns at tt, with the common mode 8.6 and -3.3 mV off VCMO at READY
 (runs of the standby testbench with the shorter standby, outside the
-sign-off).
+sign-off, on the circuit with R_b at 300 kOhm and read 150 ns after the edge,
+which leaves out the sinks' slow tail).
 
 Driving RST and reading READY
 -----------------------------
@@ -459,8 +468,9 @@ the summing nodes are tied to VCMI, the stage-1 outputs are shorted and OUTP
 is shorted to OUTN. After READY, RST high starts a reset phase and RST low
 ends it, with no clock delay. The input may move one clock after RST falls.
 OUTP - OUTN is then twice the change of INP - INN since the reset ended, and
-you should sample it on the SAR capacitors at least 22 ns after the input
-edge at every corner. RST may fall before READY, because the reset is held
+you should sample it on the SAR capacitors at least 41 ns after the input
+edge, by which time every step of the recorded run, mismatch samples
+included, was within 1 mV of its final value. RST may fall before READY, because the reset is held
 until READY. The testbenches release RST at READY and step the input 1.5
 clocks later.
 
@@ -487,47 +497,47 @@ output is read 60 ns later with the input still, against the output after a
      - Summing-node difference at the RST fall
      - A_r
    * - tt
-     - -0.0004 mV
-     - -0.0004 mV
      - -0.0003 mV
-     - -0.0006 mV
-     - -0.0007 mV
+     - -0.0003 mV
+     - -0.0001 mV
+     - -0.0003 mV
+     - -0.0017 mV
      - 0.0000 mV
      - 0.066
    * - ss_cold
-     - -0.089 mV
-     - -0.095 mV
-     - -0.080 mV
-     - 0.095 mV
-     - 0.031 mV
-     - 0.017 mV
+     - -0.105 mV
+     - -0.106 mV
+     - -0.111 mV
+     - 0.105 mV
+     - 0.046 mV
+     - -0.019 mV
      - 0.293
    * - ss_hot
-     - -0.0006 mV
-     - -0.0011 mV
-     - 0.0010 mV
-     - 0.0007 mV
-     - -0.0017 mV
-     - 0.0004 mV
+     - -0.0013 mV
+     - -0.0016 mV
+     - -0.0003 mV
+     - 0.0020 mV
+     - -0.0021 mV
+     - 0.0005 mV
      - 0.223
    * - ff_hot
-     - -0.0007 mV
-     - -0.0007 mV
      - -0.0006 mV
-     - -0.0011 mV
-     - -0.0007 mV
+     - -0.0006 mV
+     - -0.0004 mV
+     - -0.0005 mV
+     - -0.0017 mV
      - -0.0001 mV
      - 0.040
    * - ss_cold_rclow
-     - -0.010 mV
-     - -0.012 mV
-     - -0.004 mV
-     - 0.011 mV
-     - -0.002 mV
-     - 0.002 mV
-     - 0.285
+     - -0.016 mV
+     - -0.016 mV
+     - -0.014 mV
+     - 0.013 mV
+     - 0.0008 mV
+     - 0.0025 mV
+     - 0.284
 
-With 10 mismatch samples at ss_cold the worst error is 0.15 mV, each sample
+With 10 mismatch samples at ss_cold the worst error is 0.22 mV, each sample
 taken against its own output after the long reset. In reset the amplifier
 keeps a gain A_r from the summing-node difference to OUTP - OUTN, which the
 testbench measures with a small bench current into the summing nodes during
@@ -586,43 +596,41 @@ that zero. The curve gives the smallest error at the worst corner.
      - Zero
      - Curve and zero
    * - tt
-     - 9.63 ns
-     - 1.0 %
-     - 4.4 %
-     - 1.0 %
-     - 4.4 %
+     - 31.59 ns
+     - 77.6 %
+     - 74.4 %
+     - 77.6 %
+     - 74.4 %
    * - ss_cold
-     - 17.73 ns
-     - 36.4 %
-     - 33.7 %
-     - 36.4 %
-     - 33.7 %
+     - 40.15 ns
+     - 70.1 %
+     - 68.9 %
+     - 70.1 %
+     - 68.9 %
    * - ss_hot
-     - 19.09 ns
-     - 34.8 %
-     - 31.2 %
-     - 38.9 %
-     - 34.9 %
+     - 37.59 ns
+     - 63.2 %
+     - 61.4 %
+     - 64.6 %
+     - 62.6 %
    * - ff_hot
-     - 10.77 ns
-     - 7.0 %
-     - 0.13 %
-     - 7.0 %
-     - 0.13 %
+     - 16.26 ns
+     - 34.2 %
+     - 29.9 %
+     - 34.2 %
+     - 29.9 %
    * - ss_cold_rclow
-     - 12.49 ns
-     - 32.8 %
-     - 28.7 %
-     - 32.8 %
-     - 28.7 %
+     - 27.37 ns
+     - 65.6 %
+     - 63.7 %
+     - 65.6 %
+     - 63.7 %
 
-The fit finds a zero inside its band only at ss_hot (1.62 GHz), far above
-the crossover. The model agrees with the
-transistors within 15 % at tt and ff_hot and misses at the three slow
-corners, where it is the faster one. There the transistor step carries a
-common-mode swing that turns into a differential tail after about 12 ns,
-which a differential model leaves out (design notes, "Class-AB sinks and the
-compensation").
+The fit finds a zero inside its band only at ss_hot (315 MHz). The model
+misses its 15 % at every corner and is the faster one at each. The transistor
+step ends in the tail that the sink gates leave while R_b returns them, about
+1.4 mV for some 30 ns at tt and the slow corners, and no form of the model
+describes the gate network (design notes, "Slow tail of the sink gates").
 
 ``make model-sweep`` sweeps the model's step size on the same run
 (``results/model_sweep.csv``). The 2 mV steps settle to 1 mV in 1.5 to 1.9 ns

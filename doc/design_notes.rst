@@ -482,8 +482,9 @@ drain-to-gate capacitance moves its gate, which has no DC path faster than R_b.
 The gate then holds that move for the length of a step, so the sink acts as a
 conductance of about gm6 Cgd / (C_b + Cgg) on the output. By an estimate from
 the device sizes that is about twice the output conductance of stage 2, which
-lowers the loop gain inside a step. R_b at 600 kOhm and 1.2 MOhm left the gain at 1.984 on the schematic, so
-the relaxation through R_b is not what sets it. A larger C_b dilutes the
+lowers the loop gain inside a step. R_b at 600 kOhm and 1.2 MOhm left the gain read 150 ns after the edge at
+1.984 on the schematic, because that reading came long before the gate relaxed
+through R_b (note "Slow tail of the sink gates"). A larger C_b dilutes the
 coupling. At 0.7 pF the drawn core gives 1.9846 at ff_hot, and the sink's drain
 strips carry met1 over their middle quarter only, which cut the wiring from
 gate to drain from 10.1 to 7.6 fF. A cascode in the sink's drain (160/1 um on
@@ -497,9 +498,10 @@ R_b's thermal noise reaches the sink gate above the corner of R_b against the
 gate's capacitance. With C_b at 0.45 pF the noise testbench gave 12.4 nV/rtHz at
 1 MHz at ff_hot with R_b at 150 kOhm, 11.7 at 300 kOhm and 11.2 at 600 kOhm,
 against 10.7 with the fixed sinks (schematic core). Without C_b the gate noise
-reached 15.4 nV/rtHz. R_b is 300 kOhm, and with C_b at 0.7 pF the schematic
-gives 11.3 nV/rtHz at ff_hot and the drawn core 11.4 nV/rtHz in the recorded
-run.
+reached 15.4 nV/rtHz. R_b was then set to 300 kOhm, which gave 11.3 nV/rtHz
+at ff_hot on the schematic with C_b at 0.7 pF. R_b is now 5 kOhm for the
+settling (note "Slow tail of the sink gates"), whose corner lies above 1 MHz,
+so its noise density at 1 MHz is lower still.
 
 R_b bypass too weak for a reset phase
 -------------------------------------
@@ -678,3 +680,76 @@ step had fallen below 1 ps 22 times near 1.46 us, where nothing switches, and
 seven printed digits resolve only 1 ps there. The same inputs had passed in
 the run before, and what differed between the two runs was not found. The
 transient testbenches now print twelve digits.
+
+Slow tail of the sink gates
+---------------------------
+
+With R_b at 300 kOhm the full 1 V step kept creeping for about 1 us after it
+had settled to the output 150 ns after its edge. The conversion testbench
+with each level held 4 us (extracted core, commit ce96b2c) settled the full
+step to 1 mV of its final value in 629 and 606 ns at tt and in 1227 and
+1216 ns at ff_hot, 1.61 and 3.2 mV off at 70 ns, and the first step after
+READY at ff_hot in 559 ns, so the wake took 769 ns against 300 ns. Each
+output's swing reaches its sink's gate through the sink's drain overlap, and
+the gate keeps it until R_b returns it. With the loop around it the gate
+relaxes much more slowly than R_b times C_b and the gate, because o1 follows
+the gate and C_b sees that move too. Until then the sink loads the output with
+about gm6 Cgd / (C_b + Cgg), which lowers the loop gain inside a step, so the
+output first settles to the gain within the step (1.9845 at ff_hot) and then
+creeps towards the DC gain. The testbenches read each final value as the mean
+of the 10 ns that end 150 ns after the edge and checked only that it moved by
+less than 0.2 mV there, which passed a tail moving 0.03 mV in 10 ns.
+
+R_b is now 5 kOhm, which returns each gate within about 20 ns. Conversion
+runs on the schematic core, with each level held 600 ns (3 and 5 kOhm) or
+2 us (10 and 20 kOhm), placed it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - R_b
+     - Full step, ss_cold
+     - Full step, ff_hot
+     - Remark
+   * - 3 kOhm
+     - 12.0 ns
+     - 33.0 ns
+     - overshoots by 8 mV at ff_hot, decaying with about 10 ns
+   * - 5 kOhm
+     - 13.1 ns
+     - 12.0 ns
+     -
+   * - 10 kOhm
+     - 42.5 ns
+     - 42.0 ns
+     - tail of about 1 mV with 35 to 50 ns
+   * - 20 kOhm
+     - 34.0 ns
+     - no value
+     - tt 70.1 ns; the ff_hot run ran out of time
+
+On the extracted core the gate's tail is larger, about 1.4 mV at 15 to 30 ns
+after the edge at tt and ss_cold, and the full step settles in XX to XX ns in
+the recorded run. The conversion testbench now holds the first step 550 ns
+and each full step 400 ns, the start-up testbench both of its steps 550 ns
+and the standby testbench both of its steps 500 ns. Each refuses a level
+whose mean over its last 20 ns differs from the mean over the 20 ns that end
+40 ns earlier by more than 5 uV/us. After the first step the wake's
+common-mode tail still moves the difference by about 200 uV/us 300 ns after
+the edge at ss_cold (conv, extracted core), which sets the longer first hold.
+The noise at 1 MHz fell with R_b, because its corner now lies above 1 MHz:
+11.14 nV/rtHz at ff_hot on the schematic core against 11.3 with 300 kOhm.
+
+Truncation tolerance and the sequencer's flops
+----------------------------------------------
+
+The longer holds roughly double the conversion testbench's run time, so the
+conversion and standby testbenches were first run at the default truncation
+tolerance (trtol 7) instead of 1. The settling times moved by 0.03 ns, but in
+one of the ten mismatch samples at tt the fourth bit of the BIAS count took
+its next value about 1.4 ns after a clock edge, so the count went from 6 to
+15 and wrapped. amp_en and READY then came eight clocks late, at 216 and
+296 ns, the first step fell inside the reset, and the conversion testbench
+refused the run. The same sample counts correctly at trtol 1. Every testbench
+keeps trtol 1, and the conversion and standby testbenches let the step grow
+to 1 ns instead of 0.5 ns, which takes 12 % fewer time points.

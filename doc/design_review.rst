@@ -16,6 +16,7 @@ that followed them, with arithmetic and three single-device operating points.
 Rows 33 and 34 came from reading the full step of the redrawn core and a
 clean-clone CI run, and rows 35 to 39 from a reading of the class-AB plan
 against the circuit as built, with arithmetic on the measured device figures.
+Row 40 came from holding each level of the conversion testbench for 4 us.
 
 .. list-table::
    :header-rows: 1
@@ -326,7 +327,8 @@ against the circuit as built, with arithmetic on the measured device figures.
        by 0.1 and 0.4 uV, inside the old deck's own step error. The summed
        run time of the spec check fell from about 8050 to 4670 s on one
        machine (1083 to 641 s of wall time on 8 cores), with the new reset
-       phase included.
+       phase included. Since row 40 the conversion and standby testbenches,
+       whose levels are held 400 to 550 ns, let the step grow to 1 ns.
      - The summed run time of the spec check, measured from each run's
        files in a whole run.
    * - 35
@@ -379,3 +381,12 @@ against the circuit as built, with arithmetic on the measured device figures.
        still carries a common-mode swing that a differential model leaves
        out.
      - ``model_agreement`` row at every corner, open.
+   * - 40
+     - Through 300 kOhm the sink gates kept the output swing for about 1 us,
+       and the testbenches read final values 150 ns after each edge, so the
+       full step missed 70 ns against its true final value.
+     - serious
+     - R_b is 5 kOhm. Each level is held 400 to 550 ns and refused if it
+       still drifts by more than 5 uV/us.
+     - ``settle``, ``wake``, ``startup``, ``first_step`` and
+       ``standby_release`` rows.
