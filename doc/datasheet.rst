@@ -6,7 +6,7 @@ switched-capacitor stage around a fully differential two-stage OTA, and it
 drives the SAR's kit switch and 2 pF sampling capacitor on each side. A 1 V
 differential step settles to 1 mV of its final value on those capacitors in
 15.9 to 39.1 ns over the corners, a reset phase of two clocks returns the
-output to zero within 0.1 mV, and the macro wakes from power-down to a
+output to zero within 0.12 mV, and the macro wakes from power-down to a
 settled step in 218.2 to 221.3 ns. In power-down it draws 2.07 uA at the fast hot corner. In standby it
 keeps its bias on 0.221 mA at tt and returns to a settled step within 96 ns.
 
@@ -200,11 +200,10 @@ outputs by different amounts while the step slews. On its own that switch puts
 12.5 mV at tt and 32 mV at ss_cold on a step with no output common mode
 (design notes, "Common mode on the SAR capacitors"). In one of the ten
 mismatch samples at ss_cold the output common mode at the first SAR sample
-after a wake is 11.6 mV above VCMO, against the project's own 10 mV row
-(``cm_sample_mismatch``). That sample carries about 5.4 mV of common-mode
-offset, and the wake's common-mode tail still adds about 4 mV there (design
-notes, "Common mode at the first sample"). From the second sample on, every
-sample is within 7.2 mV.
+after a wake is 10.1 mV above VCMO, against the project's own 10 mV row
+(``cm_sample_mismatch``). The wake's common-mode tail still adds about 4 mV
+there (design notes, "Common mode at the first sample"). From the second
+sample on, every sample is within 6.5 mV.
 
 Each final value is read once the output has stopped moving. The conversion
 testbench holds the first step 550 ns and each full step 400 ns and refuses a
@@ -212,6 +211,17 @@ level that still drifts by more than 5 uV/us at its end, and there the gain
 at ff_hot is 1.9912. The full step ends in a tail that the sink gates leave
 while R_b returns them, about 1.4 mV from 15 to 25 ns after the edge at tt and
 ss_cold, which sets the settling time there.
+
+At the crossings of the supply and temperature ranges the conversion
+testbench settles the full step in 20.2 to 36.6 ns and the first step in 8.0
+to 16.3 ns, and wakes in 218.0 to 226.3 ns, with gains of 1.9902 to 1.9935.
+The crossings are tt at 1.98 V and -20 and 105 C (31.6 and 20.2 ns), ff at
+1.98 V and -20 C (36.6 ns), ss at 1.98 V and 105 C with high passives
+(20.9 ns), and ff at 1.62 V at -20 C with low passives and at 105 C (31.4 and
+34.7 ns). Every row of the conversion testbench is met there except
+``cm_step`` (16.4 to 24.4 mV). These runs were made by ``signoff sim
+crossings/crossings.toml conv --corner CORNER --samples 0`` at commit
+f2cbf19, with the core extracted.
 
 .. image:: img/step_response.png
    :width: 70 %
@@ -633,8 +643,8 @@ step ends in the tail that the sink gates leave while R_b returns them, about
 describes the gate network (design notes, "Slow tail of the sink gates").
 
 ``make model-sweep`` sweeps the model's step size on the same run
-(``results/model_sweep.csv``). The 2 mV steps settle to 1 mV in 1.5 to 1.9 ns
-and the full 1 V step in 9.9 to 13.2 ns, rising and falling alike.
+(``results/model_sweep.csv``). The 2 mV steps settle to 1 mV in 1.4 to 1.9 ns
+and the full 1 V step in 8.1 to 14.5 ns, rising and falling alike.
 
 .. image:: img/model_sweep.png
    :width: 70 %

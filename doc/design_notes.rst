@@ -500,8 +500,9 @@ gate's capacitance. With C_b at 0.45 pF the noise testbench gave 12.4 nV/rtHz at
 against 10.7 with the fixed sinks (schematic core). Without C_b the gate noise
 reached 15.4 nV/rtHz. R_b was then set to 300 kOhm, which gave 11.3 nV/rtHz
 at ff_hot on the schematic with C_b at 0.7 pF. R_b is now 5 kOhm for the
-settling (note "Slow tail of the sink gates"), whose corner lies above 1 MHz,
-so its noise density at 1 MHz is lower still.
+settling (note "Slow tail of the sink gates"), whose corner lies above 1 MHz.
+The schematic then gives 11.14 nV/rtHz at ff_hot, and the drawn core
+11.41 nV/rtHz in the recorded run.
 
 R_b bypass too weak for a reset phase
 -------------------------------------
@@ -728,17 +729,21 @@ runs on the schematic core, with each level held 600 ns (3 and 5 kOhm) or
      - no value
      - tt 70.1 ns; the ff_hot run ran out of time
 
-On the extracted core the gate's tail is larger, about 1.4 mV at 15 to 30 ns
-after the edge at tt and ss_cold, and the full step settles in XX to XX ns in
-the recorded run. The conversion testbench now holds the first step 550 ns
+On the extracted core the gate's tail is larger, about 1.4 mV from 15 to 25 ns
+after the edge at tt and ss_cold, and the full step settles in 15.9 to 39.1 ns
+in the recorded run, against 10.6 to 13.0 ns on the schematic core. The
+extraction adds wiring between each sink's gate and drain (7.6 fF when it was
+last counted, note "Sink drain overlap on an AC-coupled gate"), which the
+schematic core does not have. The conversion testbench now holds the first step 550 ns
 and each full step 400 ns, the start-up testbench both of its steps 550 ns
 and the standby testbench both of its steps 500 ns. Each refuses a level
 whose mean over its last 20 ns differs from the mean over the 20 ns that end
 40 ns earlier by more than 5 uV/us. After the first step the wake's
 common-mode tail still moves the difference by about 200 uV/us 300 ns after
 the edge at ss_cold (conv, extracted core), which sets the longer first hold.
-The noise at 1 MHz fell with R_b, because its corner now lies above 1 MHz:
-11.14 nV/rtHz at ff_hot on the schematic core against 11.3 with 300 kOhm.
+The noise at 1 MHz fell with R_b on the schematic core, because its corner now
+lies above 1 MHz: 11.14 nV/rtHz at ff_hot against 11.3 with 300 kOhm. The
+drawn core gives 11.41 nV/rtHz in the recorded run.
 
 Truncation tolerance and the sequencer's flops
 ----------------------------------------------

@@ -146,8 +146,10 @@ run's figures into `results/`, sweeps the model's step size (`make model-sweep`,
 full step of two conversion runs (their `conv.dat`) for the design notes. `bash .ci/run` is what
 CI runs. The recorded run is the spec check of `.ci/run` on a clean clone, on a machine whose
 runs took about three times as long as on the one that measured 23.4 minutes for the circuit
-before the longer holds; there it took CI_MIN minutes, SPEC_WALL s of them in the spec check and
-about SPEC_SUM s of simulation summed over its runs.
+before the longer holds. There `.ci/run` took 79.4 minutes, 4571 s of them in the spec check and
+about 34900 s of simulation summed over its runs. Scaled by the reset testbench, which is
+unchanged and took 3.3 times as long there, the spec check sums about 10500 s against 9300 s
+before, so CI should take about 25 minutes on the faster machine.
 `make conv` and `make test` install the Python packages in `requirements.txt` first.
 
 ## Pins
