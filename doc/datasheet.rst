@@ -254,10 +254,8 @@ testbenches at 10, 15, 20, 25 and 30 uA at tt and at ss_cold. Each of these
 corners keeps the process, supply, temperature and passives of its locked
 corner and changes only the reference current (``sweeps/ibias.toml``). The OTA
 core ran from its extracted layout and the bias network, the capacitor network
-and the sequencer from their schematics, as in the sign-off run. The sweep was
-run at the commit named above the table, with R_b at 300 kOhm, and its
-settling and wake figures are settling to the output 150 ns after each edge,
-which leaves out the sinks' slow tail.
+and the sequencer from their schematics, as in the sign-off run. Every step is
+settled against its final value, as in the sign-off run.
 
 ``make ibias`` runs the 20 simulations, two at a time and outside CI, and
 writes the table below, ``results/ibias.csv`` with every figure of each run,
@@ -274,19 +272,20 @@ its post script printed.
 
 In this sweep the conversion testbench gives no figures at 10 uA at either
 corner. Its post script refuses the run because the sink-bias line still
-moves by more than 1 mV just before READY (1.46 mV at tt and 6.57 mV at
+moves by more than 1 mV just before READY (1.37 mV at tt and 6.24 mV at
 ss_cold), so the line has not recovered from the amp_en edge by the end of the
 eight SETTLE clocks. The macro is therefore not characterised at 10 uA. From
 15 to 30 uA every row of the conversion testbench is met at both corners,
 except ``cm_step``, which is open at 20 uA as well, and the power row at tt at
-30 uA (4.27 mW against 4 mW). Going from 20 to 15 uA in that sweep, the full
-step settles to the output 150 ns after its edge in 12.6 ns instead of 11.9 ns
-at tt and in 21.0 ns instead of 17.8 ns at ss_cold, and the noise at 1 MHz
-rises from 8.9 to 9.7 nV/rtHz at tt.
+30 uA (4.34 mW against 4 mW). The full step settles faster on less current,
+because the tail that the sink gates leave grows with the sinks'
+transconductance: 15.5, 31.2, 36.0 and 37.8 ns at tt and 16.8, 39.1, 42.2
+and 43.8 ns at ss_cold for 15, 20, 25 and 30 uA. The noise at 1 MHz rises
+from 9.1 to 9.8 nV/rtHz at tt going from 20 to 15 uA.
 
 The static output common mode moves with the reference current. At the SAR
-samples of the conversion testbench (worst of three) it is -3.6, -1.2, +4.1
-and +9.4 mV from VCMO at tt and +2.7, +5.7, +10.9 and +17.2 mV at ss_cold,
+samples of the conversion testbench (worst of three) it is -3.6, -1.2, +4.3
+and +9.5 mV from VCMO at tt and +2.9, +5.8, +10.9 and +17.2 mV at ss_cold,
 for 15, 20, 25 and 30 uA. At 30 uA at ss_cold the noise testbench refuses its
 operating point, whose output common mode is 13.4 mV off VCMO against its
 10 mV window, so it gives no noise figure there. The project's common-mode

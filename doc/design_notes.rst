@@ -693,8 +693,9 @@ step to 1 mV of its final value in 629 and 606 ns at tt and in 1227 and
 READY at ff_hot in 559 ns, so the wake took 769 ns against 300 ns. Each
 output's swing reaches its sink's gate through the sink's drain overlap, and
 the gate keeps it until R_b returns it. With the loop around it the gate
-relaxes much more slowly than R_b times C_b and the gate, because o1 follows
-the gate and C_b sees that move too. Until then the sink loads the output with
+relaxes more slowly than R_b times C_b and the gate, because o1 follows the
+gate and C_b sees that move too. With 10 kOhm, for example, the tail decayed
+with about 47 ns at ss_cold against 15 ns for R_b times 1.5 pF. Until then the sink loads the output with
 about gm6 Cgd / (C_b + Cgg), which lowers the loop gain inside a step, so the
 output first settles to the gain within the step (1.9845 at ff_hot) and then
 creeps towards the DC gain. The testbenches read each final value as the mean
@@ -739,8 +740,9 @@ and each full step 400 ns, the start-up testbench both of its steps 550 ns
 and the standby testbench both of its steps 500 ns. Each refuses a level
 whose mean over its last 20 ns differs from the mean over the 20 ns that end
 40 ns earlier by more than 5 uV/us. After the first step the wake's
-common-mode tail still moves the difference by about 200 uV/us 300 ns after
-the edge at ss_cold (conv, extracted core), which sets the longer first hold.
+common-mode tail still moves the difference by about 100 uV/us 300 ns after
+the edge and 8 uV/us 450 ns after it at ss_cold (recorded run), which sets
+the longer first hold.
 The noise at 1 MHz fell with R_b on the schematic core, because its corner now
 lies above 1 MHz: 11.14 nV/rtHz at ff_hot against 11.3 with 300 kOhm. The
 drawn core gives 11.41 nV/rtHz in the recorded run.

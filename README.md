@@ -137,7 +137,7 @@ CORNER=ss_hot` runs one bench at one corner, `make sweeps` runs the device sweep
 size and redraws `doc/img/device_sweeps.png`, and `make signoff` runs the whole sign-off.
 `python3 scripts/crossings.py` runs the crossing benches outside CI and rewrites
 `doc/crossings.rst`. `make ibias` runs the conversion and noise benches at IBIAS from 10 to 30 uA
-at tt and ss_cold outside CI (its last run, at 657b7dc, took about 7 minutes) and rewrites `results/ibias.csv`,
+at tt and ss_cold outside CI (3854 s of simulation summed over its runs on the slower machine) and rewrites `results/ibias.csv`,
 `results/ibias.rst` and `doc/img/ibias.png`. `make logic` runs the sequencer's testbench and reset test in Icarus, and
 `make flow` runs the stock OpenROAD flow on it. After `make signoff`, `make record` copies the
 run's figures into `results/`, sweeps the model's step size (`make model-sweep`, into
